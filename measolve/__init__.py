@@ -1,0 +1,1 @@
+"""Sizing tool for clocked comparators and the digital LDO built around them."""

@@ -1,0 +1,39 @@
+# measolve
+
+measolve sizes clocked comparators and the digital LDO built around them, and holds that LDO on
+sky130A: VIN 1.8 V, VOUT 1.6 V for loads of 1 mA to 10 mA, a StrongARM comparator, 64 pfet_01v8
+units switched by a bidirectional shift register of kit flip-flops and muxes, and a VCO clock that
+runs fast far from the target. The specification is signoff/dldo.limits.toml, a copy of the locked
+file that is never edited.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make test` | everything CI runs: netlists from xschem, layouts from the Magic generators, pytest, the layout check, `signoff run signoff/dldo.toml`, and the open list |
+| `make signoff` | the main job until the sizing tool lands: builds what exists, signs it off, prints the table and the open list |
+
+`make spec` copies the table and values of the last full run into spec/.
+
+## Tools
+
+The project needs these on PATH, with the sky130A kit under `$PDK_ROOT`: xschem, Magic, netgen,
+KLayout, ngspice and `signoff`. `signoff` is the project's sign-off command. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open list,
+signoff/pending, which CI prints in full.
+
+Python 3.11 with numpy, scipy, pandas, klayout and pytest, pinned in pyproject.toml
+(`pip install -e '.[test]'`).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| measolve/ | the sizing tool and the project's own checks |
+| xschem/ | schematics and symbols, xschemrc |
+| layout/ | Magic Tcl generators, one per cell |
+| benches/ | ngspice decks that signoff runs |
+| signoff/ | dldo.toml, the locked limits and the open list |
+| spec/ | table and values of the last full sign-off run (generated) |
+| doc/ | design notes, the design review table and the CI budget |
+| tests/ | pytest; tests/cases/ for our inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for planted faults |
