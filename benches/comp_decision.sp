@@ -16,11 +16,21 @@ CDEC dec 0 300f
 tran 0.05n 480n
 meas tran vsupply find v(vin) at=10n
 let half = vsupply / 2
-meas tran t_up trig v(clk) val=$&half rise=2 targ v(dec) val=$&half rise=1 td=170n
-meas tran t_down trig v(clk) val=$&half rise=4 targ v(dec) val=$&half fall=1 td=420n
-let t_decide_ns = 1e9 * t_up
-print t_decide_ns
-let t_decide_ns = 1e9 * t_down
-print t_decide_ns
+
+* each measured decision must start from the other sign and land within its own cycle
+meas tran dec_before_up find v(dec) at=174n
+meas tran dec_after_up find v(dec) at=237n
+meas tran dec_before_down find v(dec) at=424n
+meas tran dec_after_down find v(dec) at=479n
+if (dec_before_up < half) & (dec_after_up > half) & (dec_before_down > half) & (dec_after_down < half)
+  meas tran t_up trig v(clk) val=$&half rise=2 targ v(dec) val=$&half rise=1 td=170n
+  meas tran t_down trig v(clk) val=$&half rise=4 targ v(dec) val=$&half fall=1 td=420n
+  let t_decide_ns = 1e9 * t_up
+  print t_decide_ns
+  let t_decide_ns = 1e9 * t_down
+  print t_decide_ns
+else
+  echo "comp_decision: a decision at 2 mV went the wrong way, no value"
+end
 .endc
 .end

@@ -25,16 +25,19 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "capm": (89, 44),
 }
 LABELLED = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71}
 LABEL_DATATYPES = (5, 16)
 PIN_DATATYPE = 16
 
-# poly and diff never join directly, only through licon1
+# Poly and diff never join directly, only through licon1. A via3 on a MIM's top plate (capm)
+# reaches capm and met4 but not the met3 bottom plate under it, so via3 is split in two.
 CONNECTIONS = [
     ("poly", "licon1"), ("diff", "licon1"), ("tap", "licon1"), ("licon1", "li1"),
     ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
     ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"),
+    ("capm", "via3_capm"), ("via3_capm", "met4"),
 ]
 
 
@@ -75,6 +78,8 @@ def flatten(layout, top):
     regions = {}
     for name, (layer, datatype) in LAYERS.items():
         regions[name] = db.Region(shapes_of(layout, top, layer, datatype))
+    regions["via3_capm"] = regions["via3"] & regions["capm"]
+    regions["via3"] -= regions["capm"]
     labels = {}
     for name, layer in LABELLED.items():
         regions[name] += db.Region(shapes_of(layout, top, layer, PIN_DATATYPE))
@@ -92,15 +97,15 @@ def extract(regions, labels, dbu):
     flat.dbu = dbu
     cell = flat.create_cell("FLAT")
     for name, region in regions.items():
-        cell.shapes(flat.layer(*LAYERS[name])).insert(region)
+        cell.shapes(flat.layer(db.LayerInfo(name))).insert(region)
     text_indexes = {}
     for name, texts in labels.items():
-        text_indexes[name] = flat.layer(LABELLED[name], LABEL_DATATYPES[0])
+        text_indexes[name] = flat.layer(db.LayerInfo(name + "_text"))
         cell.shapes(text_indexes[name]).insert(texts)
 
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
     conductors = {name for pair in CONNECTIONS for name in pair}
-    layers = {name: netlist.make_polygon_layer(flat.layer(*LAYERS[name]), name) for name in conductors}
+    layers = {name: netlist.make_polygon_layer(flat.layer(db.LayerInfo(name)), name) for name in conductors}
     for name in layers:
         netlist.connect(layers[name])
     for lower, upper in CONNECTIONS:
@@ -144,14 +149,16 @@ def centroid(region):
 
 
 def ring_encloses(taps, gates):
-    """True when one hole of one tap polygon holds every gate."""
+    """True when the holes of one tap polygon hold every gate. A bar across the ring splits
+    its inside into several holes, which still counts as one closed ring."""
     if gates.is_empty():
         return False
     for polygon in taps.merged().each():
+        inside = db.Region()
         for hole in range(polygon.holes()):
-            inner = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if (gates - inner).is_empty():
-                return True
+            inside.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+        if polygon.holes() and (gates - inside).is_empty():
+            return True
     return False
 
 

@@ -52,7 +52,7 @@ def ring(cell, layout, outer, width, names, gap=False):
 
 def build(path, pattern=("DABBAD", "DBAABD"), shift=None, drop=(), notch=None,
           guard="closed", labels=("VOUT", "VREF"), extra_cell=None, pmos_ring=None,
-          rotate=False):
+          rotate=False, mim=False):
     """Two NMOS rows, A gates strapped on met1 above each row and B gates below."""
     shift = shift or {}
     notch = notch or {}
@@ -98,6 +98,21 @@ def build(path, pattern=("DABBAD", "DBAABD"), shift=None, drop=(), notch=None,
     if guard:
         ring(top, layout, (-1800, -1500, 5400, last + 2500), 300, ["tap", "psdm"],
              gap=guard == "gap")
+    if guard == "bar":
+        boxes(top, layout, ["tap", "psdm"], db.Box(-1500, 2300, 5100, 2600))
+
+    # a MIM whose met3 bottom plate is on VOUT and whose capm top plate is on VREF
+    if mim:
+        boxes(top, layout, ["via2"], db.Box(-725, 1400, -575, 1550))
+        boxes(top, layout, ["met3"], db.Box(-800, 1300, 6000, 1650))
+        boxes(top, layout, ["met3"], db.Box(6000, 0, 8000, 2000))
+        boxes(top, layout, ["capm"], db.Box(6200, 200, 7800, 1800))
+        boxes(top, layout, ["via3"], db.Box(6900, 900, 7100, 1100))
+        boxes(top, layout, ["met4"], db.Box(6800, 800, 9200, 1200))
+        boxes(top, layout, ["met3"], db.Box(8600, 700, 9200, 2800))
+        boxes(top, layout, ["via3"], db.Box(8800, 900, 8950, 1050))
+        boxes(top, layout, ["via2"], db.Box(8800, 2550, 8950, 2700))
+        boxes(top, layout, ["met2"], db.Box(4100, 2500, 9200, 2800))
 
     # an A-connected gate in a subcell beside the rows
     if extra_cell:
@@ -189,6 +204,18 @@ def test_missing_dummy(tmp_path, capsys, finger, end, rotate):
 
 
 # GUARD RING
+
+def test_ring_split_by_a_tap_bar_still_encloses(tmp_path, capsys):
+    code, values, verdict = run(capsys, build(tmp_path / "bar.gds", guard="bar"))
+    assert verdict == "layoutcheck: PASS"
+    assert values["guard_ring_closed"] == "1"
+
+
+def test_mim_top_plate_is_not_its_bottom_plate(tmp_path, capsys):
+    code, values, verdict = run(capsys, build(tmp_path / "mim.gds", mim=True))
+    assert verdict == "layoutcheck: PASS"
+    assert values["input_gates_a"] == values["input_gates_b"] == "4"
+
 
 @pytest.mark.parametrize("guard", [None, "gap"])
 def test_guard_ring_must_be_closed(tmp_path, capsys, guard):

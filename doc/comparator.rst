@@ -1,0 +1,176 @@
+Comparator
+==========
+
+The comparator decides at each rising clock edge whether VOUT is above VREF. DEC goes high
+when VOUT is above VREF and holds through the precharge phase. It is hand-sized here for an
+offset sigma of at most 3.2 mV and a decision time of at most 20 ns at 2 mV, against the limits
+of 4 mV and 40 ns. The sizing tool will take these numbers over.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - CLK
+     - input
+     - high evaluates, low precharges
+   * - VOUT
+     - input
+     - regulated output, stiff (1 nF outside the block)
+   * - VREF
+     - input
+     - 1.6 V from a source of up to 10 kohm, filtered inside the cell
+   * - DEC
+     - output
+     - high when VOUT > VREF, valid from the rising edge until the next one
+   * - VIN
+     - supply
+     - 1.8 V
+   * - VSS
+     - ground
+     - the only net that taps the substrate
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - devices
+     - size
+   * - preamplifier input pair
+     - PA1-PA4 (VOUT), PB1-PB4 (VREF), nfet_01v8
+     - 4 fingers of W = 1.5 um, L = 4 um each side
+   * - preamplifier loads
+     - RA, RB, res_xhigh_po_0p69
+     - 4 segments of 15.85 um each, about 200 kohm
+   * - preamplifier tail
+     - RT, res_xhigh_po_0p69
+     - 5 segments of 15.85 um, about 250 kohm
+   * - StrongARM tail
+     - MT, nfet_01v8
+     - W = 2 um, L = 0.15 um
+   * - StrongARM input pair
+     - MA, MB, nfet_01v8
+     - W = 2 um, L = 0.3 um
+   * - cross-coupled pairs
+     - NA, NB (nfet_01v8), PPA, PPB (pfet_01v8)
+     - W = 2 um, L = 0.3 um
+   * - precharge
+     - R1-R4, pfet_01v8
+     - W = 1 um, L = 0.15 um
+   * - output buffers, SR latch, DEC driver
+     - kit buf_1 (2), nand2_1 (2), buf_4
+     -
+   * - VREF filter
+     - C1, cap_mim_m3_1
+     - 30 um x 30 um, about 1.8 pF
+
+The first schematic had the StrongARM's input pair on the pins. When the tail turns on, the
+common source of the pair falls by about 1.1 V and the gate charge of the pair is pulled from
+both inputs. VOUT is stiff, so the charge comes out of the VREF filter alone. With a 1.8 pF
+filter VREF fell 17 mV at each clock edge, and every decision at +-2 mV and at +-20 mV came out
+the same way. A replica device clocked against the kick cancelled the net charge but not its
+timing within the 1 ns edge. The comparator therefore has a static preamplifier in front of the
+latch. The latch now kicks the preamplifier's two equal load resistors, which is common mode, and
+VREF sees only the preamplifier's gate and overlap capacitance.
+
+The preamplifier's input pair runs in moderate inversion, so a grossly wrong input device (for
+example one at half width) shifts the offset by 35 to 44 mV, beyond the +-30 mV search of the
+offset bench, rather than by the 25 mV of weak inversion that the search would report as a
+plain offset. The two buffers between the latch outputs and the NAND latch give both latch
+outputs the same load whatever the previous decision was. Without them, the NAND whose output is
+about to switch loads its latch output with its Miller capacitance, an offset that follows the
+previous decision.
+
+Preamplifier
+------------
+
+The tail resistor sets the current from the common source at about 1.6 V - VGS = 0.8 V:
+
+* tail current 0.8 V / 250 kohm = 3.2 uA, 1.6 uA a side;
+* load drop 1.6 uA x 200 kohm = 0.32 V, so the outputs sit near 1.48 V, the StrongARM's input
+  common mode;
+* W/L of 1.5 a side gives an inversion coefficient near 2, gm about 22 uS and a gain of about
+  4.4 (the operating-point simulation gives 5.3 at tt, 5.2 at ss and 5.5 at ff);
+* the output time constant is about 200 kohm x 15 fF = 3 ns, well inside the half period.
+
+Offset
+------
+
+Pelgrom's law gives the threshold mismatch of a pair as AVT / sqrt(W L). A 40-pair Monte Carlo
+probe of nfet_01v8 (W = 2 um, L = 0.5 um, tt_mm) gave an AVT of about 6 mV um. The
+coefficients of the device-table work will replace this value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - contribution
+     - estimate
+     - input-referred sigma
+   * - preamplifier pair, W L = 24 um2 a side
+     - 6 / sqrt(24)
+     - 1.2 mV
+   * - StrongARM, input pair and latch at L = 0.3 um, about 13 mV at its own input
+     - 13 mV / 5.3
+     - 2.5 mV
+   * - load resistors, 1 % mismatch (not modelled by the kit)
+     - 0.01 x gm / I
+     - 0.7 mV
+   * - total
+     -
+     - 2.9 mV
+
+The kit models no mismatch of res_xhigh_po, so the Monte Carlo of the offset bench sees only the
+transistors. The resistor term above is a hand estimate and stays outside the signed figure.
+
+Decision time
+-------------
+
+At 2 mV the preamplifier gives about 10 mV to the StrongARM, which regenerates to a full swing in
+a few tenths of a nanosecond. The kit's Liberty data (tt) give about 0.1 ns for buf_1, 0.1 ns for
+nand2_1 and 0.64 ns for buf_4 driving 300 fF, so about 1 ns in all against the target of 20 ns.
+
+DEC drives the select pins of the 64 mux2_1 of the array (3.4 fF each in the kit's Liberty data,
+218 fF), the transmission gates of the abs stage and their inverter (about 20 fF), and a column
+wire of about 350 um (about 60 fF). The benches load DEC with 300 fF.
+
+VREF filter
+-----------
+
+The filter was sized from the kick charge. With a 20 um x 20 um capacitor (0.8 pF) the kickback
+bench moved VREF by 0.96 mV at tt and 1.06 mV at ff, about 0.85 fC for each edge. The
+30 um x 30 um capacitor (1.8 pF) brings that under 0.5 mV, half of the plan's 1 mV, and its
+10 kohm time constant of 18 ns is gone well before the next decision at 8 MHz.
+
+Results
+-------
+
+.. list-table:: Schematic, signoff sim --schematic, 2026-12-23
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - offset sigma, 40 samples (mV)
+     - 2.24
+     - 2.27
+     - 2.34
+     - 4
+   * - decision time at +2 mV / -2 mV (ns)
+     - 1.11 / 0.87
+     - 1.34 / 1.05
+     - 0.99 / 0.76
+     - 40
+   * - kickback (mV)
+     - 0.41
+     - 0.38
+     - 0.44
+     - 2 (stretch)

@@ -1,0 +1,123 @@
+Design review findings
+======================
+
+This table carries every finding of the design review of the plan, and the cases of the second
+review, with the part of the project that answers each. A finding whose part is not built yet
+names that part and stays on the open list (signoff/pending) until it exists.
+
+Findings of the plan's design review
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 1
+     - The CI plan needed about 410 CPU-minutes against 120 on two cores.
+     - high
+     - Per-bench CPU budget, short-form benches, faults that fail fast, a proof that simulates
+       nothing.
+     - doc/budget.rst, renewed from report.json whenever a bench changes.
+   * - 2
+     - One load_step run with three transients needed about 150 us of simulated time, over the
+       30-minute limit of a sign-off run.
+     - high
+     - Two transients from t = 0 in one control block, the reverse step in the full form, the VCO
+       powered down while CLK_SEL is high.
+     - Not built yet: the load_step bench (pending ``measolve:bench:load_step``).
+   * - 3
+     - span on the whole regulator at ss cost about 90 CPU-minutes.
+     - high
+     - span runs on clockgen, windows of 8 periods, print step of at least 50 ns in slow windows.
+     - Not built yet: clockgen and span (pending ``measolve:cell:clockgen``).
+   * - 4
+     - A half-width input device gives a systematic offset that the search clipped at +-30 mV,
+       and sigma about the mean hides it.
+     - high
+     - The comp_offset bench prints no value unless the two range ends give opposite decisions
+       with the right sense. The preamplifier's input pair runs in moderate inversion, where the
+       half-width device gives 35 to 44 mV of offset, outside the search range at every corner.
+     - Fault ``half_width_input`` must fail ``spec:comp_offset_sigma`` in every sign-off run.
+   * - 5
+     - VREF through 10 kohm with a stiff VOUT: the input pair's gate charge kicks VREF by tens of
+       millivolts during the decision, and 2 mV decisions go the wrong way.
+     - high
+     - Confirmed on the first schematic, a StrongARM with its input pair on the pins: VREF fell
+       17 mV at each clock edge with a 1.8 pF filter capacitor, and every decision at +-2 mV and
+       at +-20 mV came out the same. The comparator now has a static preamplifier (3.2 uA) in
+       front of the latch, so the latch kicks the preamplifier's equal load resistors in common
+       mode, and a 30 um x 30 um cap_mim_m3_1 filters VREF. The offset and decision benches drive
+       the inputs as in the regulator.
+     - comp_decision at both signs, kickback, comp_offset (doc/comparator.rst).
+   * - 6
+     - With a swapped comparator sense the code sticks at an end and the flat VOUT measured as
+       settled.
+     - high
+     - Settling into VREF +- 20 mV, a deck that stops itself, a folding load.
+     - Not built yet: fault ``swapped_sense`` with the dldo (pending ``measolve:fault:swapped_sense``).
+   * - 7
+     - VB far below the V-to-I's turn-on leaves the clock at fmin for errors up to 40 to 55 mV.
+     - high
+     - VB from a replica of the V-to-I device, 3 MHz at 20 mV at ss.
+     - Not built yet: error_amp, vco, the loop study.
+   * - 8
+     - At 1 mA the few units on cannot carry the 10 mA load, VOUT collapses before the first
+       new unit arrives, and the bench measured an artefact.
+     - high
+     - Folding load, loop model with unit saturation, the S/H hold and the stale DEC.
+       Undershoot expected out of reach and kept as a printed stretch row.
+     - Not built yet: the loop model and load_step.
+   * - 9
+     - The loop-model proof and the five planted faults were missing, and the ss-as-tt fault
+       would pass the unit-current proof.
+     - high
+     - Proof table with the loop line and a corner-spread line, five fault entries each added
+       with its part.
+     - Two faults exist (``half_width_input``, ``no_guard_ring``). The proof and the other three
+       faults are pending.
+   * - 10
+     - A settling-measurement fault could only shorten t_settle and never fail its row.
+     - medium
+     - Dropped as a fault. The measurement is held by its own tests.
+     - Not built yet: measolve.measure with the load_step bench.
+   * - 11
+     - The proof re-ran 120 offset samples, about 80 CPU-minutes.
+     - medium
+     - The proof reads report.json and spec/values.csv and simulates nothing.
+     - Not built yet: measolve proof.
+   * - 12
+     - One unit moves VOUT about 47 mV at 1 mA, so 30 mV of ripple at 1 mA cannot be met with
+       64 equal units.
+     - medium
+     - Two ripple stretch rows, the reverse step in the full form, the coarse/fine array in the
+       next release.
+     - Not built yet: load_step windows.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 6.1
+     - VB sits at the V-to-I's turn-on and the clock must reach 3 MHz at 20 mV at ss, about
+       0.12 MHz per mV. A few millivolts of input-referred offset in the op-amp, the resistor
+       ratio and the VB replica then move fmin past 0.6 MHz on one sign and open a dead zone on
+       the other, while span runs only on nominal devices.
+     - high
+     - Not built yet. The error path must budget its total input-referred offset, set VB below
+       the turn-on by three times that sigma with the slope raised to suit, and be held by a
+       mismatch run of span on fmin, fmax and the 20 mV point.
+     - Pending ``measolve:cell:error_amp``, ``measolve:sizing:error_amp`` and
+       ``measolve:bench:span_mismatch``.

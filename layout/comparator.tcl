@@ -1,0 +1,729 @@
+# SIZES
+set pair_length 4.0
+set vout_finger_width 1.5            ;# XPA1-4, gate on VOUT
+set vref_finger_width 1.5            ;# XPB1-4, gate on VREF
+set tail_length 0.15                 ;# XMT
+set tail_width 2.0
+set input_length 0.3                 ;# XMA, XMB
+set input_width 2.0
+set nlatch_length 0.3                ;# XNA, XNB
+set nlatch_width 2.0
+set platch_length 0.3                ;# XPPA, XPPB
+set platch_width 2.0
+set reset_length 0.15                ;# XR1-4
+set reset_width 1.0
+set segment_length 15.85             ;# every res_xhigh_po_0p69 segment
+set load_segments 4                  ;# XRA, XRB
+set tail_segments 5                  ;# XRT
+set cap_side 30.0                    ;# XC1
+
+# Signoff's LVS drops a dummy only when its drain, gate and source share a
+# net, so the dummy gates are tied to their own diffusion. With VSS gates the
+# four dummies stay in the extracted netlist and LVS fails.
+set dummy_gate diffusion             ;# or VSS
+
+set gds_path build/gds/comparator.gds
+
+# DRAWING PRIMITIVES
+proc internal {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
+    paint $layer
+}
+
+proc centered {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc hwire {layer y x0 x1 {width 0.38}} {
+    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y0 y1 {width 0.26}} {
+    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
+}
+
+proc mcon {x y} {
+    centered viali $x $y 0.17 0.17
+    centered metal1 $x $y 0.26 0.32
+}
+
+proc via1 {x y} {
+    centered via1 $x $y 0.26 0.26
+    centered metal1 $x $y 0.36 0.36
+    centered metal2 $x $y 0.36 0.36
+}
+
+proc via2 {x y} {
+    centered via2 $x $y 0.28 0.28
+    centered metal2 $x $y 0.38 0.38
+    centered metal3 $x $y 0.38 0.38
+}
+
+proc via3 {x y} {
+    centered via3 $x $y 0.32 0.32
+    centered metal3 $x $y 0.5 0.5
+    centered metal4 $x $y 0.5 0.5
+}
+
+# m1 up to m3 at one point
+proc stack13 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# ring li up to m2 at one point
+proc strap {x y} {
+    mcon $x $y
+    via1 $x $y
+}
+
+proc port_label {name layer x y} {
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    label $name FreeSans 60 0 0 0 c $layer
+    port make
+}
+
+# DEVICES
+# Rows are aligned on one diffusion edge, so the centroids of two input
+# devices of unequal width still coincide.
+proc diffusion_span {edge align width} {
+    if {$align eq "bottom"} {
+        return [list $edge [expr {$edge + $width}]]
+    }
+    return [list [expr {$edge - $width}] $edge]
+}
+
+# A row of gates on one diffusion. Each gate is {length width side}, where
+# side is top, bottom, tie (poly contact and li only) or none. The row returns
+# every diffusion strip {x low high} and every gate contact {x y}.
+proc mos_row {kind left edge align gates inner outer} {
+    if {$kind eq "n"} {
+        lassign {ndiff nfet ndc} diff channel contact
+    } else {
+        lassign {pdiff pfet pdc} diff channel contact
+    }
+    set spans {}
+    set x [expr {$left + $outer}]
+    foreach gate $gates {
+        lassign $gate length width
+        lappend spans [list $x [expr {$x + $length}] $width]
+        set x [expr {$x + $length + $inner}]
+    }
+    set right [expr {$x - $inner + $outer}]
+    set count [llength $gates]
+
+    set slots {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set widths {}
+        if {$i > 0} {
+            lassign [lindex $spans [expr {$i - 1}]] - x0 left_width
+            lappend widths $left_width
+        } else {
+            set x0 $left
+        }
+        if {$i < $count} {
+            lassign [lindex $spans $i] x1 - right_width
+            lappend widths $right_width
+        } else {
+            set x1 $right
+        }
+        set narrow [tcl::mathfunc::min {*}$widths]
+        set wide [tcl::mathfunc::max {*}$widths]
+        lassign [diffusion_span $edge $align $narrow] low high
+        rect $diff $x0 $low $x1 $high
+        if {$wide > $narrow} {
+            # The step sits 0.1 um off the narrow gate, so the wide gate
+            # keeps 0.25 um of diffusion beyond it.
+            lassign [diffusion_span $edge $align $wide] wide_low wide_high
+            if {$left_width < $right_width} {
+                rect $diff [expr {$x0 + 0.1}] $wide_low $x1 $wide_high
+            } else {
+                rect $diff $x0 $wide_low [expr {$x1 - 0.1}] $wide_high
+            }
+        }
+        if {$i == 0} {
+            set xc [expr {$x1 - max(0.165, $outer / 2.0)}]
+        } elseif {$i == $count} {
+            set xc [expr {$x0 + max(0.165, $outer / 2.0)}]
+        } else {
+            set xc [expr {($x0 + $x1) / 2.0}]
+        }
+        set c0 [expr {$low + 0.06}]
+        set c1 [expr {$high - 0.06}]
+        rect $contact [expr {$xc - 0.085}] $c0 [expr {$xc + 0.085}] $c1
+        rect locali [expr {$xc - 0.085}] [expr {$c0 - 0.08}] [expr {$xc + 0.085}] [expr {$c1 + 0.08}]
+        rect viali [expr {$xc - 0.085}] $c0 [expr {$xc + 0.085}] $c1
+        rect metal1 [expr {$xc - 0.115}] $low [expr {$xc + 0.115}] $high
+        lappend slots [list $xc $low $high]
+    }
+
+    set pads {}
+    foreach gate $gates span $spans {
+        lassign $gate length width side
+        lassign $span x0 x1
+        set xc [expr {($x0 + $x1) / 2.0}]
+        lassign [diffusion_span $edge $align $width] low high
+        rect $channel $x0 $low $x1 $high
+        set top_end [expr {$side eq "top" || ($side eq "tie" && $align eq "bottom")}]
+        set bottom_end [expr {$side eq "bottom" || ($side eq "tie" && $align eq "top")}]
+        # A p poly contact stays 0.235 um from pdiff (licon.9 with psdm.5a).
+        set neck [expr {$kind eq "p" ? 0.155 : 0.11}]
+        if {$top_end} {
+            rect poly $x0 $high $x1 [expr {$high + $neck}]
+            set pad [expr {$high + $neck + 0.165}]
+        } else {
+            rect poly $x0 $high $x1 [expr {$high + 0.13}]
+        }
+        if {$bottom_end} {
+            rect poly $x0 [expr {$low - $neck}] $x1 $low
+            set pad [expr {$low - $neck - 0.165}]
+        } else {
+            rect poly $x0 [expr {$low - 0.13}] $x1 $low
+        }
+        if {!$top_end && !$bottom_end} {
+            lappend pads [list $xc {}]
+            continue
+        }
+        if {$length >= 0.5} {
+            set cut_width [expr {$length - 0.3}]
+        } else {
+            set cut_width 0.17
+        }
+        centered poly $xc $pad [expr {max($length, $cut_width + 0.16)}] 0.33
+        centered pc $xc $pad $cut_width 0.17
+        if {$cut_width > 0.17} {
+            centered locali $xc $pad [expr {$cut_width + 0.16}] 0.17
+        } else {
+            centered locali $xc $pad 0.17 0.33
+        }
+        if {$side ne "tie"} {
+            centered viali $xc $pad $cut_width 0.17
+            if {$cut_width > 0.17} {
+                centered metal1 $xc $pad [expr {$cut_width + 0.12}] 0.23
+            } else {
+                centered metal1 $xc $pad 0.23 0.29
+            }
+        }
+        lappend pads [list $xc $pad]
+    }
+    return [list $slots $pads $left $right]
+}
+
+# Closed ring of substrate or well tap, contacted and covered by li on all
+# four sides, given by its outer edges.
+proc tap_ring {kind x0 y0 x1 y1} {
+    set w 0.34
+    if {$kind eq "p"} {
+        lassign {psd psc} tap contact
+    } else {
+        lassign {nsd nsc} tap contact
+        rect nwell [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]
+    }
+    foreach layer [list $tap locali] {
+        rect $layer $x0 $y0 $x1 [expr {$y0 + $w}]
+        rect $layer $x0 [expr {$y1 - $w}] $x1 $y1
+        rect $layer $x0 $y0 [expr {$x0 + $w}] $y1
+        rect $layer [expr {$x1 - $w}] $y0 $x1 $y1
+    }
+    rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.085}] [expr {$x1 - 0.12}] [expr {$y0 + 0.255}]
+    rect $contact [expr {$x0 + 0.12}] [expr {$y1 - 0.255}] [expr {$x1 - 0.12}] [expr {$y1 - 0.085}]
+    rect $contact [expr {$x0 + 0.085}] [expr {$y0 + 0.5}] [expr {$x0 + 0.255}] [expr {$y1 - 0.5}]
+    rect $contact [expr {$x1 - 0.255}] [expr {$y0 + 0.5}] [expr {$x1 - 0.085}] [expr {$y1 - 0.5}]
+}
+
+# One res_xhigh_po_0p69 segment drawn as the kit's generator draws it. Its
+# body is 0.16 um shorter than the length that Magic extracts.
+proc resistor_segment {x bottom length} {
+    set head 2.16
+    set body [expr {$length - 0.16}]
+    set top [expr {$bottom + 2 * $head + $body}]
+    rect xpc [expr {$x - 0.345}] $bottom [expr {$x + 0.345}] [expr {$bottom + $head}]
+    rect xres [expr {$x - 0.345}] [expr {$bottom + $head}] [expr {$x + 0.345}] [expr {$top - $head}]
+    rect xpc [expr {$x - 0.345}] [expr {$top - $head}] [expr {$x + 0.345}] $top
+    rect viali [expr {$x - 0.265}] [expr {$bottom + 0.09}] [expr {$x + 0.265}] [expr {$bottom + $head - 0.085}]
+    rect viali [expr {$x - 0.265}] [expr {$top - $head + 0.085}] [expr {$x + 0.265}] [expr {$top - 0.09}]
+    rect metal1 [expr {$x - 0.295}] [expr {$bottom + 0.03}] [expr {$x + 0.295}] [expr {$bottom + $head - 0.025}]
+    rect metal1 [expr {$x - 0.295}] [expr {$top - $head + 0.025}] [expr {$x + 0.295}] [expr {$top - 0.03}]
+    return $top
+}
+
+# Series chain of segments joined by m1 at alternate ends
+proc resistor_chain {xs bottom length} {
+    set top [expr {$bottom + $length + 4.16}]
+    set ends [list [list $bottom [expr {$bottom + 2.135}]] [list [expr {$top - 2.135}] $top]]
+    foreach x $xs {
+        resistor_segment $x $bottom $length
+    }
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        if {$i % 2 == 0} {
+            lassign [lindex $ends 0] y0 y1
+        } else {
+            lassign [lindex $ends 1] y0 y1
+        }
+        rect metal1 [lindex $xs $i] [expr {$y0 + 0.03}] [lindex $xs [expr {$i + 1}]] [expr {$y1 - 0.03}]
+    }
+    return $top
+}
+
+# MIM capacitor after the kit generator's layout, with the top plate on m4
+# and the m3 bottom plate starting at x0 y0
+proc mim_cap {x0 y0 side} {
+    set cx [expr {$x0 + $side / 2.0 + 0.93}]
+    set cy [expr {$y0 + $side / 2.0 + 0.2}]
+    set half [expr {$side / 2.0}]
+    rect metal3 [expr {$cx - $half - 0.93}] [expr {$cy - $half - 0.2}] [expr {$cx + $half + 0.93}] [expr {$cy + $half + 0.2}]
+    rect mimcap [expr {$cx - $half - 0.73}] [expr {$cy - $half}] [expr {$cx + $half - 0.73}] [expr {$cy + $half}]
+    rect mimcc [expr {$cx - $half - 0.53}] [expr {$cy - $half + 0.2}] [expr {$cx + $half - 0.93}] [expr {$cy + $half - 0.2}]
+    rect metal4 [expr {$cx - $half - 0.535}] [expr {$cy - $half + 0.195}] [expr {$cx + $half - 0.925}] [expr {$cy + $half - 0.195}]
+    rect via3 [expr {$cx + $half + 0.51}] [expr {$cy - $half - 0.06}] [expr {$cx + $half + 0.83}] [expr {$cy + $half + 0.06}]
+    rect metal4 [expr {$cx + $half + 0.43}] [expr {$cy - $half - 0.14}] [expr {$cx + $half + 0.91}] [expr {$cy + $half + 0.14}]
+    return [list [expr {$cx - $half - 0.535}] [expr {$cy - $half + 0.195}] [expr {$cx + $half - 0.925}] [expr {$cy + $half - 0.195}]]
+}
+
+proc place_cell {name x y {orientation ""}} {
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    if {$orientation eq ""} {
+        return [getcell $name]
+    }
+    return [getcell $name $orientation]
+}
+
+proc slot_x {row index} { lindex [lindex $row 0] $index 0 }
+proc slot {row index} { lindex [lindex $row 0] $index }
+proc pad {row index} { lindex [lindex $row 1] $index }
+
+# LAYOUT
+proc build {} {
+    global pair_length vout_finger_width vref_finger_width tail_length tail_width \
+        input_length input_width nlatch_length nlatch_width platch_length platch_width \
+        reset_length reset_width segment_length load_segments tail_segments cap_side \
+        dummy_gate gds_path
+
+    file mkdir [file dirname $gds_path]
+    load comparator -force
+    units internal
+    snap internal
+    box values 0 0 0 0
+
+    set L $pair_length
+    set row_width [expr {0.62 + 6 * $L + 5 * 0.45}]
+    set xl [expr {-$row_width / 2.0}]
+    set xr [expr {$row_width / 2.0}]
+    set ring_x [expr {$xr + 3.405}]
+    set ring_bottom -0.94
+
+    # RESISTOR BANK
+    set pitch 1.17
+    set ra {}
+    set rb {}
+    set rt {}
+    set first [expr {$xl - 0.2}]
+    for {set i 0} {$i < $load_segments} {incr i} {
+        lappend ra [expr {$first + $i * $pitch}]
+        lappend rb [expr {-$first - $i * $pitch}]
+    }
+    for {set i 0} {$i < $tail_segments} {incr i} {
+        lappend rt [expr {($i - ($tail_segments - 1) / 2.0) * $pitch}]
+    }
+    set bank_top [resistor_chain $ra 0 $segment_length]
+    resistor_chain $rb 0 $segment_length
+    resistor_chain $rt 0 $segment_length
+    set bank_vin [expr {$bank_top - 0.4}]
+    set bank_tail [expr {$bank_top - 1.0}]
+    set bank_out [expr {$bank_top - 1.6}]
+
+    # INPUT PAIR
+    set wide [expr {max($vout_finger_width, $vref_finger_width)}]
+    set g2b [expr {$bank_top + 0.8}]
+    set g1b [expr {$g2b + 0.6}]
+    set y2 [expr {$g1b + 0.75 + $wide}]
+    set y1 [expr {$y2 + 3.9}]
+    set g1t [expr {$y1 + $wide + 0.75}]
+    set g2t [expr {$g1t + 0.6}]
+    set t1 [expr {$y1 - 0.45}]
+    set t2 [expr {$y1 - 1.05}]
+    set t3 [expr {$y1 - 1.65}]
+    set t1b [expr {$y2 + 0.45}]
+    set t2b [expr {$y2 + 1.05}]
+    set t3b [expr {$y2 + 1.65}]
+
+    set A [list $L $vout_finger_width top]
+    set B [list $L $vref_finger_width top]
+    set upper [mos_row n $xl $y1 bottom [list [list $L $vout_finger_width tie] $A $B $B $A [list $L $vout_finger_width tie]] 0.45 0.31]
+    set A [list $L $vout_finger_width bottom]
+    set B [list $L $vref_finger_width bottom]
+    set lower [mos_row n $xl $y2 top [list [list $L $vref_finger_width tie] $B $A $A $B [list $L $vref_finger_width tie]] 0.45 0.31]
+
+    # drain and source strips to their tracks
+    set upper_nets {pon pon ptail pop ptail pon pon}
+    set lower_nets {pop pop ptail pon ptail pop pop}
+    array set upper_track [list pon $t1 ptail $t2 pop $t3]
+    array set lower_track [list pop $t1b ptail $t2b pon $t3b]
+    foreach net $upper_nets strip [lindex $upper 0] {
+        lassign $strip x low high
+        set y $upper_track($net)
+        vwire metal1 $x [expr {$y - 0.18}] $high 0.23
+        via1 $x $y
+    }
+    foreach net $lower_nets strip [lindex $lower 0] {
+        lassign $strip x low high
+        set y $lower_track($net)
+        vwire metal1 $x $low [expr {$y + 0.18}] 0.23
+        via1 $x $y
+    }
+    set last_x [slot_x $upper 6]
+    set first_x [slot_x $upper 0]
+    set centre_x [slot_x $upper 3]
+    hwire metal2 $t1 [expr {$xl - 1.2}] $last_x
+    hwire metal2 $t2 [expr {$xl - 0.6}] [expr {$xr + 0.6}]
+    hwire metal2 $t3 $centre_x [expr {$xr + 1.2}]
+    hwire metal2 $t1b $first_x [expr {$xr + 1.2}]
+    hwire metal2 $t2b [expr {$xl - 0.6}] [expr {$xr + 0.6}]
+    hwire metal2 $t3b [expr {$xl - 1.2}] $centre_x
+    foreach {x ya yb} [list [expr {$xl - 1.2}] $t3b $t1 [expr {$xl - 0.6}] $t2b $t2 \
+                           [expr {$xr + 0.6}] $t2b $t2 [expr {$xr + 1.2}] $t1b $t3] {
+        via1 $x $ya
+        via1 $x $yb
+        vwire metal1 $x $ya $yb
+    }
+
+    # gate tracks, VOUT inner in row 1 and outer in row 2
+    foreach index {1 2 3 4} net {VOUT VREF VREF VOUT} {
+        lassign [pad $upper $index] x y
+        set track [expr {$net eq "VOUT" ? $g1t : $g2t}]
+        vwire metal1 $x $y $track
+        via1 $x $track
+    }
+    foreach index {1 2 3 4} net {VREF VOUT VOUT VREF} {
+        lassign [pad $lower $index] x y
+        set track [expr {$net eq "VREF" ? $g1b : $g2b}]
+        vwire metal1 $x $track $y
+        via1 $x $track
+    }
+    set vout_x [expr {$xl - 2.4}]
+    set vref_x [expr {$xr + 2.4}]
+    hwire metal2 $g1t $vout_x [lindex [pad $upper 4] 0]
+    hwire metal2 $g2t [lindex [pad $upper 2] 0] $vref_x
+    hwire metal2 $g1b [lindex [pad $lower 1] 0] $vref_x
+    hwire metal2 $g2b [expr {$xl - 3.6}] [lindex [pad $lower 3] 0]
+    via1 $vout_x $g1t
+    via1 $vout_x $g2b
+    vwire metal1 $vout_x $g2b $g1t
+    via1 $vref_x $g2t
+    via1 $vref_x $g1b
+    vwire metal1 $vref_x $g1b $g2t
+
+    # dummy gates
+    foreach row [list $upper $upper $lower $lower] index {0 5 0 5} outer {0 6 0 6} direction {1 1 -1 -1} {
+        lassign [pad $row $index] x y
+        set half [expr {($pair_length - 0.3 + 0.16) / 2.0}]
+        set side [expr {$index == 0 ? -1 : 1}]
+        if {$dummy_gate eq "VSS"} {
+            set near [expr {$y + $direction * 0.17}]
+            set far [expr {$y + $direction * 0.345}]
+            rect locali [expr {$x - $half}] [expr {$y - $direction * 0.085}] [expr {$x + $half}] $far
+            rect locali [expr {$side * ($ring_x - 0.17)}] $near $x $far
+        } else {
+            lassign [slot $row $outer] strip_x low high
+            set edge [expr {$direction > 0 ? $high : $low}]
+            rect locali [expr {$strip_x + $side * 0.085}] [expr {$edge - $direction * 0.1}] \
+                [expr {$x + $side * ($half - 0.3)}] [expr {$y + $direction * 0.085}]
+        }
+    }
+
+    # LATCH NMOS
+    set nwide [expr {max($input_width, $nlatch_width)}]
+    set yc [expr {$g2t + 0.8}]
+    set yn [expr {$yc + 1.1}]
+    set ynt [expr {$yn + $nwide}]
+    set nlatch_row [list [list $nlatch_length $nlatch_width top] [list $input_length $input_width bottom] \
+                        [list $input_length $input_width bottom] [list $nlatch_length $nlatch_width top]]
+    set nwidth [expr {5 * 0.65 + 2 * $nlatch_length + 2 * $input_length}]
+    set nlatch [mos_row n [expr {-$nwidth / 2.0}] $yn bottom $nlatch_row 0.65 0.65]
+    set mt_left [expr {$nwidth / 2.0 + 1.25}]
+    set switch [mos_row n $mt_left $yn bottom [list [list $tail_length $tail_width bottom]] 0.75 0.75]
+
+    set y_dd [expr {$ynt + 0.9}]
+    set y_tail [expr {$ynt + 1.5}]
+    set y_outp [expr {$ynt + 2.1}]
+    set y_outn [expr {$ynt + 2.7}]
+
+    # latch gates on pon and pop
+    set pon_riser [expr {$xl - 0.9}]
+    set pop_riser [expr {$xr + 0.9}]
+    lassign [pad $nlatch 1] x y
+    vwire metal1 $x $yc $y 0.23
+    via1 $x $yc
+    hwire metal2 $yc $pon_riser $x
+    lassign [pad $nlatch 2] x y
+    vwire metal1 $x $yc $y 0.23
+    via1 $x $yc
+    hwire metal2 $yc $x $pop_riser
+    foreach x [list $pon_riser $pop_riser] y [list $t1 $t1b] {
+        via2 $x $y
+        via2 $x $yc
+    }
+    vwire metal3 $pon_riser $bank_out $yc 0.34
+    vwire metal3 $pop_riser $bank_out $yc 0.34
+    via2 $pon_riser $bank_out
+    via2 $pop_riser $bank_out
+    hwire metal2 $bank_out $pon_riser [lindex $ra 0]
+    via1 [lindex $ra 0] $bank_out
+    hwire metal2 $bank_out [lindex $rb 0] $pop_riser
+    via1 [lindex $rb 0] $bank_out
+
+    # ptail down to the tail resistor
+    set tail_riser [expr {$xl - 0.2}]
+    via2 $tail_riser $t2
+    via2 $tail_riser $bank_tail
+    vwire metal3 $tail_riser $bank_tail $t2 0.34
+    hwire metal2 $bank_tail $tail_riser [lindex $rt 0]
+    via1 [lindex $rt 0] $bank_tail
+
+    # clock switch gate and VSS tie
+    lassign [pad $switch 0] mt_gate_x
+    set clk_riser [expr {$mt_gate_x + 0.4}]
+    via1 $mt_gate_x [expr {$yn - 0.5}]
+    hwire metal2 [expr {$yn - 0.5}] $mt_gate_x $clk_riser 0.38
+    via2 $clk_riser [expr {$yn - 0.5}]
+    lassign [slot $switch 1] x low high
+    rect locali $x [expr {($low + $high) / 2.0 - 0.17}] [expr {$ring_x - 0.17}] [expr {($low + $high) / 2.0 + 0.17}]
+
+    # RESET PMOS
+    set ring_top_inner [expr {$y_outn + 0.5}]
+    set ring_top [expr {$ring_top_inner + 0.34}]
+    set nring_bottom [expr {$ring_top + 0.7}]
+    set yp [expr {$nring_bottom + 0.34 + 0.45}]
+    set ypt [expr {$yp + $reset_width}]
+    set reset_gate [list $reset_length $reset_width top]
+    set group_width [expr {3 * 0.75 + 2 * $reset_length}]
+    set reset_inner [expr {$nwidth / 2.0 + 0.175}]
+    set reset_left [mos_row p [expr {-$reset_inner - $group_width}] $yp bottom [list $reset_gate $reset_gate] 0.75 0.75]
+    set reset_right [mos_row p $reset_inner $yp bottom [list $reset_gate $reset_gate] 0.75 0.75]
+
+    set y_clk [expr {$ypt + 0.9}]
+    set y_poutp [expr {$ypt + 1.5}]
+    set y_poutn [expr {$ypt + 2.1}]
+
+    # CROSS-COUPLED PMOS
+    set ya [expr {$ypt + 3.0}]
+    set pwidth [expr {3 * 0.65 + 2 * $platch_length}]
+    set platch [mos_row p [expr {-$pwidth / 2.0}] $ya bottom \
+                    [list [list $platch_length $platch_width bottom] [list $platch_length $platch_width bottom]] 0.65 0.65]
+    set yat [expr {$ya + $platch_width}]
+
+    # N-P CHANNEL
+    # latch strips and gates
+    foreach index {0 1 2 3 4} y [list $y_outp $y_dd $y_tail $y_dd $y_outn] {
+        lassign [slot $nlatch $index] x low high
+        vwire metal1 $x $low [expr {$y + 0.18}] 0.23
+        via1 $x $y
+    }
+    foreach index {0 3} y [list $y_outn $y_outp] {
+        lassign [pad $nlatch $index] x pad_y
+        vwire metal1 $x $pad_y $y 0.23
+        via1 $x $y
+    }
+    lassign [slot $switch 0] mt_tail_x low high
+    vwire metal1 $mt_tail_x $low [expr {$y_tail + 0.18}] 0.23
+    via1 $mt_tail_x $y_tail
+    # reset strips
+    lassign [slot $reset_left 0] left_outp_x low high
+    vwire metal1 $left_outp_x [expr {$y_outp - 0.18}] [expr {$y_poutp + 0.18}] 0.23
+    via1 $left_outp_x $y_outp
+    via1 $left_outp_x $y_poutp
+    lassign [slot $reset_left 2] left_din_x low high
+    vwire metal1 $left_din_x [expr {$y_dd - 0.18}] $high 0.23
+    via1 $left_din_x $y_dd
+    lassign [slot $reset_right 0] right_dip_x low high
+    vwire metal1 $right_dip_x [expr {$y_dd - 0.18}] $high 0.23
+    via1 $right_dip_x $y_dd
+    lassign [slot $reset_right 2] right_outn_x low high
+    vwire metal1 $right_outn_x [expr {$y_outn - 0.18}] [expr {$y_poutn + 0.18}] 0.23
+    via1 $right_outn_x $y_outn
+    via1 $right_outn_x $y_poutn
+
+    hwire metal2 $y_dd $left_din_x [slot_x $nlatch 1]
+    hwire metal2 $y_dd [slot_x $nlatch 3] $right_dip_x
+    hwire metal2 $y_tail [slot_x $nlatch 2] $mt_tail_x
+    hwire metal2 $y_outp $left_outp_x [lindex [pad $nlatch 3] 0]
+    hwire metal2 $y_outn [lindex [pad $nlatch 0] 0] $right_outn_x
+
+    # P CHANNEL
+    foreach row [list $reset_left $reset_right] {
+        foreach index {0 1} {
+            lassign [pad $row $index] x y
+            vwire metal1 $x $y $y_clk 0.23
+            via1 $x $y_clk
+        }
+    }
+    hwire metal2 $y_clk [lindex [pad $reset_left 0] 0] $clk_riser
+    via2 $clk_riser $y_clk
+    vwire metal3 $clk_riser [expr {$yn - 0.5}] $y_clk 0.34
+
+    foreach index {0 2} y [list $y_poutp $y_poutn] {
+        lassign [slot $platch $index] x low high
+        vwire metal1 $x [expr {$y - 0.18}] $high 0.23
+        via1 $x $y
+    }
+    # PPB gate on outn, PPA gate on outp
+    foreach index {0 1} y [list $y_poutn $y_poutp] {
+        lassign [pad $platch $index] x pad_y
+        vwire metal1 $x $y $pad_y 0.23
+        via1 $x $y
+    }
+    hwire metal2 $y_poutp $left_outp_x [lindex [pad $platch 1] 0]
+    hwire metal2 $y_poutn [lindex [pad $platch 0] 0] $right_outn_x
+
+    # N-WELL RING around the PMOS, on VIN
+    set nring_x [expr {$reset_inner + $group_width + 0.45 + 0.34}]
+    set nring_top [expr {$yat + 0.45 + 0.34}]
+    tap_ring n [expr {-$nring_x}] $nring_bottom $nring_x $nring_top
+
+    # P+ RING around the pair, the latch NMOS and the resistors
+    tap_ring p [expr {-$ring_x}] $ring_bottom $ring_x $ring_top
+
+    # A tap bar between the pair rows keeps the middle of each row within
+    # the 15 um latch-up distance of a substrate tap.
+    set mid [expr {($y1 + $y2) / 2.0}]
+    foreach layer {psd locali} {
+        rect $layer [expr {-$ring_x + 0.1}] [expr {$mid - 0.17}] [expr {$ring_x - 0.1}] [expr {$mid + 0.17}]
+    }
+    rect psc [expr {-$ring_x + 0.5}] [expr {$mid - 0.085}] [expr {$ring_x - 0.5}] [expr {$mid + 0.085}]
+
+    # VIN
+    set vin_x [expr {-$nring_x - 0.75}]
+    set vss_x [expr {$nring_x + 0.75}]
+    set nring_side [expr {$nring_x - 0.17}]
+    foreach row [list $reset_left $reset_right] {
+        lassign [slot $row 1] x low high
+        via1 $x [expr {($low + $high) / 2.0}]
+    }
+    set y_rvin [expr {$yp + $reset_width / 2.0}]
+    hwire metal2 $y_rvin $vin_x $nring_side
+    lassign [slot $platch 1] x low high
+    set y_pvin [expr {($low + $high) / 2.0}]
+    via1 $x $y_pvin
+    hwire metal2 $y_pvin $vin_x $nring_side
+    foreach y [list $y_rvin $y_pvin] {
+        strap [expr {-$nring_side}] $y
+        strap $nring_side $y
+        via2 $vin_x $y
+    }
+    hwire metal2 $bank_vin [expr {min($vin_x, [lindex $ra end])}] [lindex $rb end]
+    via1 [lindex $ra end] $bank_vin
+    via1 [lindex $rb end] $bank_vin
+    via2 $vin_x $bank_vin
+
+    # VSS
+    set ring_side_y [expr {$ring_bottom + 0.17}]
+    vwire metal1 [lindex $rt end] $ring_side_y 1.0 0.4
+    mcon [lindex $rt end] $ring_side_y
+    set ring_top_y [expr {$ring_top - 0.17}]
+    strap $vss_x $ring_top_y
+    via2 $vss_x $ring_top_y
+
+    # STANDARD CELLS, flipped so that VPWR faces the N-well ring
+    set ys [expr {$nring_top + 0.35}]
+    set widths {0.46 1.38 1.38 1.38 1.38 2.76}
+    set row_x [expr {-[tcl::mathop::+ {*}$widths] / 2.0}]
+    set x $row_x
+    foreach name {tapvpwrvgnd_1 buf_1 nand2_1 nand2_1 buf_1 buf_4} width $widths {
+        place_cell sky130_fd_sc_hd__$name $x $ys v
+        set x [expr {$x + $width}]
+    }
+    set row_end $x
+    rect nwell [expr {$row_x - 0.19}] [expr {$nring_top}] [expr {$row_end + 0.19}] [expr {$ys + 1.0}]
+    rect metal1 [expr {$vin_x - 0.25}] [expr {$ys - 0.24}] $row_x [expr {$ys + 0.24}]
+    stack13 $vin_x $ys
+    set ys_top [expr {$ys + 2.72}]
+    rect metal1 $row_end [expr {$ys_top - 0.24}] [expr {$vss_x + 0.25}] [expr {$ys_top + 0.24}]
+    stack13 $vss_x $ys_top
+    vwire metal3 $vin_x $bank_vin $ys 0.4
+    vwire metal3 $vss_x $ring_top_y $ys_top 0.4
+
+    # cell pins from the row start, in the flipped row
+    set pins {
+        outp 0.69 1.53 {}
+        sp 1.60 0.85 0.7
+        q 2.065 1.53 1.9
+        qb 2.525 1.53 1.3
+        sp 2.985 1.53 0.7
+        qb 3.445 1.53 1.3
+        q 3.905 1.87 1.9
+        sn 4.365 1.53 0.7
+        outn 4.83 1.53 {}
+        sn 5.74 0.85 0.7
+        q 6.215 1.53 1.9
+        DEC 7.595 1.53 {}
+    }
+    foreach {net x y track} $pins {
+        set x [expr {$row_x + $x}]
+        set y [expr {$ys + $y}]
+        centered viali $x $y 0.17 0.17
+        centered metal1 $x $y 0.23 0.32
+        if {$track ne ""} {
+            set track [expr {$ys + $track}]
+            vwire metal1 $x $y $track 0.23
+            via1 $x $track
+            lappend span($net) $x
+            set level($net) $track
+        }
+    }
+    foreach net {sp qb q sn} {
+        hwire metal2 $level($net) [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]
+    }
+    foreach net {outp outn} x [list [expr {$row_x + 0.69}] [expr {$row_x + 4.83}]] channel [list $y_poutp $y_poutn] {
+        set y [expr {$ys + 1.25}]
+        vwire metal1 $x $y [expr {$ys + 1.53}] 0.26
+        stack13 $x $y
+        via2 $x $channel
+        vwire metal3 $x $channel $y 0.34
+    }
+    set dec_x [expr {$row_x + 7.595}]
+    set dec_y [expr {$ys + 1.53}]
+    hwire metal1 $dec_y $dec_x [expr {$row_end + 0.6}] 0.23
+
+    # MIM CAPACITOR to the right of the P+ ring
+    set mim_x [expr {$ring_x + 1.0}]
+    set mim_y [expr {$mid - $cap_side / 2.0 - 0.2}]
+    lassign [mim_cap $mim_x $mim_y $cap_side] plate_x0 plate_y0 plate_x1 plate_y1
+    stack13 $vref_x $mid
+    via3 $vref_x $mid
+    hwire metal4 $mid $vref_x [expr {$plate_x0 + 1.0}] 0.6
+    set ring_right [expr {$ring_x - 0.17}]
+    set strap_y [expr {$mim_y + 2.0}]
+    strap $ring_right $strap_y
+    via2 $ring_right $strap_y
+    hwire metal3 $strap_y $ring_right [expr {$mim_x + 1.0}] 0.5
+
+    # PORTS
+    port_label CLK metal2 0 $y_clk
+    port_label VOUT metal2 [expr {$xl - 3.5}] $g2b
+    port_label VREF metal4 [expr {$ring_x + 0.5}] $mid
+    port_label DEC metal1 [expr {$row_end + 0.4}] $dec_y
+    port_label VIN metal3 $vin_x [expr {($y_rvin + $bank_vin) / 2.0}]
+    port_label VSS metal3 $vss_x [expr {($ring_top_y + $ys_top) / 2.0}]
+
+    select top cell
+    puts "comparator bounding box (um): [lmap v [box values] {expr {$v * 0.005}}]"
+    file delete -force $gds_path
+    gds write $gds_path
+    if {![file exists $gds_path]} {
+        error "no GDS was written"
+    }
+}
+
+if {[catch build message]} {
+    puts stderr "comparator layout failed: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
