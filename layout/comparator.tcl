@@ -487,14 +487,12 @@ proc build {} {
     hwire metal2 $bank_tail $tail_riser [lindex $rt 0]
     via1 [lindex $rt 0] $bank_tail
 
-    # clock switch gate and VSS tie
+    # clock switch gate
     lassign [pad $switch 0] mt_gate_x
     set clk_riser [expr {$mt_gate_x + 0.4}]
     via1 $mt_gate_x [expr {$yn - 0.5}]
     hwire metal2 [expr {$yn - 0.5}] $mt_gate_x $clk_riser 0.38
     via2 $clk_riser [expr {$yn - 0.5}]
-    lassign [slot $switch 1] x low high
-    rect locali $x [expr {($low + $high) / 2.0 - 0.17}] [expr {$ring_x - 0.17}] [expr {($low + $high) / 2.0 + 0.17}]
 
     # RESET PMOS
     set ring_top_inner [expr {$y_outn + 0.5}]
@@ -691,6 +689,23 @@ proc build {} {
     set dec_y [expr {$ys + 1.53}]
     hwire metal1 $dec_y $dec_x [expr {$row_end + 0.6}] 0.23
 
+    # CLOCK SWITCH RETURN
+    # The switch source reaches the VSS port on its own m2 and m3 and never
+    # touches the P+ ring. Its evaluation current through the ring's li moved
+    # the substrate ties unevenly, which gave an input offset at ss.
+    set star_y [expr {($ring_top_y + $ys_top) / 2.0}]
+    set return_x [expr {$vss_x + 0.9}]
+    lassign [slot $switch 1] source_x low high
+    set source_y [expr {($low + $high) / 2.0}]
+    foreach dy {-0.5 0 0.5} {
+        via1 $source_x [expr {$source_y + $dy}]
+    }
+    rect metal2 [expr {$source_x - 0.18}] [expr {$source_y - 0.68}] [expr {$return_x + 0.3}] [expr {$source_y + 0.68}]
+    foreach dy {-0.4 0.2} {
+        via2 $return_x [expr {$source_y + $dy}]
+    }
+    vwire metal3 $return_x [expr {$source_y - 0.68}] [expr {$star_y + 0.5}] 0.6
+
     # MIM CAPACITOR to the right of the P+ ring
     set mim_x [expr {$ring_x + 1.0}]
     set mim_y [expr {$mid - $cap_side / 2.0 - 0.2}]
@@ -698,11 +713,13 @@ proc build {} {
     stack13 $vref_x $mid
     via3 $vref_x $mid
     hwire metal4 $mid $vref_x [expr {$plate_x0 + 1.0}] 0.6
-    set ring_right [expr {$ring_x - 0.17}]
-    set strap_y [expr {$mim_y + 2.0}]
-    strap $ring_right $strap_y
-    via2 $ring_right $strap_y
-    hwire metal3 $strap_y $ring_right [expr {$mim_x + 1.0}] 0.5
+
+    # The bottom plate joins VSS only at the port label. On the ring it sat
+    # where the latch current returns, and the VREF filter then followed that
+    # bounce at every decision, which gave millivolts of offset.
+    set plate_top [expr {$mim_y + $cap_side + 0.4}]
+    rect metal3 [expr {$vss_x - 0.2}] [expr {$star_y - 0.5}] [expr {$mim_x + 2.0}] [expr {$star_y + 0.5}]
+    rect metal3 $mim_x [expr {$plate_top - 0.1}] [expr {$mim_x + 2.0}] [expr {$star_y + 0.5}]
 
     # PORTS
     port_label CLK metal2 0 $y_clk
@@ -710,7 +727,7 @@ proc build {} {
     port_label VREF metal4 [expr {$ring_x + 0.5}] $mid
     port_label DEC metal1 [expr {$row_end + 0.4}] $dec_y
     port_label VIN metal3 $vin_x [expr {($y_rvin + $bank_vin) / 2.0}]
-    port_label VSS metal3 $vss_x [expr {($ring_top_y + $ys_top) / 2.0}]
+    port_label VSS metal3 $vss_x $star_y
 
     select top cell
     puts "comparator bounding box (um): [lmap v [box values] {expr {$v * 0.005}}]"
