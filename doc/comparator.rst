@@ -148,6 +148,27 @@ bench moved VREF by 0.96 mV at tt and 1.06 mV at ff, about 0.85 fC for each edge
 30 um x 30 um capacitor (1.8 pF) brings that under 0.5 mV, half of the plan's 1 mV, and its
 10 kohm time constant of 18 ns is gone well before the next decision at 8 MHz.
 
+Layout
+------
+
+The generator (layout/comparator.tcl) places the preamplifier's pair in two rows of common
+centroid with shared sources, ``dA A s B dB B s A dA`` over ``dB B s A dA A s B dB``, so each
+device has four fingers and both centroids coincide. A dummy finger closes each end of each row.
+Its gate is tied to its own diffusion (pon in one row, pop in the other), so the device is
+shorted and LVS drops it. A dummy with its gate on VSS would stay in the extracted netlist and
+fail LVS. A P+ ring on VSS encloses the pair, the latch NMOS and the resistors, with a tap bar
+between the pair rows for the latch-up distance. An N-well ring on VIN encloses the PMOS. The
+kit cells sit in one row above the N-well ring, and the MIM lies to the right.
+
+The first layout had a systematic offset of -2.5 mV after RC extraction (tt, no mismatch), and
+the kickback bench moved VREF by 21 mV. Shorting only the VSS wiring resistors of the extracted
+netlist removed both. The filter capacitor's bottom plate was strapped to the P+ ring at the
+stretch of li where the clock switch returned its current, so VREF followed the ring's bounce
+at every decision while VOUT stayed stiff. The bottom plate and the clock switch's source now
+reach the VSS port on their own metal3 and meet at the port label (a star point). The nominal
+extracted offset is then +0.16 mV at tt, +0.04 mV at ss and +0.31 mV at ff. The regulator's
+VSS wire must therefore land on the comparator's VSS label, not further along its metal3.
+
 Results
 -------
 

@@ -17,7 +17,7 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 def run_bench(bench, tmp_path, dut=None, **params):
     """Run a bench deck on the ideal comparator and return the printed figures and the log."""
-    values = {"offset": 0, "sense": 1, "rdec": 10e3, "kick": 0, "cvref": 1e-12}
+    values = {"offset": 0, "sense": 1, "rdec": 10e3, "kick": 0, "cvref": 1e-12, "leak": 0}
     values.update(params)
     body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
     dut_text = IDEAL.read_text() if dut is None else dut
@@ -100,6 +100,20 @@ def test_kickback_against_charge_sharing(tmp_path, kick):
     step_mv = 1e3 * VDD * kick / (kick + cvref)
     drained = 0.5e-9 / (RREF * (kick + cvref))
     assert figures["kickback_mv"] == [pytest.approx(step_mv * (1 - drained), rel=0.05)], log
+
+
+# a leak shifts VREF by 0.5 mV, which adds to the kick on one edge and subtracts on the other,
+# so the larger excursion is taken whichever side it is on
+
+@pytest.mark.parametrize("leak", [50e-9, -50e-9])
+def test_kickback_takes_the_larger_side(tmp_path, leak):
+    figures, log = run_bench("kickback", tmp_path, kick=1e-15, leak=leak)
+    cvref = 1e-12
+    step_mv = 1e3 * VDD * 1e-15 / (1e-15 + cvref)
+    drained = 0.5e-9 / (RREF * (1e-15 + cvref))
+    shift_mv = 1e3 * abs(leak) * RREF
+    expected = step_mv * (1 - drained) + shift_mv
+    assert figures["kickback_mv"] == [pytest.approx(expected, rel=0.05)], log
 
 
 def test_kickback_needs_toggling_decisions(tmp_path):

@@ -1,7 +1,8 @@
 * Ideal clocked comparator for testing the benches: DEC takes the sign of VOUT - VREF - offset
 * at each rising clock edge, through an RC of rdec into the bench's DEC load. kick couples CLK
 * into VREF through a capacitor, and cvref filters VREF, so the kickback is known by hand.
-* The test sets the parameters offset, sense (1 or -1), rdec, kick and cvref.
+* leak is a current into VREF, which shifts it from 1.6 V through the bench's 10 kohm.
+* The test sets the parameters offset, sense (1 or -1), rdec, kick, cvref and leak.
 .subckt comparator CLK VOUT VREF DEC VIN VSS
 BERR err VSS V = {sense} * (V(VOUT) - V(VREF) - {offset})
 * the master tracks while CLK is below VIN/4 and the slave while CLK is above VIN/2, so the
@@ -16,6 +17,7 @@ BOUT out VSS V = V(slave) > 0 ? V(VIN) : 0
 RDEC out DEC {rdec}
 CVREF VREF VSS {cvref}
 CKICK CLK VREF {kick}
+ILEAK VSS VREF {leak}
 .model master_switch sw vt=1.35 vh=0 ron=1 roff=1e12
 .model slave_switch sw vt=0.9 vh=0 ron=1 roff=1e12
 .ends
