@@ -12,6 +12,9 @@ VCLK clk 0 pulse(0 {vdd} 50n 1n 1n 61.5n 125n)
 XDUT clk vout vref dec vin 0 comparator
 CDEC dec 0 300f
 
+* KLU factors the extracted RC network faster than the default solver, with the same result
+.option klu
+
 .control
 tran 0.05n 480n
 meas tran vsupply find v(vin) at=10n
