@@ -1,90 +1,0 @@
-* probe
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/lay2/build/netlist/comparator.spice
-.option seed=1
-.param vdd=1.8
-.control
-set skywaterpdk
-set num_threads=1
-.endc
-* VOUT is driven stiff and VREF through 10 kohm, as in the regulator. The offset is the
-* VOUT - VREF at which DEC flips, found by bisection over +-30 mV.
-
-VSUP vin 0 {vdd}
-VOUT vout 0 pwl(0 1.6 1u 1.6)
-VREF0 vref0 0 1.6
-RREF vref0 vref 10k
-VCLK clk 0 pulse(0 {vdd} 40n 1n 1n 49n 100n)
-XDUT clk vout vref dec vin 0 comparator
-CDEC dec 0 300f
-
-* A bisection step resolves microvolts, so the time step is held by a tight reltol rather
-* than by a small print step, which costs four times as much for the same answer.
-.option reltol=1e-5
-
-.control
-* Each decision is one transient: a conditioning decision at 40 ns, the input steps to the
-* trial value at 100 ns, the trial decision at 140 ns, and DEC is read at 185 ns.
-* Vectors made after a transient belong to its plot, so the search state is created here.
-let vcm = 1.6
-let span = 30e-3
-let lo = -span
-let hi = span
-let mid = 0
-let previous = 1
-let end_lo = 0
-let end_hi = 0
-let trial = 0
-let half = 0
-let step = 0
-let vpre = 0
-let vtry = 0
-
-* RANGE ENDS
-let vpre = vcm + span
-let vtry = vcm - span
-alter @vout[pwl] = [ 0 $&vpre 100n $&vpre 101n $&vtry ]
-tran 1n 190n
-meas tran dec_lo find v(dec) at=185n
-meas tran vsupply find v(vin) at=185n
-let half = vsupply / 2
-let end_lo = dec_lo
-let vpre = vcm - span
-let vtry = vcm + span
-alter @vout[pwl] = [ 0 $&vpre 100n $&vpre 101n $&vtry ]
-tran 1n 190n
-meas tran dec_hi find v(dec) at=185n
-let end_hi = dec_hi
-
-* BISECTION
-* every trial starts from a decision of the other sign than the last trial's
-if (end_lo < half) & (end_hi > half)
-  while step < 14
-    let mid = (lo + hi) / 2
-    if previous > 0.5
-      let vpre = vcm - span
-    else
-      let vpre = vcm + span
-    end
-    let vtry = vcm + mid
-    alter @vout[pwl] = [ 0 $&vpre 100n $&vpre 101n $&vtry ]
-    tran 1n 190n
-    meas tran dec_mid find v(dec) at=185n
-    let trial = dec_mid
-    if trial > half
-      let hi = mid
-      let previous = 1
-    else
-      let lo = mid
-      let previous = 0
-    end
-    let step = step + 1
-  end
-  let offset_mv = 1e3 * (lo + hi) / 2
-  print offset_mv
-else
-  echo "comp_offset: the range ends do not give opposite decisions, no value"
-end
-.endc
-.end
