@@ -17,7 +17,9 @@ CDEC dec 0 300f
 
 .control
 * Each decision is one transient: a conditioning decision at 40 ns, the input steps to the
-* trial value at 100 ns, the trial decision at 140 ns, and DEC is read at 185 ns.
+* trial value at 45 ns, the trial decision at 140 ns, and DEC is read at 185 ns. The step comes
+* right after the conditioning decision because the preamplifier needs about ten time constants
+* of 9 ns to settle a 30 mV step to a few microvolts. The latch has already decided by then.
 * Vectors made after a transient belong to its plot, so the search state is created here.
 let vcm = 1.6
 let span = 30e-3
@@ -36,7 +38,7 @@ let vtry = 0
 * RANGE ENDS
 let vpre = vcm + span
 let vtry = vcm - span
-alter @vout[pwl] = [ 0 $&vpre 100n $&vpre 101n $&vtry ]
+alter @vout[pwl] = [ 0 $&vpre 45n $&vpre 46n $&vtry ]
 tran 1n 190n
 meas tran dec_lo find v(dec) at=185n
 meas tran vsupply find v(vin) at=185n
@@ -44,7 +46,7 @@ let half = vsupply / 2
 let end_lo = dec_lo
 let vpre = vcm - span
 let vtry = vcm + span
-alter @vout[pwl] = [ 0 $&vpre 100n $&vpre 101n $&vtry ]
+alter @vout[pwl] = [ 0 $&vpre 45n $&vpre 46n $&vtry ]
 tran 1n 190n
 meas tran dec_hi find v(dec) at=185n
 let end_hi = dec_hi
@@ -60,7 +62,7 @@ if (end_lo < half) & (end_hi > half)
       let vpre = vcm + span
     end
     let vtry = vcm + mid
-    alter @vout[pwl] = [ 0 $&vpre 100n $&vpre 101n $&vtry ]
+    alter @vout[pwl] = [ 0 $&vpre 45n $&vpre 46n $&vtry ]
     tran 1n 190n
     meas tran dec_mid find v(dec) at=185n
     let trial = dec_mid

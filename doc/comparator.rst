@@ -98,7 +98,8 @@ The tail resistor sets the current from the common source at about 1.6 V - VGS =
   common mode;
 * W/L of 1.5 a side gives an inversion coefficient near 2, gm about 22 uS and a gain of about
   4.4 (the operating-point simulation gives 5.3 at tt, 5.2 at ss and 5.5 at ff);
-* the output time constant is about 200 kohm x 15 fF = 3 ns, well inside the half period.
+* the output time constant is about 200 kohm x 15 fF = 3 ns in the schematic, and the layout's
+  wiring raises it to about 9 ns, still well inside the half period.
 
 Offset
 ------
@@ -169,10 +170,55 @@ reach the VSS port on their own metal3 and meet at the port label (a star point)
 extracted offset is then +0.16 mV at tt, +0.04 mV at ss and +0.31 mV at ff. The regulator's
 VSS wire must therefore land on the comparator's VSS label, not further along its metal3.
 
+The kit cells sit in a mirrored row (buf_1, nand2_1, tap, buf_4, nand2_1, buf_1), so each
+latch output reaches its own buffer and NAND over a short link and no state net crosses a
+buffer input. A VIN shield on metal2 runs between CLK and the latch outputs. The largest
+coupling into a latch output is now 0.2 fF (CLK), equal on both sides within 0.02 fF. DEC
+leaves the middle of the row on metal3.
+
+The wiring on the preamplifier's outputs (about 16 fF a side) doubles their time constant to
+about 9 ns. The offset bench therefore steps its input right after the conditioning decision,
+95 ns before the trial. With the step 40 ns before the trial, the threshold moved by 0.8 mV
+towards the conditioning decision. The decision bench and the regulator change the input at
+the falling edge, 62 ns before the next decision, which leaves about 0.03 mV of a 30 mV step.
+
 Results
 -------
 
-.. list-table:: Schematic, signoff sim --schematic, 2026-12-23
+.. list-table:: Extracted (RC), signoff run signoff/dldo.toml, 2026-12-23 06:03 (spec/table.md)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - offset sigma, 40 samples (mV)
+     - 2.11
+     - 2.09
+     - 2.10
+     - 4
+   * - mean offset of the 40 samples (mV)
+     - -0.58
+     - -0.62
+     - -0.46
+     -
+   * - decision time at +2 mV / -2 mV (ns)
+     - 1.45 / 1.27
+     - 1.75 / 1.54
+     - 1.27 / 1.06
+     - 40
+   * - kickback (mV)
+     - 0.75
+     - 0.74
+     - 0.76
+     - 2 (stretch)
+
+The mean offset is taken from the 40 per-sample values in each corner's run logs. The area of
+the cell is 3,370 um2, and its wiring adds 193 fF.
+
+.. list-table:: Schematic, signoff sim --schematic, 2026-12-23, before the offset bench's
+   input step moved
    :header-rows: 1
 
    * - figure
@@ -195,3 +241,6 @@ Results
      - 0.38
      - 0.44
      - 2 (stretch)
+
+The half-width fault was run on the schematic with the search widened to +-80 mV: its offset
+was 39.9 mV at tt, 44.4 mV at ss and 35.0 mV at ff.

@@ -121,3 +121,37 @@ Cases of the second review
        mismatch run of span on fmin, fmax and the 20 mV point.
      - Pending ``measolve:cell:error_amp``, ``measolve:sizing:error_amp`` and
        ``measolve:bench:span_mismatch``.
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - P1
+     - The first comparator layout, extracted with RC, had a systematic offset of -2.5 mV at tt
+       and the kickback bench moved VREF by 21 mV, so both 2 mV decisions could not hold. The
+       VREF filter's bottom plate shared the P+ ring with the clock switch's return current.
+     - high
+     - The filter plate and the clock switch's source reach the VSS port on their own metal3
+       and meet at the port label.
+     - comp_decision and kickback in every sign-off run (doc/comparator.rst).
+   * - P2
+     - The extracted comparator seemed to remember its previous decision: at tt the threshold
+       was -0.65 mV after a high decision and +0.17 mV after a low one, and the offset bench's
+       bisection settled inside that band at quantised values. The cause was the bench. The
+       wiring on the preamplifier's outputs doubles their time constant to about 9 ns, and the
+       trial came 40 ns after the 30 mV step from the conditioning input.
+     - medium
+     - The offset bench now steps the input right after the conditioning decision, 95 ns before
+       the trial. The memory is then 0.17, 0.15 and 0.09 mV at tt, ss and ff. The routing of
+       the latch outputs, the SR latch and CLK was also made symmetric, which cut the largest
+       couplings into the latch outputs from 0.64 fF to 0.2 fF.
+     - test_offset_after_slow_settling (an ideal comparator with a 9 ns input time constant)
+       and comp_offset in every sign-off run.

@@ -487,13 +487,6 @@ proc build {} {
     hwire metal2 $bank_tail $tail_riser [lindex $rt 0]
     via1 [lindex $rt 0] $bank_tail
 
-    # clock switch gate
-    lassign [pad $switch 0] mt_gate_x
-    set clk_riser [expr {$mt_gate_x + 0.4}]
-    via1 $mt_gate_x [expr {$yn - 0.5}]
-    hwire metal2 [expr {$yn - 0.5}] $mt_gate_x $clk_riser 0.38
-    via2 $clk_riser [expr {$yn - 0.5}]
-
     # RESET PMOS
     set ring_top_inner [expr {$y_outn + 0.5}]
     set ring_top [expr {$ring_top_inner + 0.34}]
@@ -506,7 +499,7 @@ proc build {} {
     set reset_left [mos_row p [expr {-$reset_inner - $group_width}] $yp bottom [list $reset_gate $reset_gate] 0.75 0.75]
     set reset_right [mos_row p $reset_inner $yp bottom [list $reset_gate $reset_gate] 0.75 0.75]
 
-    set y_clk [expr {$ypt + 0.9}]
+    set y_clk [lindex [pad $reset_left 0] 1]
     set y_poutp [expr {$ypt + 1.5}]
     set y_poutn [expr {$ypt + 2.1}]
 
@@ -555,16 +548,26 @@ proc build {} {
     hwire metal2 $y_outn [lindex [pad $nlatch 0] 0] $right_outn_x
 
     # P CHANNEL
+    # CLK comes down to the switch outside the reset row, clear of the outn
+    # strip. The riser and its jog are copied on the left, where they end
+    # unconnected, so that outp and pon see the same clock wiring as outn and pop.
     foreach row [list $reset_left $reset_right] {
         foreach index {0 1} {
             lassign [pad $row $index] x y
-            vwire metal1 $x $y $y_clk 0.23
-            via1 $x $y_clk
+            via1 $x $y
         }
     }
-    hwire metal2 $y_clk [lindex [pad $reset_left 0] 0] $clk_riser
-    via2 $clk_riser $y_clk
-    vwire metal3 $clk_riser [expr {$yn - 0.5}] $y_clk 0.34
+    set clk_riser [expr {[lindex $reset_right 3] + 0.35}]
+    lassign [pad $switch 0] mt_gate_x mt_gate_y
+    via1 $mt_gate_x $mt_gate_y
+    hwire metal2 $y_clk [expr {-$clk_riser}] $clk_riser
+    foreach side {-1 1} {
+        set x [expr {$side * $clk_riser}]
+        via2 $x $y_clk
+        via2 $x $mt_gate_y
+        vwire metal3 $x $mt_gate_y $y_clk 0.34
+        hwire metal2 $mt_gate_y $x [expr {$side * $mt_gate_x}]
+    }
 
     foreach index {0 2} y [list $y_poutp $y_poutn] {
         lassign [slot $platch $index] x low high
@@ -615,6 +618,12 @@ proc build {} {
         strap $nring_side $y
         via2 $vin_x $y
     }
+    # VIN shield between CLK and the outp channel, which lies nearer the clock
+    # than the outn channel does
+    set y_shield [expr {($y_clk + $y_poutp) / 2.0}]
+    hwire metal2 $y_shield [expr {-$nring_side}] $nring_side
+    strap [expr {-$nring_side}] $y_shield
+    strap $nring_side $y_shield
     hwire metal2 $bank_vin [expr {min($vin_x, [lindex $ra end])}] [lindex $rb end]
     via1 [lindex $ra end] $bank_vin
     via1 [lindex $rb end] $bank_vin
@@ -629,12 +638,17 @@ proc build {} {
     via2 $vss_x $ring_top_y
 
     # STANDARD CELLS, flipped so that VPWR faces the N-well ring
+    # The outn buffer and its NAND are mirror images of the outp pair at the
+    # other end of the row, and the tap and buf_4 sit between them. Each NAND
+    # turns its A input to its buffer and its B input to the middle, so no
+    # state net crosses a buffer input, and q and qb lie as close to outp as
+    # to outn.
     set ys [expr {$nring_top + 0.35}]
-    set widths {0.46 1.38 1.38 1.38 1.38 2.76}
-    set row_x [expr {-[tcl::mathop::+ {*}$widths] / 2.0}]
+    set cells {buf_1 1.38 v nand2_1 1.38 180 tapvpwrvgnd_1 0.46 v buf_4 2.76 v nand2_1 1.38 v buf_1 1.38 180}
+    set row_x [expr {-[tcl::mathop::+ {*}[lmap {name width orientation} $cells {set width}]] / 2.0}]
     set x $row_x
-    foreach name {tapvpwrvgnd_1 buf_1 nand2_1 nand2_1 buf_1 buf_4} width $widths {
-        place_cell sky130_fd_sc_hd__$name $x $ys v
+    foreach {name width orientation} $cells {
+        place_cell sky130_fd_sc_hd__$name $x $ys $orientation
         set x [expr {$x + $width}]
     }
     set row_end $x
@@ -649,18 +663,18 @@ proc build {} {
 
     # cell pins from the row start, in the flipped row
     set pins {
-        outp 0.69 1.53 {}
-        sp 1.60 0.85 0.7
-        q 2.065 1.53 1.9
-        qb 2.525 1.53 1.3
-        sp 2.985 1.53 0.7
-        qb 3.445 1.53 1.3
-        q 3.905 1.87 1.9
-        sn 4.365 1.53 0.7
-        outn 4.83 1.53 {}
-        sn 5.74 0.85 0.7
-        q 6.215 1.53 1.9
-        DEC 7.595 1.53 {}
+        outp 0.23 1.53 {}
+        sp 1.14 0.85 0.7
+        sp 1.615 1.53 0.7
+        qb 2.075 1.53 1.3
+        q 2.535 1.53 1.9
+        q 3.455 1.53 1.9
+        DEC 4.835 1.53 0.7
+        qb 6.205 1.53 1.3
+        q 6.665 1.87 1.9
+        sn 7.125 1.53 0.7
+        sn 7.6 0.85 0.7
+        outn 8.51 1.53 {}
     }
     foreach {net x y track} $pins {
         set x [expr {$row_x + $x}]
@@ -670,24 +684,28 @@ proc build {} {
         if {$track ne ""} {
             set track [expr {$ys + $track}]
             vwire metal1 $x $y $track 0.23
-            via1 $x $track
+            if {$net ni {sp sn}} {
+                via1 $x $track
+            }
             lappend span($net) $x
             set level($net) $track
         }
     }
-    foreach net {sp qb q sn} {
-        hwire metal2 $level($net) [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]
+    foreach net {sp sn qb q} layer {metal1 metal1 metal2 metal2} width {0.23 0.23 0.38 0.38} {
+        hwire $layer $level($net) [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)] $width
     }
-    foreach net {outp outn} x [list [expr {$row_x + 0.69}] [expr {$row_x + 4.83}]] channel [list $y_poutp $y_poutn] {
+    foreach net {outp outn} x [list [expr {$row_x + 0.23}] [expr {$row_x + 8.51}]] channel [list $y_poutp $y_poutn] {
         set y [expr {$ys + 1.25}]
         vwire metal1 $x $y [expr {$ys + 1.53}] 0.26
         stack13 $x $y
         via2 $x $channel
         vwire metal3 $x $channel $y 0.34
     }
-    set dec_x [expr {$row_x + 7.595}]
-    set dec_y [expr {$ys + 1.53}]
-    hwire metal1 $dec_y $dec_x [expr {$row_end + 0.6}] 0.23
+    # DEC leaves the middle of the row on m3, over the q and qb tracks
+    set dec_x [expr {$row_x + 4.835}]
+    set dec_y [expr {$ys_top + 0.2}]
+    via2 $dec_x $level(DEC)
+    vwire metal3 $dec_x $level(DEC) $dec_y 0.34
 
     # CLOCK SWITCH RETURN
     # The switch source reaches the VSS port on its own m2 and m3 and never
@@ -725,7 +743,7 @@ proc build {} {
     port_label CLK metal2 0 $y_clk
     port_label VOUT metal2 [expr {$xl - 3.5}] $g2b
     port_label VREF metal4 [expr {$ring_x + 0.5}] $mid
-    port_label DEC metal1 [expr {$row_end + 0.4}] $dec_y
+    port_label DEC metal3 $dec_x $dec_y
     port_label VIN metal3 $vin_x [expr {($y_rvin + $bank_vin) / 2.0}]
     port_label VSS metal3 $vss_x $star_y
 

@@ -17,7 +17,7 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 def run_bench(bench, tmp_path, dut=None, **params):
     """Run a bench deck on the ideal comparator and return the printed figures and the log."""
-    values = {"offset": 0, "sense": 1, "rdec": 10e3, "kick": 0, "cvref": 1e-12, "leak": 0}
+    values = {"offset": 0, "sense": 1, "rdec": 10e3, "kick": 0, "cvref": 1e-12, "leak": 0, "tau": 1e-12}
     values.update(params)
     body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
     dut_text = IDEAL.read_text() if dut is None else dut
@@ -40,6 +40,15 @@ def run_bench(bench, tmp_path, dut=None, **params):
 @pytest.mark.parametrize("offset_mv", [5.0, -12.0, 29.0, -29.0])
 def test_offset_found(tmp_path, offset_mv):
     figures, log = run_bench("comp_offset", tmp_path, offset=offset_mv * 1e-3)
+    assert figures["offset_mv"] == [pytest.approx(offset_mv, abs=0.01)], log
+
+
+# The extracted preamplifier settles with about 9 ns. A trial 40 ns after a 30 mV step would
+# still see 0.3 mV of the step, in the direction of the conditioning decision.
+
+@pytest.mark.parametrize("offset_mv", [4.3, -3.1])
+def test_offset_after_slow_settling(tmp_path, offset_mv):
+    figures, log = run_bench("comp_offset", tmp_path, offset=offset_mv * 1e-3, tau=9e-9)
     assert figures["offset_mv"] == [pytest.approx(offset_mv, abs=0.01)], log
 
 

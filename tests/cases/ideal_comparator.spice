@@ -1,13 +1,17 @@
 * Ideal clocked comparator for testing the benches: DEC takes the sign of VOUT - VREF - offset
 * at each rising clock edge, through an RC of rdec into the bench's DEC load. kick couples CLK
 * into VREF through a capacitor, and cvref filters VREF, so the kickback is known by hand.
-* leak is a current into VREF, which shifts it from 1.6 V through the bench's 10 kohm.
-* The test sets the parameters offset, sense (1 or -1), rdec, kick, cvref and leak.
+* leak is a current into VREF, which shifts it from 1.6 V through the bench's 10 kohm. tau is
+* the settling time constant of the input, like the preamplifier's.
+* The test sets the parameters offset, sense (1 or -1), rdec, kick, cvref, leak and tau.
 .subckt comparator CLK VOUT VREF DEC VIN VSS
 BERR err VSS V = {sense} * (V(VOUT) - V(VREF) - {offset})
 * the master tracks while CLK is below VIN/4 and the slave while CLK is above VIN/2, so the
 * two never conduct together and the decision falls on the clock's VIN/2 crossing
-SMASTER err master CLKB VSS master_switch
+RSETTLE err settled 1k
+CSETTLE settled VSS {tau / 1k}
+BSETTLED tracked VSS V = V(settled)
+SMASTER tracked master CLKB VSS master_switch
 CMASTER master VSS 1p
 BBUFFER held VSS V = V(master)
 SSLAVE held slave CLK VSS slave_switch
