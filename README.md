@@ -22,8 +22,8 @@ KLayout, ngspice and `signoff`. `signoff` is the project's sign-off command. Onl
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open list,
 signoff/pending, which CI prints in full.
 
-Python 3.11 with numpy, scipy, pandas, klayout and pytest, pinned in pyproject.toml
-(`pip install -e '.[test]'`).
+Python 3.11 with klayout and pytest, pinned in pyproject.toml (`pip install -e '.[test]'`).
+The sizing tool will add numpy, scipy and pandas when its modules import them.
 
 ## Layout of the repository
 
