@@ -19,6 +19,7 @@ netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
 	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x \
 	    -o build/netlist -N $*.spice $< || { rm -f $@; exit 1; }
 	@test -s $@
@@ -29,6 +30,7 @@ layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds build/mag
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/mag/$*.log 2>&1 || \
 	    { tail -20 build/mag/$*.log; exit 1; }
 	@test -s $@
