@@ -74,9 +74,9 @@ Circuit
 The first schematic had the StrongARM's input pair on the pins. When the tail turns on, the
 common source of the pair falls by about 1.1 V and the gate charge of the pair is pulled from
 both inputs. VOUT is stiff, so the charge comes out of the VREF filter alone. With a 1.8 pF
-filter VREF fell 17 mV at each clock edge, and every decision at +-2 mV and at +-20 mV came out
-the same way. A replica device clocked against the kick cancelled the net charge but not its
-timing within the 1 ns edge. The comparator therefore has a static preamplifier in front of the
+filter VREF fell 17 mV at each clock edge, and the decisions at +2 mV and -2 mV came out the
+same way. A replica device clocked against the kick cancelled the net charge but not its timing
+within the 1 ns edge, and with it the decisions at +20 mV and -20 mV still came out the same. The comparator therefore has a static preamplifier in front of the
 latch. The latch now kicks the preamplifier's two equal load resistors, which is common mode, and
 VREF sees only the preamplifier's gate and overlap capacitance.
 

@@ -48,8 +48,8 @@ Findings of the plan's design review
        millivolts during the decision, and 2 mV decisions go the wrong way.
      - high
      - Confirmed on the first schematic, a StrongARM with its input pair on the pins: VREF fell
-       17 mV at each clock edge with a 1.8 pF filter capacitor, and every decision at +-2 mV and
-       at +-20 mV came out the same. The comparator now has a static preamplifier (3.2 uA) in
+       17 mV at each clock edge with a 1.8 pF filter capacitor, and the decisions at +2 mV and
+       -2 mV came out the same. The comparator now has a static preamplifier (3.2 uA) in
        front of the latch, so the latch kicks the preamplifier's equal load resistors in common
        mode, and a 30 um x 30 um cap_mim_m3_1 filters VREF. The offset and decision benches drive
        the inputs as in the regulator.
