@@ -17,11 +17,6 @@ set load_segments 4                  ;# XRA, XRB
 set tail_segments 5                  ;# XRT
 set cap_side 30.0                    ;# XC1
 
-# Signoff's LVS drops a dummy only when its drain, gate and source share a
-# net, so the dummy gates are tied to their own diffusion. With VSS gates the
-# four dummies stay in the extracted netlist and LVS fails.
-set dummy_gate diffusion             ;# or VSS
-
 set gds_path build/gds/comparator.gds
 
 # DRAWING PRIMITIVES
@@ -54,23 +49,16 @@ proc mcon {x y} {
     centered metal1 $x $y 0.26 0.32
 }
 
-proc via1 {x y} {
-    centered via1 $x $y 0.26 0.26
-    centered metal1 $x $y 0.36 0.36
-    centered metal2 $x $y 0.36 0.36
+# a square cut with its landing pads on the layers below and above
+proc cut {layer below above size pad x y} {
+    centered $layer $x $y $size $size
+    centered $below $x $y $pad $pad
+    centered $above $x $y $pad $pad
 }
 
-proc via2 {x y} {
-    centered via2 $x $y 0.28 0.28
-    centered metal2 $x $y 0.38 0.38
-    centered metal3 $x $y 0.38 0.38
-}
-
-proc via3 {x y} {
-    centered via3 $x $y 0.32 0.32
-    centered metal3 $x $y 0.5 0.5
-    centered metal4 $x $y 0.5 0.5
-}
+proc via1 {x y} { cut via1 metal1 metal2 0.26 0.36 $x $y }
+proc via2 {x y} { cut via2 metal2 metal3 0.28 0.38 $x $y }
+proc via3 {x y} { cut via3 metal3 metal4 0.32 0.5 $x $y }
 
 # m1 up to m3 at one point
 proc stack13 {x y} {
@@ -304,7 +292,7 @@ proc build {} {
     global pair_length vout_finger_width vref_finger_width tail_length tail_width \
         input_length input_width nlatch_length nlatch_width platch_length platch_width \
         reset_length reset_width segment_length load_segments tail_segments cap_side \
-        dummy_gate gds_path
+        gds_path
 
     file mkdir [file dirname $gds_path]
     load comparator -force
@@ -421,21 +409,17 @@ proc build {} {
     vwire metal1 $vref_x $g1b $g2t
 
     # dummy gates
+    # Signoff's LVS drops a dummy only when its drain, gate and source share a
+    # net, so each dummy gate is tied to its own diffusion. With VSS gates the
+    # four dummies stay in the extracted netlist and LVS fails.
     foreach row [list $upper $upper $lower $lower] index {0 5 0 5} outer {0 6 0 6} direction {1 1 -1 -1} {
         lassign [pad $row $index] x y
         set half [expr {($pair_length - 0.3 + 0.16) / 2.0}]
         set side [expr {$index == 0 ? -1 : 1}]
-        if {$dummy_gate eq "VSS"} {
-            set near [expr {$y + $direction * 0.17}]
-            set far [expr {$y + $direction * 0.345}]
-            rect locali [expr {$x - $half}] [expr {$y - $direction * 0.085}] [expr {$x + $half}] $far
-            rect locali [expr {$side * ($ring_x - 0.17)}] $near $x $far
-        } else {
-            lassign [slot $row $outer] strip_x low high
-            set edge [expr {$direction > 0 ? $high : $low}]
-            rect locali [expr {$strip_x + $side * 0.085}] [expr {$edge - $direction * 0.1}] \
-                [expr {$x + $side * ($half - 0.3)}] [expr {$y + $direction * 0.085}]
-        }
+        lassign [slot $row $outer] strip_x low high
+        set edge [expr {$direction > 0 ? $high : $low}]
+        rect locali [expr {$strip_x + $side * 0.085}] [expr {$edge - $direction * 0.1}] \
+            [expr {$x + $side * ($half - 0.3)}] [expr {$y + $direction * 0.085}]
     }
 
     # LATCH NMOS

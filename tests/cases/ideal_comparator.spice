@@ -6,11 +6,11 @@
 * The test sets the parameters offset, sense (1 or -1), rdec, kick, cvref, leak and tau.
 .subckt comparator CLK VOUT VREF DEC VIN VSS
 BERR err VSS V = {sense} * (V(VOUT) - V(VREF) - {offset})
-* the master tracks while CLK is below VIN/4 and the slave while CLK is above VIN/2, so the
-* two never conduct together and the decision falls on the clock's VIN/2 crossing
 RSETTLE err settled 1k
 CSETTLE settled VSS {tau / 1k}
 BSETTLED tracked VSS V = V(settled)
+* the master tracks while CLK is below VIN/4 and the slave while CLK is above VIN/2, so the
+* two never conduct together and the decision falls on the clock's VIN/2 crossing
 SMASTER tracked master CLKB VSS master_switch
 CMASTER master VSS 1p
 BBUFFER held VSS V = V(master)
