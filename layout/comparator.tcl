@@ -337,22 +337,23 @@ proc build {} {
     set g2t [expr {$g1t + 0.6}]
     set t1 [expr {$y1 - 0.45}]
     set t2 [expr {$y1 - 1.05}]
-    set t3 [expr {$y1 - 1.65}]
     set t1b [expr {$y2 + 0.45}]
     set t2b [expr {$y2 + 1.05}]
     set t3b [expr {$y2 + 1.65}]
 
+    # Each row ends in source strips, so the dummies are shorted on ptail and
+    # their capacitance stays off the preamplifier's outputs.
     set A [list $L $vout_finger_width top]
     set B [list $L $vref_finger_width top]
-    set upper [mos_row n $xl $y1 bottom [list [list $L $vout_finger_width tie] $A $B $B $A [list $L $vout_finger_width tie]] 0.45 0.31]
+    set upper [mos_row n $xl $y1 bottom [list [list $L $vout_finger_width tie] $A $A $B $B [list $L $vref_finger_width tie]] 0.45 0.31]
     set A [list $L $vout_finger_width bottom]
     set B [list $L $vref_finger_width bottom]
-    set lower [mos_row n $xl $y2 top [list [list $L $vref_finger_width tie] $B $A $A $B [list $L $vref_finger_width tie]] 0.45 0.31]
+    set lower [mos_row n $xl $y2 top [list [list $L $vref_finger_width tie] $B $B $A $A [list $L $vout_finger_width tie]] 0.45 0.31]
 
     # drain and source strips to their tracks
-    set upper_nets {pon pon ptail pop ptail pon pon}
-    set lower_nets {pop pop ptail pon ptail pop pop}
-    array set upper_track [list pon $t1 ptail $t2 pop $t3]
+    set upper_nets {ptail ptail pon ptail pop ptail ptail}
+    set lower_nets {ptail ptail pop ptail pon ptail ptail}
+    array set upper_track [list pon $t1 ptail $t2 pop $t1]
     array set lower_track [list pop $t1b ptail $t2b pon $t3b]
     foreach net $upper_nets strip [lindex $upper 0] {
         lassign $strip x low high
@@ -366,30 +367,31 @@ proc build {} {
         vwire metal1 $x $low [expr {$y + 0.18}] 0.23
         via1 $x $y
     }
-    set last_x [slot_x $upper 6]
-    set first_x [slot_x $upper 0]
-    set centre_x [slot_x $upper 3]
-    hwire metal2 $t1 [expr {$xl - 1.2}] $last_x
+    set pon_upper_x [slot_x $upper 2]
+    set pop_upper_x [slot_x $upper 4]
+    set pop_lower_x [slot_x $lower 2]
+    set pon_lower_x [slot_x $lower 4]
+    hwire metal2 $t1 [expr {$xl - 1.2}] $pon_upper_x
+    hwire metal2 $t1 $pop_upper_x [expr {$xr + 1.2}]
     hwire metal2 $t2 [expr {$xl - 0.6}] [expr {$xr + 0.6}]
-    hwire metal2 $t3 $centre_x [expr {$xr + 1.2}]
-    hwire metal2 $t1b $first_x [expr {$xr + 1.2}]
+    hwire metal2 $t1b $pop_lower_x [expr {$xr + 1.2}]
     hwire metal2 $t2b [expr {$xl - 0.6}] [expr {$xr + 0.6}]
-    hwire metal2 $t3b [expr {$xl - 1.2}] $centre_x
+    hwire metal2 $t3b [expr {$xl - 1.2}] $pon_lower_x
     foreach {x ya yb} [list [expr {$xl - 1.2}] $t3b $t1 [expr {$xl - 0.6}] $t2b $t2 \
-                           [expr {$xr + 0.6}] $t2b $t2 [expr {$xr + 1.2}] $t1b $t3] {
+                           [expr {$xr + 0.6}] $t2b $t2 [expr {$xr + 1.2}] $t1b $t1] {
         via1 $x $ya
         via1 $x $yb
         vwire metal1 $x $ya $yb
     }
 
     # gate tracks, VOUT inner in row 1 and outer in row 2
-    foreach index {1 2 3 4} net {VOUT VREF VREF VOUT} {
+    foreach index {1 2 3 4} net {VOUT VOUT VREF VREF} {
         lassign [pad $upper $index] x y
         set track [expr {$net eq "VOUT" ? $g1t : $g2t}]
         vwire metal1 $x $y $track
         via1 $x $track
     }
-    foreach index {1 2 3 4} net {VREF VOUT VOUT VREF} {
+    foreach index {1 2 3 4} net {VREF VREF VOUT VOUT} {
         lassign [pad $lower $index] x y
         set track [expr {$net eq "VREF" ? $g1b : $g2b}]
         vwire metal1 $x $track $y
@@ -397,10 +399,10 @@ proc build {} {
     }
     set vout_x [expr {$xl - 2.4}]
     set vref_x [expr {$xr + 2.4}]
-    hwire metal2 $g1t $vout_x [lindex [pad $upper 4] 0]
-    hwire metal2 $g2t [lindex [pad $upper 2] 0] $vref_x
+    hwire metal2 $g1t $vout_x [lindex [pad $upper 2] 0]
+    hwire metal2 $g2t [lindex [pad $upper 3] 0] $vref_x
     hwire metal2 $g1b [lindex [pad $lower 1] 0] $vref_x
-    hwire metal2 $g2b [expr {$xl - 3.6}] [lindex [pad $lower 3] 0]
+    hwire metal2 $g2b [expr {$xl - 3.6}] [lindex [pad $lower 4] 0]
     via1 $vout_x $g1t
     via1 $vout_x $g2b
     vwire metal1 $vout_x $g2b $g1t
