@@ -17,7 +17,8 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 def run_bench(bench, tmp_path, dut=None, **params):
     """Run a bench deck on the ideal comparator and return the printed figures and the log."""
-    values = {"offset": 0, "sense": 1, "rdec": 10e3, "kick": 0, "cvref": 1e-12, "leak": 0, "tau": 1e-12}
+    values = {"offset": 0, "sense": 1, "rdec": 10e3, "kick": 0, "cvref": 1e-12, "leak": 0, "tau": 1e-12,
+              "droop": 0}
     values.update(params)
     body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
     dut_text = IDEAL.read_text() if dut is None else dut
@@ -65,6 +66,17 @@ def test_offset_swapped_sense_prints_no_value(tmp_path):
     assert "no value" in log
 
 
+# A slow input stage leaves part of the conditioning step at the trial. The bisection still
+# converges, but with a time constant of 30 ns the residual turns a decision 2 mV from the
+# offset the wrong way, and with 25 ns it does not.
+
+@pytest.mark.parametrize("tau_ns, passes", [(25.0, True), (30.0, False)])
+def test_offset_needs_right_decisions_at_2mv(tmp_path, tau_ns, passes):
+    figures, log = run_bench("comp_offset", tmp_path, offset=1e-3, tau=tau_ns * 1e-9)
+    assert ("offset_mv" in figures) is passes, log
+    assert ("2 mV from the offset" in log) is not passes
+
+
 def test_offset_missing_comparator_fails(tmp_path):
     figures, log = run_bench("comp_offset", tmp_path, dut="* no comparator here\n")
     assert "offset_mv" not in figures
@@ -77,13 +89,14 @@ def test_offset_garbled_comparator_fails(tmp_path):
 
 
 # COMP_DECISION
-# DEC rises through rdec into the 300 fF load: half swing after ln(2) rdec CDEC
+# DEC rises through rdec into the 300 fF load: half swing after ln(2) rdec CDEC. Both clock
+# rates print both signs.
 
 @pytest.mark.parametrize("rdec", [10e3, 20e3])
 def test_decision_time_against_rc(tmp_path, rdec):
     figures, log = run_bench("comp_decision", tmp_path, rdec=rdec)
     expected_ns = 1e9 * math.log(2) * rdec * CDEC
-    assert figures["t_decide_ns"] == [pytest.approx(expected_ns, rel=0.03)] * 2, log
+    assert figures["t_decide_ns"] == [pytest.approx(expected_ns, rel=0.03)] * 4, log
 
 
 @pytest.mark.parametrize("offset_mv", [3.0, -3.0])
@@ -93,9 +106,46 @@ def test_decision_wrong_way_gives_no_time(tmp_path, offset_mv):
     assert "no value" in log
 
 
+@pytest.mark.parametrize("offset_mv, passes", [(1.9, True), (-1.9, True), (2.1, False), (-2.1, False)])
+def test_decision_at_the_overdrive_limit(tmp_path, offset_mv, passes):
+    figures, log = run_bench("comp_decision", tmp_path, offset=offset_mv * 1e-3)
+    assert ("t_decide_ns" in figures) is passes, log
+
+
+# The held decision of +-2 mV drifts by droop / 1 fF: 10 pA lose it within the 1 us low phase
+# at 0.5 MHz but not within the 8 MHz period, and 1 pA keeps it. Either sign of the droop
+# loses the decision of the other sign.
+
+@pytest.mark.parametrize("droop, passes", [(10e-12, False), (-10e-12, False), (1e-12, True), (-1e-12, True)])
+def test_decision_held_through_half_megahertz(tmp_path, droop, passes):
+    figures, log = run_bench("comp_decision", tmp_path, droop=droop)
+    assert ("t_decide_ns" in figures) is passes, log
+    assert ("0.5 MHz" in log) is not passes
+
+
+# A first-order input stage follows a ramp tau behind it, whatever the offset, and the ideal
+# comparator samples as CLK passes VIN/4, 0.25 ns before the VIN/2 crossing. The searches
+# resolve the lag to about 0.12 ns (fast ramp) and 0.18 ns (slow ramp).
+
+@pytest.mark.parametrize("tau_ns, offset_mv", [(3.0, 0.0), (6.0, 0.0), (6.0, 2.0), (6.0, -2.0)])
+def test_input_lag_against_time_constant(tmp_path, tau_ns, offset_mv):
+    figures, log = run_bench("comp_decision", tmp_path, tau=tau_ns * 1e-9, offset=offset_mv * 1e-3)
+    assert figures["lag_fast_ns"] == [pytest.approx(tau_ns + 0.25, abs=0.15)], log
+    assert figures["lag_slow_ns"] == [pytest.approx(tau_ns + 0.25, abs=0.2)], log
+
+
+# With 40 ns the fast ramp has moved the input more than the 30 mV search before the edge
+
+def test_input_lag_past_the_search_prints_no_lag(tmp_path):
+    figures, log = run_bench("comp_decision", tmp_path, tau=40e-9)
+    assert "lag_fast_ns" not in figures
+    assert "no lag" in log
+
+
 def test_decision_missing_comparator_fails(tmp_path):
     figures, log = run_bench("comp_decision", tmp_path, dut="* no comparator here\n")
     assert "t_decide_ns" not in figures
+    assert "lag_fast_ns" not in figures
 
 
 # KICKBACK
@@ -129,3 +179,14 @@ def test_kickback_needs_toggling_decisions(tmp_path):
     figures, log = run_bench("kickback", tmp_path, kick=1e-15, offset=10e-3)
     assert "kickback_mv" not in figures
     assert "no value" in log
+
+
+def test_kickback_missing_comparator_fails(tmp_path):
+    figures, log = run_bench("kickback", tmp_path, dut="* no comparator here\n")
+    assert "kickback_mv" not in figures
+
+
+def test_kickback_garbled_comparator_fails(tmp_path):
+    garbled = IDEAL.read_text().replace("CKICK CLK VREF {kick}", "CKICK CLK VREF {kick")
+    figures, log = run_bench("kickback", tmp_path, dut=garbled, kick=1e-15)
+    assert "kickback_mv" not in figures

@@ -2,8 +2,9 @@
 * at each rising clock edge, through an RC of rdec into the bench's DEC load. kick couples CLK
 * into VREF through a capacitor, and cvref filters VREF, so the kickback is known by hand.
 * leak is a current into VREF, which shifts it from 1.6 V through the bench's 10 kohm. tau is
-* the settling time constant of the input, like the preamplifier's.
-* The test sets the parameters offset, sense (1 or -1), rdec, kick, cvref, leak and tau.
+* the settling time constant of the input, like the preamplifier's, and droop is a current out of
+* the held decision. The test sets the parameters offset, sense (1 or -1), rdec, kick, cvref,
+* leak, tau and droop.
 .subckt comparator CLK VOUT VREF DEC VIN VSS
 BERR err VSS V = {sense} * (V(VOUT) - V(VREF) - {offset})
 RSETTLE err settled 1k
@@ -16,6 +17,7 @@ CMASTER master VSS 1p
 BBUFFER held VSS V = V(master)
 SSLAVE held slave CLK VSS slave_switch
 CSLAVE slave VSS 1f
+IDROOP slave VSS {droop}
 BCLKB CLKB VSS V = V(VIN) - V(CLK)
 BOUT out VSS V = V(slave) > 0 ? V(VIN) : 0
 RDEC out DEC {rdec}
