@@ -6,6 +6,7 @@ import sys
 import klayout.db as db
 
 CENTROID_LIMIT_UM = 0.01
+AREA_MISMATCH_LIMIT = 0.001  # relative, of the larger input gate area
 KIT_CELLS = "sky130_fd_sc_*"
 
 LAYERS = {
@@ -202,13 +203,27 @@ def check(path, input_nets, cell_name=None):
     if not (gates_a & gates_b).is_empty():
         failures.append(f"{input_nets[0]} and {input_nets[1]} are one net")
 
-    # centroid
+    # fingers, area and centroid
     if not gates_a.is_empty() and not gates_b.is_empty():
+        count_a, count_b = gates_a.count(), gates_b.count()
+        if count_a != count_b:
+            failures.append(f"finger count mismatch between {input_nets[0]} ({count_a} gates) and "
+                            f"{input_nets[1]} ({count_b} gates)")
+
         area_a, ax, ay = centroid(gates_a)
         area_b, bx, by = centroid(gates_b)
+        area_a_um2 = f"{area_a * dbu * dbu:.4f}"
+        area_b_um2 = f"{area_b * dbu * dbu:.4f}"
+        mismatch = abs(area_a - area_b) / max(area_a, area_b)
+        values["input_area_a_um2"] = area_a_um2
+        values["input_area_b_um2"] = area_b_um2
+        values["input_area_mismatch_pct"] = f"{mismatch * 100:.4f}"
+        if mismatch > AREA_MISMATCH_LIMIT:
+            failures.append(f"gate area mismatch {mismatch * 100:.4f} % between {input_nets[0]} "
+                            f"{area_a_um2} um2 and {input_nets[1]} {area_b_um2} um2 "
+                            f"(limit {AREA_MISMATCH_LIMIT * 100:g} %)")
+
         offset = math.hypot(ax - bx, ay - by) * dbu
-        values["input_area_a_um2"] = f"{area_a * dbu * dbu:.4f}"
-        values["input_area_b_um2"] = f"{area_b * dbu * dbu:.4f}"
         values["centroid_a_x_um"] = f"{ax * dbu:.4f}"
         values["centroid_a_y_um"] = f"{ay * dbu:.4f}"
         values["centroid_b_x_um"] = f"{bx * dbu:.4f}"

@@ -160,9 +160,12 @@ def test_common_centroid_pair_passes(tmp_path, capsys, rotate):
 
 # CENTROID
 
+# Shifting one finger by s dbu moves the centroid of its device by s / 4 dbu.
 @pytest.mark.parametrize("shift, offset, passes", [
     ({(0, 1): 44}, "0.0110", False),
     ({(1, 1): -44}, "0.0110", False),
+    ({(0, 1): 40}, "0.0100", True),
+    ({(1, 1): -40}, "0.0100", True),
     ({(0, 1): -36}, "0.0090", True),
     ({(1, 1): 36}, "0.0090", True),
 ])
@@ -182,6 +185,46 @@ def test_centroid_offset_is_a_distance(tmp_path, capsys):
     assert 0.007 < dx < 0.01 and 0.007 < dy < 0.01
     assert float(values["centroid_offset_um"]) == pytest.approx((dx * dx + dy * dy) ** 0.5, abs=2e-4)
     assert "centroid mismatch" in verdict
+    assert code == 1
+
+
+# AREA AND FINGERS
+
+# A notch of n dbu under one finger adds 150 n dbu^2 to the 600,000 of its device, which is
+# 0.1248 % for 5 dbu and 0.0999 % for 4 dbu. Finger (0, 1) is on VOUT and (0, 2) on VREF. Either
+# notch moves a centroid by less than 2.5 nm, and the cases inside the limit must pass outright.
+@pytest.mark.parametrize("notch, area_a, area_b, mismatch, passes", [
+    ({(0, 1): 5}, "0.6008", "0.6000", "0.1248", False),
+    ({(0, 2): 5}, "0.6000", "0.6008", "0.1248", False),
+    ({(0, 1): 4}, "0.6006", "0.6000", "0.0999", True),
+    ({(0, 2): 4}, "0.6000", "0.6006", "0.0999", True),
+])
+def test_gate_area_limit(tmp_path, capsys, notch, area_a, area_b, mismatch, passes):
+    code, values, verdict = run(capsys, build(tmp_path / "area.gds", notch=notch))
+    assert values["input_area_a_um2"] == area_a
+    assert values["input_area_b_um2"] == area_b
+    assert values["input_area_mismatch_pct"] == mismatch
+    assert float(values["centroid_offset_um"]) < 0.0025
+    if passes:
+        assert verdict == "layoutcheck: PASS"
+        assert code == 0
+    else:
+        assert verdict == (f"layoutcheck: FAIL gate area mismatch {mismatch} % between "
+                           f"VOUT {area_a} um2 and VREF {area_b} um2 (limit 0.1 %)")
+        assert code == 1
+
+
+# One B finger or one A finger is drawn as a dummy instead.
+@pytest.mark.parametrize("pattern, count_a, count_b", [
+    (("DABDAD", "DBAABD"), 4, 3),
+    (("DDBBAD", "DBAABD"), 3, 4),
+])
+def test_finger_count_must_match(tmp_path, capsys, pattern, count_a, count_b):
+    code, values, verdict = run(capsys, build(tmp_path / "fingers.gds", pattern=pattern))
+    assert values["input_gates_a"] == str(count_a)
+    assert values["input_gates_b"] == str(count_b)
+    assert (f"finger count mismatch between VOUT ({count_a} gates) and "
+            f"VREF ({count_b} gates)") in verdict
     assert code == 1
 
 
