@@ -11,16 +11,34 @@ file that is never edited.
 | command | what it does |
 |---|---|
 | `make test` | everything CI runs: netlists from xschem, layouts from the Magic generators, pytest, the layout check, `signoff run signoff/dldo.toml`, and the open list |
-| `make signoff` | the main job until the sizing tool lands: builds what exists, signs it off, prints the table and the open list |
+| `make signoff` | the main job until the sizing tool lands: builds what exists, signs it off and prints the open list |
+| `make spec` | copies the table and values of the last full sign-off run into spec/ |
 
-`make spec` copies the table and values of the last full run into spec/.
+`make signoff` prints signoff's check lines with their failures and notes, the figures line and
+the verdict, and then the open list. It does not print the spec table, which is written to
+build/signoff/dldo/spec/table.md. `make spec` copies it from there and fails until a full
+sign-off run (`make signoff`) has written it.
+
+The verdict (SIGNOFF PASS, OPEN or FAIL) is the last line that signoff prints. `make signoff` and
+`make test` print signoff/pending after it, and the verdict is then the line just above
+"signoff/pending:".
+
+## Run time
+
+We measured `make test` in a clean-clone `bash .ci/run` (CI=true, empty HOME) of main at commit
+cf7ba2c, run of 2026-12-23. It took 3 min 5 s on 8 cores, with 19.5 CPU-minutes of user time.
+
+`signoff run` takes `-j N` to limit its cores, and `make test JOBS=2` passes it on. Its default
+is the number of CPUs that the process may run on, so `taskset -c 0,1 make test` limits signoff to
+two cores as well.
 
 ## Tools
 
 The project needs these on PATH, with the sky130A kit under `$PDK_ROOT`: xschem, Magic, netgen,
-KLayout, ngspice and `signoff`. `signoff` is the project's sign-off command. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open list,
-signoff/pending, which CI prints in full.
+KLayout, ngspice and `signoff`. The build stops before any tool runs when `$PDK_ROOT` does not
+hold sky130A. `signoff` is the project's sign-off command. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item is on the open list, signoff/pending,
+which CI prints in full.
 
 Python 3.11 with klayout and pytest, pinned in pyproject.toml (`pip install -e '.[test]'`).
 The sizing tool will add numpy, scipy and pandas when its modules import them.
