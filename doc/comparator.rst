@@ -98,8 +98,8 @@ The tail resistor sets the current from the common source at about 1.6 V - VGS =
   common mode;
 * W/L of 1.5 a side gives an inversion coefficient near 2, gm about 22 uS and a gain of about
   4.4 (the operating-point simulation gives 5.3 at tt, 5.2 at ss and 5.5 at ff);
-* the output time constant is about 200 kohm x 15 fF = 3 ns in the schematic, and the layout's
-  wiring raises it to about 9 ns, still well inside the half period.
+* the outputs settle with the 200 kohm loads and their capacitance, so the comparator decides on
+  VOUT as it was a few nanoseconds before the clock edge (Input lag, below).
 
 Offset
 ------
@@ -121,7 +121,7 @@ coefficients of the device-table work will replace this value.
      - 13 mV / 5.3
      - 2.5 mV
    * - load resistors, 1 % mismatch (not modelled by the kit)
-     - 0.01 x gm / I
+     - 0.01 x I / gm, with I = 1.6 uA and gm = 22 uS
      - 0.7 mV
    * - total
      -
@@ -141,23 +141,76 @@ DEC drives the select pins of the 64 mux2_1 of the array (3.4 fF each in the kit
 218 fF), the transmission gates of the abs stage and their inverter (about 20 fF), and a column
 wire of about 350 um (about 60 fF). The benches load DEC with 300 fF.
 
+The decision bench also runs the regulator's usual clock of 0.5 MHz. DEC must hold a +2 mV and a
+-2 mV decision at the falling edge, where the flip-flops sample, and until just before the next
+rising edge, or the bench prints no decision time. Every rising edge of the comparator benches
+is simulated with a time step of at most 0.1 ns until the latch has decided (0.05 ns in the
+8 MHz and kickback runs), because a 1 ns step with the default tolerance decided 2 mV the wrong
+way at ss (design review of the plan, review of the comparator as built, case C3).
+
+Input lag
+---------
+
+The decision bench ramps VOUT through VREF at 1 mV/ns and at 0.2 mV/ns, up and down, and searches
+for the VOUT - VREF at the clock's VIN/2 crossing where DEC flips. The comparator decides on VOUT
+as it was some time earlier, so the up ramp's threshold lies that lag times the slope above the
+down ramp's, whatever the offset. The lag is the time constant of the preamplifier's outputs with
+their 200 kohm loads.
+
+.. list-table:: Input lag, fast / slow ramp (ns), comp_decision of the signoff runs named below
+   :header-rows: 1
+
+   * - netlist
+     - tt
+     - ss
+     - ff
+   * - schematic
+     - 3.52 / 3.69
+     - 3.52 / 3.69
+     - 3.40 / 3.52
+   * - extracted (RC), dummies on ptail
+     - 5.74 / 5.80
+     - 5.74 / 5.80
+     - 5.63 / 5.63
+   * - extracted (RC), first layout with the dummies on pon and pop
+     - 9.61 / 9.84
+     - 9.73 / 9.84
+     - 9.49 / 9.49
+
+The dummy fingers of the first layout were shorted on pon and pop, so their junction and gate
+capacitance loaded the preamplifier's outputs. Each pair row now ends in source strips, and the
+dummies are shorted on ptail, a common-mode node. The extracted wiring on pon and pop is
+11.3 fF and 10.5 fF (15.9 fF and 15.6 fF before). The loop model takes the extracted lag of
+5.8 ns. The search resolves the lag to about 0.12 ns with the fast ramp and 0.18 ns with the slow
+one, and the lag is nearly the same at both slopes, as a single time constant gives.
+
 VREF filter
 -----------
 
 The filter was sized from the kick charge. With a 20 um x 20 um capacitor (0.8 pF) the kickback
-bench moved VREF by 0.96 mV at tt and 1.06 mV at ff, about 0.85 fC for each edge. The
-30 um x 30 um capacitor (1.8 pF) brings that under 0.5 mV, half of the plan's 1 mV, and its
-10 kohm time constant of 18 ns is gone well before the next decision at 8 MHz.
+bench moved VREF by 0.96 mV at tt and 1.06 mV at ff on the first layout, about 0.85 fC for each
+edge. With the 30 um x 30 um capacitor (1.8 pF) the kickback is 0.38 to 0.44 mV on the schematic
+and 0.99 to 1.04 mV after RC extraction, half of the 2 mV stretch limit. Its 10 kohm time
+constant of 18 ns is gone well before the next decision at 8 MHz. The first layout gave 0.74 to
+0.76 mV after extraction, because its dummies on pon and pop damped the latch's kick on the
+preamplifier's outputs.
+
+The capacitor is needed for correct decisions as well. At each rising edge the latch pulls both
+preamplifier outputs down by about 0.3 V through the 200 kohm loads (design review of the plan, review of the comparator as built, case C2), and the
+preamplifier pair couples part of that step back onto its gates. VOUT is stiff, so VREF alone
+moves. Without C1 the extracted comparator decided 2 mV the wrong way at tt, ss and ff (comp_decision
+on the extracted netlist with C1 removed, runs of 2026-12-23). We keep the latch on the
+preamplifier's outputs, and the planted fault no_vref_filter, which draws the comparator without
+C1, must fail comp_decision_2mv in every sign-off run.
 
 Layout
 ------
 
 The generator (layout/comparator.tcl) places the preamplifier's pair in two rows of common
-centroid with shared sources, ``dA A s B dB B s A dA`` over ``dB B s A dA A s B dB``, so each
-device has four fingers and both centroids coincide. A dummy finger closes each end of each row.
-Its gate is tied to its own diffusion (pon in one row, pop in the other), so the device is
-shorted and LVS drops it. A dummy with its gate on VSS would stay in the extracted netlist and
-fail LVS. A P+ ring on VSS encloses the pair, the latch NMOS and the resistors, with a tap bar
+centroid with shared drains, ``s A dA A s B dB B s`` over ``s B dB B s A dA A s``, so each
+device has four fingers and both centroids coincide. A dummy finger closes each end of each row
+on a source strip. Its gate is tied to that diffusion (ptail), so the device is shorted and LVS
+drops it. A dummy with its gate on VSS would stay in the extracted netlist and fail LVS. A P+ ring on VSS encloses the pair, the latch NMOS and the resistors, with a tap bar
 between the pair rows for the latch-up distance. An N-well ring on VIN encloses the PMOS. The
 kit cells sit in one row above the N-well ring, and the MIM lies to the right.
 
@@ -167,8 +220,10 @@ netlist removed both. The filter capacitor's bottom plate was strapped to the P+
 stretch of li where the clock switch returned its current, so VREF followed the ring's bounce
 at every decision while VOUT stayed stiff. The bottom plate and the clock switch's source now
 reach the VSS port on their own metal3 and meet at the port label (a star point). The nominal
-extracted offset is then +0.16 mV at tt, +0.04 mV at ss and +0.31 mV at ff. The regulator's
-VSS wire must therefore land on the comparator's VSS label, not further along its metal3.
+extracted offset is then +0.29 mV at tt, +0.24 mV at ss and +0.39 mV at ff
+(``signoff sim signoff/dldo.toml comp_offset --samples 0``, 2026-12-23, with the dummies on
+ptail). The regulator's VSS wire must therefore land on the comparator's VSS label, not further
+along its metal3.
 
 The kit cells sit in a mirrored row (buf_1, nand2_1, tap, buf_4, nand2_1, buf_1), so each
 latch output reaches its own buffer and NAND over a short link and no state net crosses a
@@ -176,16 +231,18 @@ buffer input. A VIN shield on metal2 runs between CLK and the latch outputs. The
 coupling into a latch output is now 0.2 fF (CLK), equal on both sides within 0.02 fF. DEC
 leaves the middle of the row on metal3.
 
-The wiring on the preamplifier's outputs (about 16 fF a side) doubles their time constant to
-about 9 ns. The offset bench therefore steps its input right after the conditioning decision,
-95 ns before the trial. With the step 40 ns before the trial, the threshold moved by 0.8 mV
-towards the conditioning decision. The decision bench and the regulator change the input at
-the falling edge, 62 ns before the next decision, which leaves about 0.03 mV of a 30 mV step.
+The preamplifier's outputs settle with the time constant of the input lag. The offset bench
+therefore steps its input right after the conditioning decision, 95 ns before the trial. With the
+first layout (about 9.7 ns) and the step 40 ns before the trial, the threshold moved by 0.8 mV
+towards the conditioning decision. The decision bench and the regulator change the input at the
+falling edge, 62 ns before the next decision, which leaves under 0.2 uV of a 30 mV step with
+5.8 ns.
 
 Results
 -------
 
-.. list-table:: Extracted (RC), signoff run signoff/dldo.toml, 2026-12-23 06:03 (spec/table.md)
+.. list-table:: Extracted (RC), signoff run signoff/dldo.toml, 2026-12-23, dummies on ptail
+   (spec/table.md)
    :header-rows: 1
 
    * - figure
@@ -194,31 +251,41 @@ Results
      - ff
      - limit
    * - offset sigma, 40 samples (mV)
-     - 2.11
-     - 2.09
-     - 2.10
+     - 2.25
+     - 2.27
+     - 2.26
      - 4
    * - mean offset of the 40 samples (mV)
-     - -0.58
-     - -0.62
-     - -0.46
+     - -0.05
+     - -0.16
+     - +0.09
      -
-   * - decision time at +2 mV / -2 mV (ns)
-     - 1.45 / 1.27
-     - 1.75 / 1.54
-     - 1.27 / 1.06
+   * - decision time at +2 mV / -2 mV, 8 MHz (ns)
+     - 1.49 / 1.26
+     - 1.81 / 1.51
+     - 1.30 / 1.05
      - 40
+   * - decision time at +2 mV / -2 mV, 0.5 MHz (ns)
+     - 1.49 / 1.25
+     - 1.80 / 1.51
+     - 1.30 / 1.05
+     - 40
+   * - input lag, 1 mV/ns / 0.2 mV/ns (ns)
+     - 5.74 / 5.80
+     - 5.74 / 5.80
+     - 5.63 / 5.63
+     -
    * - kickback (mV)
-     - 0.75
-     - 0.74
-     - 0.76
+     - 1.02
+     - 0.99
+     - 1.04
      - 2 (stretch)
 
 The mean offset is taken from the 40 per-sample values in each corner's run logs. The area of
-the cell is 3,370 um2, and its wiring adds 193 fF.
+the cell is 3,370 um2, and its wiring adds 188 fF. The first layout, with the dummies on pon and
+pop, gave an offset sigma of 2.11, 2.09 and 2.10 mV and a kickback of 0.75, 0.74 and 0.76 mV.
 
-.. list-table:: Schematic, signoff sim --schematic, 2026-12-23, before the offset bench's
-   input step moved
+.. list-table:: Schematic, signoff sim --schematic, 2026-12-23
    :header-rows: 1
 
    * - figure
@@ -228,19 +295,24 @@ the cell is 3,370 um2, and its wiring adds 193 fF.
      - limit
    * - offset sigma, 40 samples (mV)
      - 2.24
-     - 2.27
-     - 2.34
+     - 2.23
+     - 2.30
      - 4
-   * - decision time at +2 mV / -2 mV (ns)
+   * - decision time at +2 mV / -2 mV, larger of 8 MHz and 0.5 MHz (ns)
      - 1.11 / 0.87
      - 1.34 / 1.05
-     - 0.99 / 0.76
+     - 0.99 / 0.74
      - 40
+   * - input lag, 1 mV/ns / 0.2 mV/ns (ns)
+     - 3.52 / 3.69
+     - 3.52 / 3.69
+     - 3.40 / 3.52
+     -
    * - kickback (mV)
      - 0.41
      - 0.38
      - 0.44
      - 2 (stretch)
 
-The half-width fault was run on the schematic with the search widened to +-80 mV: its offset
-was 39.9 mV at tt, 44.4 mV at ss and 35.0 mV at ff.
+The half-width fault was run on the schematic of the first layout's generation, with the search
+widened to +-80 mV: its offset was 39.9 mV at tt, 44.4 mV at ss and 35.0 mV at ff.

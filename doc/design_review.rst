@@ -155,3 +155,99 @@ Findings of the project's own runs
        couplings into the latch outputs from 0.64 fF to 0.2 fF.
      - test_offset_after_slow_settling (an ideal comparator with a 9 ns input time constant)
        and comp_offset in every sign-off run.
+
+Cases of the review of the comparator as built
+----------------------------------------------
+
+The signed-off comparator was probed in the regulator's conditions on the schematic and the
+RC-extracted netlist, and the repository was tried as a new user would. Every decision came out
+right. The cases below are ways that a later change or the loop could fail unseen. The figures
+of the fixes are from the sign-off runs of 2026-12-23 named in doc/comparator.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - C1
+     - VOUT ramping through VREF at 1 mV/ns: the extracted comparator decided on VOUT as it was
+       9.1 ns earlier at ss (3.6 ns on the schematic). The dummies' gates and diffusion loaded
+       the preamplifier's outputs.
+     - medium
+     - Each pair row ends in source strips and the dummies are shorted on ptail. The extracted
+       lag is now 5.6 to 5.8 ns at tt, ss and ff (9.5 to 9.8 ns before), and 3.4 to 3.7 ns on
+       the schematic. The loop model takes 5.8 ns. The kickback rose from 0.75 to 1.0 mV and the
+       offset sigma from 2.11 to 2.26 mV, both well inside their limits.
+     - The ramp case of comp_decision prints lag_fast_ns and lag_slow_ns at every corner.
+       test_input_lag_against_time_constant and test_input_lag_past_the_search_prints_no_lag
+       hold the search against an ideal comparator.
+   * - C2
+     - Without the VREF filter capacitor, VREF moves about 3.8 mV at the edge and the +2 mV
+       decision goes wrong, because the latch pulls both preamplifier outputs down 0.3 V.
+     - medium
+     - Kept as it is and written down in doc/comparator.rst (VREF filter). Without C1 the
+       extracted comparator now decides 2 mV wrongly at tt, ss and ff.
+     - Fault ``no_vref_filter`` removes C1 from the schematic and the layout and must fail
+       ``spec:comp_decision_2mv`` (3 of 3 runs gave no value).
+   * - C3
+     - ``tran 1n`` with the default reltol at ss, extracted, 0.5 MHz: all four 2 mV decisions
+       went wrong.
+     - medium
+     - Breakpoints every 0.1 ns hold the time step from each rising edge until the latch has
+       decided in comp_offset and comp_decision (0.05 ns throughout the 8 MHz and kickback
+       runs). comp_offset prints no value unless the sample also decides 2 mV above its offset
+       high and 2 mV below it low.
+     - test_offset_needs_right_decisions_at_2mv (a slow input stage that passes at 25 ns and
+       fails the check at 30 ns), and every sign-off run.
+   * - C4
+     - No bench held DEC at 0.5 MHz, so a leaky hold would pass every row.
+     - medium
+     - comp_decision runs 0.5 MHz and reads DEC at the falling edge and just before the next
+       rising edge, after a -2 mV, a +2 mV and a -2 mV decision. It prints no decision time
+       unless every decision is right and held.
+     - test_decision_held_through_half_megahertz (droop of 10 pA fails and 1 pA passes, of
+       either sign), and comp_decision at tt, ss and ff.
+   * - C5
+     - The layout check printed input areas of 12 and 24 um2 for a half-width pair and passed.
+     - medium
+     - It fails when the finger counts differ or the gate areas differ by more than 0.1 % of
+       the larger.
+     - test_gate_area_limit (0.0999 % passes, 0.1248 % fails, in both orders) and
+       test_finger_count_must_match (both orders).
+   * - C6
+     - A failed Magic run left a 0-byte GDS that the next make treated as built, and a missing
+       PDK_ROOT stopped make with nothing printed.
+     - medium
+     - .DELETE_ON_ERROR, both build rules print their log's tail when the output is missing or
+       empty, and a kit check stops the build first with a message naming PDK_ROOT and sky130A.
+       ``make spec`` says that a full sign-off run must come first.
+     - tests/test_make.py (a tool that writes nothing or an empty file, an unset, empty or
+       wrong PDK_ROOT, ``make spec`` on a fresh tree).
+   * - C7
+     - The README did not say how long ``make test`` takes, how to limit signoff's cores, or
+       that the verdict line stands above the printed open list, and it said that
+       ``make signoff`` prints the table.
+     - low
+     - README, sections Commands and Run time. ``make test JOBS=2`` passes ``-j 2`` to
+       signoff.
+     - test_jobs_reach_signoff.
+   * - C8
+     - doc/comparator.rst quoted a kickback under 0.5 mV (0.75 mV extracted), a resistor term of
+       0.01 gm/I, 16 fF of wiring for a time constant of 9 ns, and nominal offsets that the bench
+       no longer gave. doc/budget.rst held costs measured under contention.
+     - low
+     - Each figure renewed from a named run.
+     - doc/comparator.rst, doc/budget.rst.
+   * - C9
+     - No test of a decision just inside and just past the 2 mV overdrive, of the kickback bench
+       with a missing or garbled comparator, or of the layout check at exactly the centroid
+       limit.
+     - low
+     - Tests added.
+     - test_decision_at_the_overdrive_limit (1.9 mV passes, 2.1 mV fails, both signs),
+       test_kickback_missing_comparator_fails, test_kickback_garbled_comparator_fails,
+       test_centroid_limit at 0.0100 um.
