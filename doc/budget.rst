@@ -2,13 +2,11 @@ CI budget
 =========
 
 CI must end within 60 minutes on a machine that may have only 2 cores, so the whole of CI gets
-about 110 CPU-minutes. The table holds the last two CI runs of a clean clone of main, each
-``bash .ci/run`` with an empty HOME (runs of 2026-12-23, commit "Install only the packages the
-project imports" and its parent). One ran on all 8 cores of the development machine, the other
-pinned to 2 cores with taskset. report.json records the wall seconds of each check but not the
-CPU time of each bench. The bench lines are therefore the sums of the run times of each bench's
-ngspice runs, taken from the run folders of the 8-core run. With eight runs on eight cores they
-are upper bounds. The totals are the user and system time of the whole run.
+110 CPU-minutes. The bench lines below are single ngspice runs timed one at a time on an
+otherwise idle 8-core machine (runs of 2026-12-23, commit "Comparator notes and review cases from
+the runs with the dummies on ptail"). Each run is the deck that signoff wrote for it, started
+with signoff's own .spiceinit (one thread), under /usr/bin/time. report.json records only the wall
+seconds of each check, so a bench's cost is its runs' CPU time times the number of runs.
 
 .. list-table::
    :header-rows: 1
@@ -16,54 +14,74 @@ are upper bounds. The totals are the user and system time of the whole run.
    * - part
      - runs
      - planned CPU-min
-     - 8 cores
-     - 2 cores
-   * - install, pytest, netlists and layouts
+     - measured CPU-s a run
+     - CPU-min
+   * - install, pytest, netlists, layouts, layout check
      -
      - 12
-     - under 1 CPU-min, packages cached
-     - under 1 CPU-min
-   * - drc, lvs, pex of the comparator (report.json)
+     -
+     - under 1
+   * - drc, lvs, pex of the comparator
      - 1 cell
      - 12
-     - 9.8, 1.2 and 2.6 s
-     - 7.9, 3.2 and 5.0 s
-   * - comp_offset
+     - 4, 2 and 2 s wall (report.json)
+     - 0.2
+   * - comp_offset (RC)
      - 40 x 3
      - 14
-     - 57.5 CPU-min, 29 s a sample
+     - 9.9 (tt sample 1), 11.2 (ss sample 7)
+     - 21
+   * - comp_decision (RC)
+     - 3
+     - 5, with kickback, unit, vco_tune and span
+     - 44.5 (tt), 46.4 (ss), 42.8 (ff)
+     - 2.2
+   * - kickback (RC)
+     - 3
      -
-   * - comp_decision and kickback
-     - 3 each
-     - 5
-     - 1.7 and 1.8 CPU-min
-     -
-   * - spec check, all benches (report.json)
-     -
-     -
-     - 478 s wall
-     - 1,220 s wall
-   * - planted faults (report.json)
-     - 2 of 5
+     - 13.1 (tt), 13.2 (ss)
+     - 0.7
+   * - planted faults
+     - 3 of 5
      - 20
-     - 117 s wall, 7.2 CPU-min of half-width samples
-     - 420 s wall
-   * - whole CI run
+     - half_width_input 120 short runs, no_vref_filter 3 comp_decision runs, no_guard_ring a
+       layout and the check
+     - about 5, estimated from the run counts
+   * - proof
      -
-     - 109
-     - 68.8 CPU-min, 10 min 14 s
-     - 47.6 CPU-min, 27 min 40 s
+     - 1
+     -
+     - not built
+   * - total
+     -
+     - 64
+     -
+     - 30
 
-The 8-core run costs more CPU time than the 2-core run for the same work, because eight
-simulations at once share the machine's memory bandwidth and hyperthreads.
+The planned total here leaves out load_step (45 CPU-minutes), which is not built yet. With it
+the plan's budget is 109 CPU-minutes.
 
-comp_offset costs about four times its plan. Each sample runs 16 transients of three clock edges
-on the extracted netlist, whose RC network of about 1,100 resistors makes each transient about
-1.6 s with KLU (3.8 s with the default solver). CI fits in 28 minutes on two cores today, but
-the load_step bench (45 CPU-minutes planned) and the other blocks will not fit beside it. The
-offset bench must get cheaper before they land, for example by fewer resistors in the
-comparator's extraction or a cheaper transient per step.
+A clean-clone ``bash .ci/run`` (CI=true, empty HOME, a copy of shared/ beside it) of the same
+commit, pinned to 2 cores with ``taskset -c 0,1``, took 14 min 47 s of wall time and 28.2
+CPU-minutes of user time (0.4 of system time). signoff's spec check took 703 s and its faults
+check 168 s of that.
+
+comp_offset is a third of the plan's cost over its line. Each sample runs 18 transients of three
+clock edges on the extracted netlist, whose RC network has about 1,230 resistors. The two
+transients of the 2 mV check and the 0.1 ns time step after the trial edge added about 1.5 CPU-s
+a sample to the 8.6 to 9.4 CPU-s measured before. comp_decision runs a 480 ns transient at
+8 MHz, a 6 us transient at 0.5 MHz and 40 short transients of the input-lag search; the search
+takes about 31 CPU-s of its 45.
+
+Runs beside other simulations read slow. Eight comp_offset samples at once on the 8 cores took
+29 s a sample in an earlier record, three times the idle figure, so the idle runs above are the
+ones to plan with.
+
+Outside CI
+----------
+
+``measolve tables`` (``make tables``) is not part of CI. Its cost is in doc/devices.rst.
 
 The schematic form of comp_offset costs about 7 CPU-seconds a sample
 (``signoff sim signoff/dldo.toml comp_offset --schematic --samples 40``, 4.6 CPU-minutes for
-40 samples).
+40 samples, measured before the 2 mV check was added).
