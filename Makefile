@@ -14,7 +14,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SPEC_RUN = build/signoff/dldo/spec
 
-.PHONY: all kit netlists layout check-layout signoff pending test spec clean
+.PHONY: all kit netlists layout check-layout signoff pending test spec tables clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -76,6 +76,12 @@ spec: $(SPEC_RUN)/table.md $(SPEC_RUN)/values.csv
 
 $(SPEC_RUN)/table.md $(SPEC_RUN)/values.csv:
 	@echo "$@ is missing. A full sign-off run (make signoff) must come first."; exit 1
+
+# DEVICE TABLES
+# ngspice sweeps and Monte Carlo pairs into tables/, and their plots into doc/devices/; not in CI
+tables: | kit
+	$(PYTHON) -m measolve tables $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m measolve plots
 
 clean:
 	rm -rf build

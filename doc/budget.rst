@@ -80,7 +80,9 @@ ones to plan with.
 Outside CI
 ----------
 
-``measolve tables`` (``make tables``) is not part of CI. Its cost is in doc/devices.rst.
+``measolve tables --jobs 6`` (``make tables JOBS=6``) is not part of CI. It took 70.5 CPU-s of
+user time and 14.1 s of wall time on the 8-core machine (run of 2026-12-23). CI runs its one-point
+smoke tests, a few CPU-s each, inside pytest.
 
 The schematic form of comp_offset costs about 7 CPU-seconds a sample
 (``signoff sim signoff/dldo.toml comp_offset --schematic --samples 40``, 4.6 CPU-minutes for

@@ -1,0 +1,175 @@
+Device tables
+=============
+
+The sizing tool reads the kit's nfet_01v8 and pfet_01v8 from tables that ngspice makes, and the
+mismatch of both from Monte Carlo on device pairs. ``measolve tables`` (``make tables``) writes
+every table under tables/ and names itself in each file's first line. ``measolve plots`` draws
+doc/devices/nfet_01v8.png and doc/devices/pfet_01v8.png from them. Every ngspice run has its own
+folder under build/tables, one thread, a fixed seed, the kit's combined library
+(libs.tech/combined/sky130.lib.spice through $PDK_ROOT) and the start-up that signoff's sky130
+runs use (ngbehavior=hsa as the kit's spinit sets it, skywaterpdk, ng_nomodcheck), so the tables
+describe the devices as sign-off simulates them.
+
+Sweeps
+------
+
+One device of each length shares a gate and a drain source, with source and bulk at 0 V, at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - values
+   * - corners
+     - tt, ss, ff
+   * - W
+     - 5 um, nf = 1
+   * - L
+     - 0.15, 0.3, 0.5, 1, 2 and 4 um
+   * - VDS
+     - 0.1, 0.45, 0.9, 1.35 and 1.8 V
+   * - VGS
+     - 0 to 1.8 V in steps of 25 mV
+
+The pfet is swept with negative gate and drain voltages, and its table holds magnitudes of VGS, VDS
+and ID. Each row holds ID, gm and gds from the model's operating point, and Cgg, the model's
+intrinsic gate capacitance plus its three overlap capacitances. From these come gm/ID, ID/W,
+ft = gm / (2 pi Cgg) and gm/gds. ``measolve.devices.lookup`` returns ID/W, ft, gm/gds, gm/ID and VGS
+at a length, a VDS and either a gm/ID or a VGS. It interpolates in log L, in VDS and along the
+curve, and it refuses a request outside the table. A gm/ID is looked up on the branch above the
+weak-inversion plateau, where gm/ID falls with VGS.
+
+The tables were checked once against hand calculations and a second simulation (tests/test_devices.py):
+
+* gm/ID at VGS = 0.25 V (nfet, tt, L = 1 um) equals 1/(n UT) within 3 %, with n from the slope of
+  ln ID between 0.2 and 0.3 V (n between 1.1 and 1.8).
+* ft at VGS = 0.8 V (nfet, tt, L = 0.5 um) equals gm / (2 pi Cgg) of a separate operating point
+  within 1 %, and the frequency where an AC run's current gain falls to 1 within 15 %. The AC run
+  is what shows that Cgg must hold the overlap capacitances.
+* ID/W at VGS = 0.9 V (nfet, tt, L = 0.5 um) is 4.5 % below that of a device of 10 um, the
+  narrow-width effect of the model.
+
+Mismatch
+--------
+
+Each area has 200 pairs of identical devices in one netlist, on the kit's tt_mm section, so every
+instance draws its own mismatch from the run's fixed seed (1000 plus ten times the area's index,
+plus one for the pfet). A shared gate sweep from 0 to 1.8 V in 10 mV steps at |VDS| = 50 mV gives
+each device's current. Two gate voltages of each device are read:
+
+* the gate voltage at 20 nA x W/L, in weak to moderate inversion, where a threshold shift moves
+  the current most and a beta difference shifts the gate voltage by only (dbeta/beta)/(gm/ID);
+* the current at 1.2 V, in strong inversion, where the current differs by
+  dbeta/beta - (gm/ID) dVT.
+
+The two equations are solved for dVT and dbeta/beta of each pair, with gm/ID from the pair's own
+currents. A synthetic pair with known shifts is recovered within 0.05 mV and 0.05 %.
+
+sigma = A / sqrt(W L) is fitted by least squares weighted by 1/sigma^2, so every area counts
+with its relative error, and the 95 % interval of A comes from the residuals with Student's t on
+five degrees of freedom. The fit refuses fewer than five areas, fewer than 200 pairs in an area,
+and a sigma that is not a positive number.
+
+.. list-table:: tables/pelgrom.csv, ``measolve tables --jobs 6``, run of 2026-12-23
+   :header-rows: 1
+
+   * - device
+     - W x L (um)
+     - sigma dVT (mV)
+     - sigma dVT x sqrt(W L) (mV um)
+     - sigma dbeta/beta (%)
+   * - nfet_01v8
+     - 0.5 x 0.15
+     - 60.2
+     - 16.5
+     - 2.79
+   * - nfet_01v8
+     - 1 x 0.3
+     - 15.0
+     - 8.2
+     - 0.35
+   * - nfet_01v8
+     - 2 x 0.5
+     - 6.06
+     - 6.1
+     - 0.14
+   * - nfet_01v8
+     - 2 x 2
+     - 2.76
+     - 5.5
+     - 0.080
+   * - nfet_01v8
+     - 4 x 4
+     - 1.21
+     - 4.8
+     - 0.039
+   * - nfet_01v8
+     - 6 x 4
+     - 0.93
+     - 4.6
+     - 0.031
+   * - pfet_01v8
+     - 0.5 x 0.15
+     - 28.2
+     - 7.7
+     - 0.93
+   * - pfet_01v8
+     - 1 x 0.3
+     - 16.7
+     - 9.2
+     - 0.017
+   * - pfet_01v8
+     - 2 x 0.5
+     - 8.82
+     - 8.8
+     - 0.080
+   * - pfet_01v8
+     - 2 x 2
+     - 4.36
+     - 8.7
+     - 0.074
+   * - pfet_01v8
+     - 4 x 4
+     - 1.78
+     - 7.1
+     - 0.042
+   * - pfet_01v8
+     - 6 x 4
+     - 1.57
+     - 7.7
+     - 0.036
+
+.. list-table:: Fitted coefficients with their 95 % intervals, same run
+   :header-rows: 1
+
+   * - device
+     - AVT (mV um)
+     - Abeta (% um)
+   * - nfet_01v8
+     - 5.6 (3.4 to 7.8)
+     - 0.16 (0.10 to 0.23)
+   * - pfet_01v8
+     - 8.1 (7.2 to 8.9)
+     - 0.012 (-0.010 to 0.033)
+
+The kit's nfet mismatch does not follow 1/sqrt(W L) at short lengths. sigma dVT x sqrt(W L) falls
+from 16.5 mV um at 0.5 x 0.15 um to 4.6 mV um at 6 x 4 um, so the nfet's interval is wide. A
+sizing equation for a device near one of the areas should take that area's sigma rather than
+the fit. The comparator's preamplifier devices (4 fingers of 1.5 x 4 um, 24 um2) sit at the 6 x 4
+point, 0.93 mV. The pfet's beta mismatch is small in every bin but the shortest, and its
+interval holds zero.
+
+Plots
+-----
+
+doc/devices/nfet_01v8.png and doc/devices/pfet_01v8.png show gm/ID against ID/W and ft against
+gm/ID at L = 0.15, 0.5 and 4 um, |VDS| = 0.9 V, for tt, ss and ff (``measolve plots`` from the
+tables of the run above).
+
+Cost
+----
+
+``measolve tables --jobs 6`` took 14.1 s of wall time and 70.5 CPU-s of user time on the 8-core
+machine (run of 2026-12-23): six sweep runs of a few seconds each and twelve pair runs of about
+7 CPU-s. CI runs only the one-point sweeps and a four-pair run of the same code
+(tests/test_devices.py), a few seconds each.

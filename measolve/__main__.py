@@ -1,0 +1,4 @@
+from measolve.cli import main
+import sys
+
+sys.exit(main())

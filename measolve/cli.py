@@ -1,0 +1,74 @@
+import argparse
+import sys
+from pathlib import Path
+
+from measolve import devices, spice
+
+PLOT_LENGTHS_UM = (0.15, 0.5, 4.0)
+PLOT_VDS_V = 0.9
+
+
+def tables(args):
+    command = "measolve tables" + (f" --jobs {args.jobs}" if args.jobs != 1 else "")
+    path = devices.regenerate(out=args.out, work=args.work, jobs=args.jobs, command=command)
+    for device in devices.POLARITY:
+        for corner in devices.CORNERS:
+            print(f"wrote {devices.table_path(device, corner, args.out)}")
+    print(f"wrote {path}")
+    return 0
+
+
+def plots(args):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    styles = {"tt": "-", "ss": "--", "ff": ":"}
+    for device in devices.POLARITY:
+        figure, (left, right) = pyplot.subplots(1, 2, figsize=(8, 3.4), dpi=80)
+        for corner in devices.CORNERS:
+            table = devices.read_table(device, corner, args.tables)
+            for length in PLOT_LENGTHS_UM:
+                points = devices.curve(table, length, PLOT_VDS_V)
+                points = points[points["vgs_v"] >= 0.2]
+                label = f"{corner}, L = {length:g} um"
+                left.semilogx(points["id_w_a_per_um"], points["gm_id_per_v"], styles[corner], label=label)
+                right.semilogy(points["gm_id_per_v"], points["ft_hz"], styles[corner], label=label)
+        left.set_xlabel("ID/W (A/um)")
+        left.set_ylabel("gm/ID (1/V)")
+        right.set_xlabel("gm/ID (1/V)")
+        right.set_ylabel("ft (Hz)")
+        right.legend(fontsize=6)
+        figure.suptitle(f"{device}, W = {devices.WIDTH_UM:g} um, |VDS| = {PLOT_VDS_V:g} V", fontsize=9)
+        figure.tight_layout()
+        path = out / f"{device}.png"
+        figure.savefig(path)
+        pyplot.close(figure)
+        print(f"wrote {path}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measolve")
+    commands = parser.add_subparsers(dest="command", required=True)
+    made = commands.add_parser("tables", help="device tables and Pelgrom coefficients from ngspice")
+    made.add_argument("--out", default=str(devices.TABLES))
+    made.add_argument("--work", default="build/tables", help="one run folder for each ngspice run")
+    made.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
+    made.set_defaults(action=tables)
+    drawn = commands.add_parser("plots", help="PNG plots of the device tables")
+    drawn.add_argument("--tables", default=str(devices.TABLES))
+    drawn.add_argument("--out", default="doc/devices")
+    drawn.set_defaults(action=plots)
+    args = parser.parse_args(argv)
+    try:
+        return args.action(args)
+    except (spice.SpiceError, devices.TableError) as error:
+        print(f"measolve {args.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,6 +13,7 @@ file that is never edited.
 | `make test` | everything CI runs: netlists from xschem, layouts from the Magic generators, pytest, the layout check, `signoff run signoff/dldo.toml`, and the open list |
 | `make signoff` | the main job until the sizing tool lands: builds what exists, signs it off and prints the open list |
 | `make spec` | copies the table and values of the last full sign-off run into spec/ |
+| `make tables` | the device tables and Pelgrom coefficients in tables/ from ngspice, and their plots (outside CI, about 1.3 CPU-minutes; `JOBS=6` runs six ngspice runs at once) |
 
 `make signoff` prints signoff's check lines with their failures and notes, the figures line and
 the verdict, and then the open list. It does not print the spec table, which is written to
@@ -40,8 +41,8 @@ hold sky130A. `signoff` is the project's sign-off command. Only a last line of `
 signed off. `SIGNOFF OPEN` means that every failing item is on the open list, signoff/pending,
 which CI prints in full.
 
-Python 3.11 with klayout and pytest, pinned in pyproject.toml (`pip install -e '.[test]'`).
-The sizing tool will add numpy, scipy and pandas when its modules import them.
+Python 3.11 with klayout, numpy, pandas, scipy and pytest, pinned in pyproject.toml
+(`pip install -e '.[test]'`), and matplotlib for the plots (`pip install -e '.[plot]'`).
 
 ## Layout of the repository
 
