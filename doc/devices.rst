@@ -37,7 +37,10 @@ intrinsic gate capacitance plus its three overlap capacitances. From these come 
 ft = gm / (2 pi Cgg) and gm/gds. ``measolve.devices.lookup`` returns ID/W, ft, gm/gds, gm/ID and VGS
 at a length, a VDS and either a gm/ID or a VGS. It interpolates in log L, in VDS and along the
 curve, and it refuses a request outside the table. A gm/ID is looked up on the branch above the
-weak-inversion plateau, where gm/ID falls with VGS.
+weak-inversion plateau, where gm/ID falls with VGS. The pfet model's gm/ID rises again by a few
+hundredths near |VGS| = 0.95 V at L = 4 um, and has a wider hump at 0.15 um, so a gm/ID that more
+than one VGS gives is refused. Of 720 requests (gm/ID of 5, 10, 15 and 20 /V at every device,
+corner, length and VDS), 14 were refused for that reason, all of them pfet at 0.15 um.
 
 The tables were checked once against hand calculations and a second simulation (tests/test_devices.py):
 

@@ -201,16 +201,24 @@ def lookup(device, corner, length_um, gm_id=None, vgs=None, vds=0.9, folder=TABL
             raise TableError(f"VGS = {vgs:g} V is outside the table ({grid[0]:g} to {grid[-1]:g} V)")
         return {name: float(np.interp(vgs, grid, points[name].to_numpy())) for name in QUANTITIES}
 
-    # gm/ID falls with VGS above its weak-inversion plateau; only that branch is a function
+    # gm/ID falls with VGS above its weak-inversion plateau, but the pfet model has a small
+    # hump near 0.95 V, so the bias is taken only where one VGS gives the gm/ID asked for
     points = points[points["id_w_a_per_um"] > 1e-12].reset_index(drop=True)
-    ratio = points["gm_id_per_v"].to_numpy()
-    start = int(np.argmax(ratio))
-    branch = points.iloc[start:]
+    branch = points.iloc[int(np.argmax(points["gm_id_per_v"].to_numpy())):].reset_index(drop=True)
     ratio = branch["gm_id_per_v"].to_numpy()
-    if not ratio[-1] <= gm_id <= ratio[0]:
-        raise TableError(f"gm/ID = {gm_id:g} /V is outside the table ({ratio[-1]:.3g} to "
-                         f"{ratio[0]:.3g} /V at L = {length_um:g} um)")
-    return {name: float(np.interp(gm_id, ratio[::-1], branch[name].to_numpy()[::-1]))
+    if not ratio.min() <= gm_id <= ratio.max():
+        raise TableError(f"gm/ID = {gm_id:g} /V is outside the table ({ratio.min():.3g} to "
+                         f"{ratio.max():.3g} /V at L = {length_um:g} um)")
+    crossings = [index for index in range(len(ratio) - 1)
+                 if ratio[index] == gm_id or (ratio[index] - gm_id) * (ratio[index + 1] - gm_id) < 0]
+    if ratio[-1] == gm_id:
+        crossings.append(len(ratio) - 2)
+    if len(crossings) != 1:
+        raise TableError(f"gm/ID = {gm_id:g} /V is reached at {len(crossings)} gate voltages "
+                         f"at L = {length_um:g} um")
+    index = crossings[0]
+    fraction = (gm_id - ratio[index]) / (ratio[index + 1] - ratio[index])
+    return {name: float(branch[name][index] + fraction * (branch[name][index + 1] - branch[name][index]))
             for name in QUANTITIES}
 
 

@@ -215,3 +215,13 @@ def test_committed_pelgrom_fits_are_read():
     for device in devices.POLARITY:
         value, low, high = fits[device, "avt_mv_um"]
         assert low < value < high
+
+
+# The pfet model's gm/ID rises again by 0.05 /V near 0.95 V at L = 4 um, so a gm/ID in that band
+# has three gate voltages and is refused, while one below it has a single bias.
+
+def test_lookup_refuses_an_ambiguous_gm_id():
+    with pytest.raises(devices.TableError, match="reached at 3 gate voltages"):
+        devices.lookup("pfet_01v8", "tt", 4.0, gm_id=17.26, vds=0.9)
+    single = devices.lookup("pfet_01v8", "tt", 4.0, gm_id=12.0, vds=0.9)
+    assert 0.95 < single["vgs_v"] < 1.8
