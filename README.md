@@ -26,8 +26,9 @@ The verdict (SIGNOFF PASS, OPEN or FAIL) is the last line that signoff prints. `
 
 ## Run time
 
-We measured `make test` in a clean-clone `bash .ci/run` (CI=true, empty HOME) of main at commit
-cf7ba2c, run of 2026-12-23. It took 3 min 5 s on 8 cores, with 19.5 CPU-minutes of user time.
+We measured `make test` in clean-clone `bash .ci/run` runs (CI=true, empty HOME), runs of
+2026-12-23. At commit c90f580 it took 5 min 20 s on 8 cores, with 27.4 CPU-minutes of user time.
+At commit 9d3d7da, pinned to 2 cores with taskset, it took 14 min 47 s and 28.2 CPU-minutes.
 
 `signoff run` takes `-j N` to limit its cores, and `make test JOBS=2` passes it on. Its default
 is the number of CPUs that the process may run on, so `taskset -c 0,1 make test` limits signoff to
