@@ -169,22 +169,19 @@ def curve(table, length_um, vds_v):
     corners = {(i, j): at(length, vds) for i, length in enumerate((l0, l1))
                for j, vds in enumerate((v0, v1))}
     result = corners[0, 0][["vgs_v"]].copy()
-    for name in ["id_w_a_per_um", "gm_s", "gds_s", "cgg_f"]:
+    result["vds_v"] = vds_v
+    result["l_um"] = length_um
+    for name in ["id_a", "gm_s", "gds_s", "cgg_f"]:
         def blend(i):
             return (1 - fraction_v) * corners[i, 0][name] + fraction_v * corners[i, 1][name]
-        if name == "id_w_a_per_um":
+        if name == "id_a":
             # currents span decades, so they blend in log
             low = np.log(np.maximum(blend(0), 1e-30))
             high = np.log(np.maximum(blend(1), 1e-30))
             result[name] = np.exp((1 - fraction_l) * low + fraction_l * high)
         else:
             result[name] = (1 - fraction_l) * blend(0) + fraction_l * blend(1)
-    width = WIDTH_UM
-    with np.errstate(divide="ignore", invalid="ignore"):
-        result["gm_id_per_v"] = result["gm_s"] / (result["id_w_a_per_um"] * width)
-        result["ft_hz"] = result["gm_s"] / (2 * math.pi * result["cgg_f"])
-        result["gm_gds"] = result["gm_s"] / result["gds_s"]
-    return result
+    return derive(result)
 
 
 def lookup(device, corner, length_um, gm_id=None, vgs=None, vds=0.9, folder=TABLES):
