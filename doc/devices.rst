@@ -13,7 +13,9 @@ describe the devices as sign-off simulates them.
 Sweeps
 ------
 
-One device of each length shares a gate and a drain source, with source and bulk at 0 V, at 27 C.
+One device of each length shares a gate, a drain and a bulk source, with the source at 0 V, at
+27 C. Drain and source area and perimeter are those that the xschem symbols give a single finger
+(0.29 um of diffusion beyond the gate).
 
 .. list-table::
    :header-rows: 1
@@ -27,16 +29,25 @@ One device of each length shares a gate and a drain source, with source and bulk
    * - L
      - 0.15, 0.3, 0.5, 1, 2 and 4 um
    * - VDS
-     - 0.1, 0.45, 0.9, 1.35 and 1.8 V
+     - 0.1, 0.2, 0.45, 0.9, 1.35 and 1.8 V
+   * - VSB
+     - 0, 0.5 and 1 V
    * - VGS
      - 0 to 1.8 V in steps of 25 mV
 
-The pfet is swept with negative gate and drain voltages, and its table holds magnitudes of VGS, VDS
-and ID. Each row holds ID, gm and gds from the model's operating point, and Cgg, the model's
-intrinsic gate capacitance plus its three overlap capacitances. From these come gm/ID, ID/W,
-ft = gm / (2 pi Cgg) and gm/gds. ``measolve.devices.lookup`` returns ID/W, ft, gm/gds, gm/ID and VGS
-at a length, a VDS and either a gm/ID or a VGS. It interpolates in log L, in VDS and along the
-curve, and it refuses a request outside the table. A gm/ID is looked up on the branch above the
+The pfet is swept with negative gate and drain voltages and a positive bulk, and its table holds
+magnitudes of VSB, VGS, VDS and ID. Each row holds ID, gm and gds from the model's operating
+point, Cgg (the model's intrinsic gate capacitance plus its three overlap capacitances) and Cdd
+(the intrinsic drain capacitance, the gate-drain overlap and the drain junction). The files hold
+only these, and gm/ID, ID/W, ft = gm / (2 pi Cgg) and gm/gds are derived when a table is read.
+VDS = 0.2 V is the pass unit's dropout, and VSB reaches the preamplifier's common source near
+0.8 V.
+
+``measolve.devices.lookup`` returns ID/W, ft, gm/gds, gm/ID and VGS, and gm, gds, Cgg and Cdd per
+um of width, at a length, a VDS and a VSB, and either a gm/ID, a VGS or an ID/W. It interpolates
+in log L, linearly in VDS and VSB (currents and conductances in log, since they span decades),
+and along the curve, and it refuses a request outside the table. Linear blending of gm across
+VSB read gm/ID 13 % high at 0.8 V, which is why the conductances blend in log. A gm/ID is looked up on the branch above the
 weak-inversion plateau, where gm/ID falls with VGS. The pfet model's gm/ID rises again by a few
 hundredths near |VGS| = 0.95 V at L = 4 um, and has a wider hump at 0.15 um, so a gm/ID that more
 than one VGS gives is refused. Of 720 requests (gm/ID of 5, 10, 15 and 20 /V at every device,
@@ -51,6 +62,19 @@ The tables were checked once against hand calculations and a second simulation (
   is what shows that Cgg must hold the overlap capacitances.
 * ID/W at VGS = 0.9 V (nfet, tt, L = 0.5 um) is 4.5 % below that of a device of 10 um, the
   narrow-width effect of the model.
+* At VSB = 0.8 V, between grid points, a separate operating point at the table's gate voltage
+  gives the table's ID/W within 8 %, and the drain capacitance from an AC run (the imaginary part
+  of the drain current at 10 MHz) agrees with Cdd within 15 %.
+
+Resistor
+--------
+
+tables/res_xhigh_po_0p69.csv holds the resistance of res_xhigh_po_0p69 strips of 2 to 80 um at
+each corner, with 0.3 V across and the bulk at the low end. ``measolve.devices.resistance`` fits
+an end resistance and a resistance per um to it. The kit keeps res_xhigh_po nominal at its fet
+corners, so the three corners agree: 3155 ohm/um of length, 2177 ohm per square of the 0.69 um
+strip, against 2 kohm per square in the kit's documentation, and -7 ohm of end resistance. The
+comparator's 15.85 um segment is 50.0 kohm.
 
 Mismatch
 --------
@@ -157,10 +181,12 @@ and a sigma that is not a positive number.
 
 The kit's nfet mismatch does not follow 1/sqrt(W L) at short lengths. sigma dVT x sqrt(W L) falls
 from 16.5 mV um at 0.5 x 0.15 um to 4.6 mV um at 6 x 4 um, so the nfet's interval is wide. A
-sizing equation for a device near one of the areas should take that area's sigma rather than
-the fit. The comparator's preamplifier devices (4 fingers of 1.5 x 4 um, 24 um2) sit at the 6 x 4
-point, 0.93 mV. The pfet's beta mismatch is small in every bin but the shortest, and its
-interval holds zero.
+sizing equation should not take the fitted coefficient for a short device.
+``measolve.devices.local_coefficient`` gives sigma x sqrt(W L) of the measured pairs at a device's
+own length (the mean of the two 4 um pairs at 4 um), interpolated in log L between the measured
+lengths, and it refuses a length outside 0.15 to 4 um. The comparator's equations use it. The
+preamplifier devices (4 fingers of 1.5 x 4 um, 24 um2) sit at the 6 x 4 point, 0.93 mV, and a
+StrongARM device of 2 x 0.3 um takes 8.2 mV um where the fit gives 5.6.
 
 Plots
 -----

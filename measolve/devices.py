@@ -1,3 +1,4 @@
+import functools
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,14 +16,20 @@ POLARITY = {"nfet_01v8": 1, "pfet_01v8": -1}
 CORNERS = ("tt", "ss", "ff")
 WIDTH_UM = 5.0
 LENGTHS_UM = (0.15, 0.3, 0.5, 1.0, 2.0, 4.0)
-VDS_V = (0.1, 0.45, 0.9, 1.35, 1.8)
+VDS_V = (0.1, 0.2, 0.45, 0.9, 1.35, 1.8)
+VSB_V = (0.0, 0.5, 1.0)
 VGS_STEP_V = 0.025
 VGS_MAX_V = 1.8
 TEMP_C = 27
 
-COLUMNS = ["vgs_v", "vds_v", "l_um", "id_a", "gm_s", "gds_s", "cgg_f", "gm_id_per_v",
-           "id_w_a_per_um", "ft_hz", "gm_gds"]
-QUANTITIES = ["id_w_a_per_um", "ft_hz", "gm_gds", "gm_id_per_v", "vgs_v"]
+# the files hold what ngspice gives, and the ratios are derived on reading
+STORED = ["vsb_v", "vgs_v", "vds_v", "l_um", "id_a", "gm_s", "gds_s", "cgg_f", "cdd_f"]
+COLUMNS = STORED + ["gm_id_per_v", "id_w_a_per_um", "ft_hz", "gm_gds"]
+QUANTITIES = ["id_w_a_per_um", "ft_hz", "gm_gds", "gm_id_per_v", "vgs_v", "gm_s", "gds_s",
+              "cgg_f", "cdd_f"]
+
+# drain and source area and perimeter as the xschem symbols give them for nf = 1
+DIFFUSION_UM = 0.29
 
 # Monte Carlo pairs: W x L in um, pairs per area, and the biases that dVT and dbeta/beta are
 # taken at (VDS 50 mV, so the pair sits in the linear region and DIBL plays no part)
@@ -53,33 +60,44 @@ def probe(device, instance, parameter):
 # SWEEPS
 
 def sweep_deck(device, lengths_um=LENGTHS_UM, vds_v=VDS_V, width_um=WIDTH_UM,
-               vgs_step_v=VGS_STEP_V, vgs_max_v=VGS_MAX_V):
-    """One device of each length on shared gate and drain sources, swept in VGS at each VDS."""
+               vgs_step_v=VGS_STEP_V, vgs_max_v=VGS_MAX_V, vsb_v=VSB_V):
+    """One device of each length on shared gate, drain and bulk sources, swept in VGS at each
+    VDS and source-bulk voltage."""
     model(device)
     sign = POLARITY[device]
-    lines = ["VG g 0 0", "VD d 0 0"]
+    area = width_um * DIFFUSION_UM
+    perimeter = 2 * (width_um + DIFFUSION_UM)
+    lines = ["VG g 0 0", "VD d 0 0", "VB b 0 0"]
     saves = []
     for index, length in enumerate(lengths_um):
         instance = f"xl{index}"
-        lines.append(f"{instance} d g 0 0 {model(device)} W={width_um:g} L={length:g} nf=1")
+        lines.append(f"{instance} d g 0 b {model(device)} W={width_um:g} L={length:g} nf=1 "
+                     f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
         saves += [probe(device, instance, name) for name in
-                  ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo")]
+                  ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo", "cdd", "capbd")]
     lines += [f".save {name}" for name in saves]
-    steps = [f"{sign * v:g}" for v in vds_v]
-    lines += [".control", f"foreach vds {' '.join(steps)}", "  alter vd dc = $vds",
-              f"  dc vg 0 {sign * vgs_max_v:g} {sign * vgs_step_v:g}",
-              f"  wrdata sweep_$vds {' '.join(saves)}", "end", ".endc"]
-    return "\n".join(lines), [f"sweep_{step}" for step in steps]
+    names = []
+    lines.append(".control")
+    for vsb_index, vsb in enumerate(vsb_v):
+        lines.append(f"alter vb dc = {-sign * vsb:g}")
+        for vds in vds_v:
+            name = f"sweep_{vsb_index}_{vds:g}"
+            names.append((vsb, vds, name))
+            lines += [f"alter vd dc = {sign * vds:g}",
+                      f"dc vg 0 {sign * vgs_max_v:g} {sign * vgs_step_v:g}",
+                      f"wrdata {name} {' '.join(saves)}"]
+    lines.append(".endc")
+    return "\n".join(lines), names
 
 
 def sweep(device, corner, folder, lengths_um=LENGTHS_UM, vds_v=VDS_V, width_um=WIDTH_UM,
-          vgs_step_v=VGS_STEP_V, vgs_max_v=VGS_MAX_V):
+          vgs_step_v=VGS_STEP_V, vgs_max_v=VGS_MAX_V, vsb_v=VSB_V):
     """The device table of one device and corner, from one ngspice run in folder."""
-    body, names = sweep_deck(device, lengths_um, vds_v, width_um, vgs_step_v, vgs_max_v)
+    body, names = sweep_deck(device, lengths_um, vds_v, width_um, vgs_step_v, vgs_max_v, vsb_v)
     result = spice.run(body, folder, title=f"{device} sweep at {corner}", corner=corner,
-                       temp=TEMP_C, tables=names)
+                       temp=TEMP_C, tables=[name for *_, name in names])
     frames = []
-    for vds, name in zip(vds_v, names):
+    for vsb, vds, name in names:
         raw = result.tables[name]
         for index, length in enumerate(lengths_um):
             def column(parameter):
@@ -87,7 +105,9 @@ def sweep(device, corner, folder, lengths_um=LENGTHS_UM, vds_v=VDS_V, width_um=W
                 if key not in raw:
                     raise spice.SpiceError(f"{folder}: {name} has no column {key}")
                 return raw[key].to_numpy()
+            # The drain sees its junction, the gate overlap and the intrinsic charge.
             frame = pd.DataFrame({
+                "vsb_v": vsb,
                 "vgs_v": np.abs(raw["v-sweep"].to_numpy()),
                 "vds_v": vds,
                 "l_um": length,
@@ -95,6 +115,7 @@ def sweep(device, corner, folder, lengths_um=LENGTHS_UM, vds_v=VDS_V, width_um=W
                 "gm_s": np.abs(column("gm")),
                 "gds_s": np.abs(column("gds")),
                 "cgg_f": column("cgg") + column("cgso") + column("cgdo") + column("cgbo"),
+                "cdd_f": column("cdd") + column("cgdo") + column("capbd"),
             })
             frames.append(frame)
     table = pd.concat(frames, ignore_index=True)
@@ -122,25 +143,32 @@ def write_table(table, path, command):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w") as stream:
         stream.write(f"# Generated by {command}; W = {WIDTH_UM:g} um, nf = 1, {TEMP_C} C, "
-                     "magnitudes of VGS, VDS and ID for the pfet, source and bulk at 0 V\n")
-        table.to_csv(stream, index=False, float_format="%.6g")
+                     "source at 0 V, magnitudes of VSB, VGS, VDS and ID for the pfet\n")
+        table[STORED].to_csv(stream, index=False, float_format="%.6g")
 
 
 def read_table(device, corner, folder=TABLES):
     path = table_path(device, corner, folder)
     if not path.is_file():
         raise TableError(f"no table {path}")
+    stat = path.stat()
+    return _parse_table(str(path), stat.st_mtime_ns, stat.st_size).copy()
+
+
+# sizing reads the same six tables many times, so each version of a file is parsed once
+@functools.lru_cache(maxsize=32)
+def _parse_table(path, modified, size):
     try:
         table = pd.read_csv(path, comment="#")
     except (pd.errors.ParserError, UnicodeDecodeError) as error:
         raise TableError(f"cannot read {path}: {error}") from error
-    if list(table.columns) != COLUMNS:
-        raise TableError(f"{path}: columns {list(table.columns)}, expected {COLUMNS}")
-    if not all(pd.api.types.is_numeric_dtype(table[name]) for name in COLUMNS):
+    if list(table.columns) != STORED:
+        raise TableError(f"{path}: columns {list(table.columns)}, expected {STORED}")
+    if not all(pd.api.types.is_numeric_dtype(table[name]) for name in STORED):
         raise TableError(f"{path}: a column holds something other than numbers")
-    if table[["vgs_v", "vds_v", "l_um", "id_a"]].isna().any().any() or len(table) < 4:
+    if table.isna().any().any() or len(table) < 4:
         raise TableError(f"{path}: missing values")
-    return table
+    return derive(table)
 
 
 # LOOKUP
@@ -156,47 +184,91 @@ def _bracket(values, value, name):
     return values[lower], values[upper], (value - values[lower]) / (values[upper] - values[lower])
 
 
-def curve(table, length_um, vds_v):
-    """Every quantity against VGS at one length and VDS, interpolated in log L and in VDS."""
-    l0, l1, _ = _bracket(table["l_um"], length_um, "L (um)")
-    v0, v1, fraction_v = _bracket(table["vds_v"], vds_v, "VDS (V)")
+def slices(table):
+    """The table split into curves against VGS, keyed by (L, VDS, VSB)."""
+    return {tuple(float(value) for value in key): part.sort_values("vgs_v").reset_index(drop=True)
+            for key, part in table.groupby(["l_um", "vds_v", "vsb_v"])}
+
+
+@functools.lru_cache(maxsize=32)
+def _file_slices(path, modified, size):
+    return slices(_parse_table(path, modified, size))
+
+
+def table_slices(device, corner, folder=TABLES):
+    read_table(device, corner, folder)
+    path = table_path(device, corner, folder)
+    stat = path.stat()
+    return _file_slices(str(path), stat.st_mtime_ns, stat.st_size)
+
+
+def curve(table, length_um, vds_v, vsb_v=0.0, parts=None):
+    """Every quantity against VGS at one length, VDS and VSB, interpolated linearly in VDS, and
+    in log L and linearly in VSB with currents and conductances in log. parts, from slices(),
+    saves splitting the table again."""
+    parts = slices(table) if parts is None else parts
+    l0, l1, _ = _bracket([key[0] for key in parts], length_um, "L (um)")
+    v0, v1, fraction_v = _bracket([key[1] for key in parts], vds_v, "VDS (V)")
+    b0, b1, fraction_b = _bracket([key[2] for key in parts], vsb_v, "VSB (V)")
     fraction_l = 0.0 if l0 == l1 else math.log(length_um / l0) / math.log(l1 / l0)
 
-    def at(length, vds):
-        part = table[np.isclose(table["l_um"], length) & np.isclose(table["vds_v"], vds)]
-        return part.sort_values("vgs_v").reset_index(drop=True)
+    # VDS blends linearly, as a triode current does, then L and VSB blend in log for currents
+    # and conductances, which span decades across them
+    def at_vds(length, vsb):
+        low, high = ((length, v, vsb) for v in (v0, v1))
+        for key in (low, high):
+            if key not in parts:
+                raise TableError(f"the table has no curve at L = {key[0]:g} um, "
+                                 f"VDS = {key[1]:g} V, VSB = {key[2]:g} V")
+        return {name: (1 - fraction_v) * parts[low][name].to_numpy()
+                + fraction_v * parts[high][name].to_numpy() for name in STORED}
 
-    corners = {(i, j): at(length, vds) for i, length in enumerate((l0, l1))
-               for j, vds in enumerate((v0, v1))}
-    result = corners[0, 0][["vgs_v"]].copy()
-    result["vds_v"] = vds_v
-    result["l_um"] = length_um
-    for name in ["id_a", "gm_s", "gds_s", "cgg_f"]:
-        def blend(i):
-            return (1 - fraction_v) * corners[i, 0][name] + fraction_v * corners[i, 1][name]
-        if name == "id_a":
-            # currents span decades, so they blend in log
-            low = np.log(np.maximum(blend(0), 1e-30))
-            high = np.log(np.maximum(blend(1), 1e-30))
-            result[name] = np.exp((1 - fraction_l) * low + fraction_l * high)
+    blends = [(at_vds(length, vsb), wl * wb)
+              for length, wl in ((l0, 1 - fraction_l), (l1, fraction_l))
+              for vsb, wb in ((b0, 1 - fraction_b), (b1, fraction_b)) if wl * wb > 0]
+    result = {"vsb_v": vsb_v, "vgs_v": blends[0][0]["vgs_v"], "vds_v": vds_v, "l_um": length_um}
+    for name in ["id_a", "gm_s", "gds_s", "cgg_f", "cdd_f"]:
+        if name in ("id_a", "gm_s", "gds_s"):
+            logs = sum(weight * np.log(np.maximum(part[name], 1e-30)) for part, weight in blends)
+            result[name] = np.exp(logs)
         else:
-            result[name] = (1 - fraction_l) * blend(0) + fraction_l * blend(1)
-    return derive(result)
+            result[name] = sum(weight * part[name] for part, weight in blends)
+    return derive(pd.DataFrame(result)[STORED])
 
 
-def lookup(device, corner, length_um, gm_id=None, vgs=None, vds=0.9, folder=TABLES):
-    """ID/W, ft, gm/gds, gm/ID and VGS at one bias given by gm/ID or by VGS."""
-    if (gm_id is None) == (vgs is None):
-        raise TableError("give exactly one of gm_id and vgs")
+def per_width(values):
+    """Table quantities of the W = WIDTH_UM device, with the extensive ones per um of width."""
+    result = dict(values)
+    for name, scaled in (("gm_s", "gm_w_s_per_um"), ("gds_s", "gds_w_s_per_um"),
+                         ("cgg_f", "cgg_w_f_per_um"), ("cdd_f", "cdd_w_f_per_um")):
+        result[scaled] = result.pop(name) / WIDTH_UM
+    return result
+
+
+def lookup(device, corner, length_um, gm_id=None, vgs=None, id_w=None, vds=0.9, vsb=0.0,
+           folder=TABLES):
+    """ID/W, ft, gm/gds, gm/ID, VGS, and gm, gds, cgg and cdd per um of width at one bias given
+    by gm/ID, by VGS or by ID/W (A/um)."""
+    if sum(value is not None for value in (gm_id, vgs, id_w)) != 1:
+        raise TableError("give exactly one of gm_id, vgs and id_w")
     model(device)
     if corner not in CORNERS:
         raise TableError(f"unknown corner {corner!r} (one of {', '.join(CORNERS)})")
-    points = curve(read_table(device, corner, folder), length_um, vds)
+    points = curve(None, length_um, vds, vsb, parts=table_slices(device, corner, folder))
+    if id_w is not None:
+        density = points["id_w_a_per_um"].to_numpy()
+        rising = np.all(np.diff(density) > 0)
+        if not rising or not density[0] <= id_w <= density[-1]:
+            raise TableError(f"ID/W = {id_w:g} A/um is outside the table ({density[0]:.3g} to "
+                             f"{density[-1]:.3g} A/um at L = {length_um:g} um)")
+        vgs = float(np.interp(math.log(id_w), np.log(density), points["vgs_v"].to_numpy()))
     if vgs is not None:
         grid = points["vgs_v"].to_numpy()
-        if not grid[0] <= vgs <= grid[-1]:
+        if not grid[0] - 1e-6 <= vgs <= grid[-1] + 1e-6:
             raise TableError(f"VGS = {vgs:g} V is outside the table ({grid[0]:g} to {grid[-1]:g} V)")
-        return {name: float(np.interp(vgs, grid, points[name].to_numpy())) for name in QUANTITIES}
+        vgs = min(max(vgs, grid[0]), grid[-1])
+        return per_width({name: float(np.interp(vgs, grid, points[name].to_numpy()))
+                          for name in QUANTITIES})
 
     # gm/ID falls with VGS above its weak-inversion plateau, but the pfet model has a small
     # hump near 0.95 V, so the bias is taken only where one VGS gives the gm/ID asked for
@@ -215,8 +287,9 @@ def lookup(device, corner, length_um, gm_id=None, vgs=None, vds=0.9, folder=TABL
                          f"at L = {length_um:g} um")
     index = crossings[0]
     fraction = (gm_id - ratio[index]) / (ratio[index + 1] - ratio[index])
-    return {name: float(branch[name][index] + fraction * (branch[name][index + 1] - branch[name][index]))
-            for name in QUANTITIES}
+    return per_width({name: float(branch[name][index]
+                                  + fraction * (branch[name][index + 1] - branch[name][index]))
+                      for name in QUANTITIES})
 
 
 # MISMATCH PAIRS
@@ -312,6 +385,93 @@ def pelgrom_fit(areas_um2, sigmas, pairs):
     return coefficient, coefficient - half, coefficient + half
 
 
+# LOCAL MISMATCH COEFFICIENTS
+# Below L = 1 um the pairs lie well above the fit (sigma x sqrt(W L) is 16.5 mV um for the
+# nfet at 0.15 um against a fit of 5.6), so a device is given the coefficient of the measured
+# pairs at its own length, interpolated in log L.
+
+def local_coefficient(device, length_um, kind="avt_mv_um", folder=TABLES):
+    """sigma x sqrt(W L) of the measured pairs at length_um: mV um for dVT, % um for dbeta/beta."""
+    pairs = read_pairs(device, folder)
+    column = {"avt_mv_um": "sigma_dvt_mv", "abeta_pct_um": "sigma_dbeta_pct"}[kind]
+    coefficient = pairs[column] * np.sqrt(pairs["w_um"] * pairs["l_um"])
+    by_length = coefficient.groupby(pairs["l_um"]).mean()
+    lengths = by_length.index.to_numpy(dtype=float)
+    if not lengths[0] - 1e-9 <= length_um <= lengths[-1] + 1e-9:
+        raise TableError(f"L = {length_um:g} um is outside the measured pairs "
+                         f"({lengths[0]:g} to {lengths[-1]:g} um)")
+    return float(np.interp(math.log(length_um), np.log(lengths), by_length.to_numpy()))
+
+
+def read_pairs(device, folder=TABLES):
+    path = Path(folder) / "pelgrom.csv"
+    if not path.is_file():
+        raise TableError(f"no table {path}")
+    table = pd.read_csv(path, comment="#")
+    pairs = table[(table["device"] == device) & (table["kind"] == "pair")]
+    columns = ["w_um", "l_um", "sigma_dvt_mv", "sigma_dbeta_pct"]
+    if len(pairs) < MIN_AREAS or pairs[columns].isna().any().any() \
+            or not (pairs[columns] > 0).all().all():
+        raise TableError(f"{path}: fewer than {MIN_AREAS} measured pairs of {device}, or a "
+                         "missing value")
+    return pairs
+
+
+# RESISTORS
+# res_xhigh_po_0p69 is nominal at every fet corner of the kit, and a table per corner keeps
+# that visible.
+
+RESISTOR = "res_xhigh_po_0p69"
+RESISTOR_LENGTHS_UM = (2.0, 5.0, 10.0, 20.0, 40.0, 80.0)
+RESISTOR_VOLTS = 0.3
+
+
+def resistor_deck(lengths_um=RESISTOR_LENGTHS_UM):
+    lines = [f"V1 a 0 {RESISTOR_VOLTS:g}"]
+    for index, length in enumerate(lengths_um):
+        lines.append(f"vm{index} a r{index} 0")
+        lines.append(f"xr{index} r{index} 0 0 sky130_fd_pr__{RESISTOR} L={length:g} mult=1")
+    lines += [".control", "op"]
+    for index in range(len(lengths_um)):
+        lines += [f"let r{index}_ohm = {RESISTOR_VOLTS:g} / abs(i(vm{index}))", f"print r{index}_ohm"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def resistor_sweep(corner, folder, lengths_um=RESISTOR_LENGTHS_UM):
+    run = spice.run(resistor_deck(lengths_um), folder, title=f"{RESISTOR} at {corner}",
+                    corner=corner, temp=TEMP_C)
+    return pd.DataFrame({"corner": corner, "l_um": lengths_um,
+                         "r_ohm": [run.figure(f"r{index}_ohm") for index in range(len(lengths_um))]})
+
+
+def read_resistor(corner, folder=TABLES):
+    """End resistance (ohm) and resistance per um of length (ohm/um) of res_xhigh_po_0p69 at
+    one corner, fitted to the table."""
+    path = Path(folder) / f"{RESISTOR}.csv"
+    if not path.is_file():
+        raise TableError(f"no table {path}")
+    try:
+        table = pd.read_csv(path, comment="#")
+    except (pd.errors.ParserError, UnicodeDecodeError) as error:
+        raise TableError(f"cannot read {path}: {error}") from error
+    if list(table.columns) != ["corner", "l_um", "r_ohm"]:
+        raise TableError(f"{path}: columns {list(table.columns)}, expected corner, l_um, r_ohm")
+    part = table[table["corner"] == corner]
+    if len(part) < 3 or not pd.api.types.is_numeric_dtype(part["r_ohm"]) \
+            or part[["l_um", "r_ohm"]].isna().any().any() or (part["r_ohm"] <= 0).any():
+        raise TableError(f"{path}: fewer than three lengths at {corner}, or a missing value")
+    slope, end = np.polyfit(part["l_um"].to_numpy(float), part["r_ohm"].to_numpy(float), 1)
+    return float(end), float(slope)
+
+
+def resistance(corner, length_um, folder=TABLES):
+    end, per_um = read_resistor(corner, folder)
+    if length_um <= 0:
+        raise TableError(f"a resistor length of {length_um:g} um")
+    return end + per_um * length_um
+
+
 # REGENERATION
 
 def regenerate(out=TABLES, work=ROOT / "build" / "tables", jobs=1,
@@ -336,7 +496,13 @@ def regenerate(out=TABLES, work=ROOT / "build" / "tables", jobs=1,
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(run_sweep, sweeps))
+        resistors = list(pool.map(lambda corner: resistor_sweep(corner, work / f"{RESISTOR}_{corner}"),
+                                  CORNERS))
         results = list(pool.map(run_pairs, pair_jobs))
+    with (out / f"{RESISTOR}.csv").open("w") as stream:
+        stream.write(f"# Generated by {command}; {TEMP_C} C, {RESISTOR_VOLTS:g} V across, "
+                     "bulk at the low end\n")
+        pd.concat(resistors, ignore_index=True).to_csv(stream, index=False, float_format="%.6g")
 
     rows = []
     for device in POLARITY:

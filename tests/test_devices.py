@@ -18,7 +18,7 @@ UT = 0.02585  # kT/q at 27 C
 @pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
 def test_one_point_sweep(tmp_path, device):
     table = devices.sweep(device, "tt", tmp_path / "run", lengths_um=(0.5,), vds_v=(0.9,),
-                          vgs_step_v=0.3)
+                          vgs_step_v=0.3, vsb_v=(0.0,))
     assert list(table.columns) == devices.COLUMNS
     assert table["vgs_v"].tolist() == pytest.approx([0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8])
     assert (table["id_a"].diff().iloc[1:] > 0).all()
@@ -39,7 +39,8 @@ def test_pair_run_smoke(tmp_path):
 def test_weak_inversion_gm_id_is_one_over_n_ut():
     # n from the slope of ln ID against VGS, 0.2 to 0.3 V, at L = 1 um and VDS = 0.9 V
     table = devices.read_table("nfet_01v8", "tt")
-    part = table[(table["l_um"] == 1.0) & (table["vds_v"] == 0.9)].set_index("vgs_v")
+    part = table[(table["l_um"] == 1.0) & (table["vds_v"] == 0.9) & (table["vsb_v"] == 0)]
+    part = part.set_index("vgs_v")
     slope = (math.log(part.loc[0.3, "id_a"]) - math.log(part.loc[0.2, "id_a"])) / 0.1
     n = slope ** -1 / UT
     assert 1.1 < n < 1.8
@@ -72,7 +73,7 @@ meas ac ft_ac_hz when gain=1
 @needs_kit
 def test_current_density_scales_with_width(tmp_path):
     table = devices.sweep("nfet_01v8", "tt", tmp_path / "wide", lengths_um=(0.5,), vds_v=(0.9,),
-                          width_um=10.0, vgs_step_v=0.3)
+                          width_um=10.0, vgs_step_v=0.3, vsb_v=(0.0,))
     direct = table.set_index("vgs_v").loc[0.9, "id_a"] / 10.0
     committed = devices.lookup("nfet_01v8", "tt", 0.5, vgs=0.9, vds=0.9)["id_w_a_per_um"]
     # the model gives the 10 um device about 5 % more current per um (narrow-width effect)
@@ -117,6 +118,96 @@ def test_lookup_outside_the_table_raises(request_):
 def test_lookup_of_an_unknown_device_or_corner_raises(device, corner):
     with pytest.raises(devices.TableError):
         devices.lookup(device, corner, 0.5, vgs=0.9)
+
+
+@needs_kit
+def test_body_effect_and_drain_capacitance_against_a_separate_run(tmp_path):
+    # source at 0.8 V above the bulk, the gate where the table puts 1 uA/um, and the drain
+    # capacitance from the imaginary part of the drain current at 10 MHz with gate and source
+    # at AC ground
+    bias = devices.lookup("nfet_01v8", "tt", 0.5, id_w=1e-6, vds=0.9, vsb=0.8)
+    body = f"""VG g 0 {0.8 + bias['vgs_v']:.6f}
+VS s 0 0.8
+VD d 0 dc 1.7 ac 1
+X1 d g s 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.control
+op
+let id_w_a_per_um = @m.x1.msky130_fd_pr__nfet_01v8[id] / 5
+print id_w_a_per_um
+ac lin 1 1e7 1e7
+let cdd_w_f_per_um = imag(-i(vd)) / (2 * pi * 1e7) / 5
+print cdd_w_f_per_um
+.endc"""
+    run = spice.run(body, tmp_path / "body")
+    assert run.figure("id_w_a_per_um") == pytest.approx(1e-6, rel=0.08)
+    assert bias["cdd_w_f_per_um"] == pytest.approx(run.figure("cdd_w_f_per_um"), rel=0.15)
+
+
+def test_vsb_blends_between_its_grid_points():
+    low = devices.lookup("nfet_01v8", "tt", 1.0, vgs=0.9, vds=0.9, vsb=0.5)["id_w_a_per_um"]
+    middle = devices.lookup("nfet_01v8", "tt", 1.0, vgs=0.9, vds=0.9, vsb=0.75)["id_w_a_per_um"]
+    high = devices.lookup("nfet_01v8", "tt", 1.0, vgs=0.9, vds=0.9, vsb=1.0)["id_w_a_per_um"]
+    assert high < middle < low
+    assert middle == pytest.approx(math.sqrt(low * high), rel=1e-6)
+
+
+def test_lookup_by_current_density_inverts_lookup_by_vgs():
+    at_vgs = devices.lookup("pfet_01v8", "ff", 0.3, vgs=1.1, vds=0.45, vsb=0.5)
+    at_density = devices.lookup("pfet_01v8", "ff", 0.3, id_w=at_vgs["id_w_a_per_um"], vds=0.45,
+                                vsb=0.5)
+    assert at_density["vgs_v"] == pytest.approx(1.1, abs=2e-3)
+
+
+@pytest.mark.parametrize("request_", [{"id_w": 1.0}, {"id_w": 1e-20}, {"vgs": 0.9, "vsb": 1.01},
+                                      {"vgs": 0.9, "vsb": -0.01}])
+def test_lookup_past_the_density_or_vsb_range_raises(request_):
+    with pytest.raises(devices.TableError):
+        devices.lookup("nfet_01v8", "tt", 0.5, **request_)
+
+
+# RESISTOR AND LOCAL COEFFICIENTS
+
+def test_resistor_sheet_is_near_the_kit_figure():
+    # res_xhigh_po is 2 kohm per square in the kit's documentation; the strip is 0.69 um wide
+    end, per_um = devices.read_resistor("tt")
+    assert per_um * 0.69 == pytest.approx(2000, rel=0.15)
+    assert abs(end) < 100
+    assert devices.resistance("ss", 63.4) == devices.resistance("tt", 63.4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "columns", "text", "short"])
+def test_garbled_resistor_table_raises(tmp_path, damage):
+    text = (devices.TABLES / "res_xhigh_po_0p69.csv").read_text().splitlines()
+    if damage == "columns":
+        text[1] = text[1].replace("r_ohm", "ohm")
+    elif damage == "text":
+        text[3] = text[3].rsplit(",", 1)[0] + ",many"
+    elif damage == "short":
+        text = [line for line in text if not line.startswith("tt,")]
+    if damage != "missing":
+        (tmp_path / "res_xhigh_po_0p69.csv").write_text("\n".join(text) + "\n")
+    with pytest.raises(devices.TableError):
+        devices.read_resistor("tt", tmp_path)
+
+
+def test_local_coefficient_by_hand():
+    # nfet pairs of the committed run: 1 x 0.3 um gave 14.98 mV, and at L = 4 um the 4 x 4 and
+    # 6 x 4 pairs gave 1.208 and 0.934 mV
+    assert devices.local_coefficient("nfet_01v8", 0.3) == pytest.approx(14.9837 * math.sqrt(0.3),
+                                                                        rel=1e-4)
+    assert devices.local_coefficient("nfet_01v8", 4.0) == pytest.approx(
+        (1.20789 * 4 + 0.934328 * math.sqrt(24)) / 2, rel=1e-4)
+
+
+@pytest.mark.parametrize("length", [0.149, 4.01])
+def test_local_coefficient_refuses_a_length_past_the_pairs(length):
+    with pytest.raises(devices.TableError):
+        devices.local_coefficient("nfet_01v8", length)
+
+
+def test_missing_pair_table_raises(tmp_path):
+    with pytest.raises(devices.TableError):
+        devices.local_coefficient("nfet_01v8", 1.0, folder=tmp_path)
 
 
 def test_missing_table_raises(tmp_path):
