@@ -8,13 +8,14 @@ JOBS ?=
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = xschem/xschemrc
-CELLS = comparator
+CELLS = comparator pass_unit
 
+SIZES = design/sizes.toml
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SPEC_RUN = build/signoff/dldo/spec
 
-.PHONY: all kit netlists layout check-layout signoff pending test spec tables clean
+.PHONY: all kit size proof netlists layout check-layout signoff pending test spec tables clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -25,22 +26,40 @@ kit:
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/$(PDK)" || \
 	    { echo "PDK_ROOT must name the folder that holds $(PDK) (PDK_ROOT is '$(PDK_ROOT)')"; exit 1; }
 
+# SIZES
+# The main job: the sizing tool writes design/sizes.toml from design/dldo.toml and the tables.
+# The file is committed, so the build reads it and never remakes it; build/size/ holds a fresh
+# copy that sign-off compares with it.
+size:
+	$(PYTHON) -m measolve size
+
+build/size/sizes.toml: design/dldo.toml $(wildcard tables/*.csv)
+	@mkdir -p build/size
+	$(PYTHON) -m measolve size --out $@
+
+# the same sizes as Tcl variables, sizes(CELL.KEY), for both generators
+build/sizes.tcl: $(SIZES) | kit
+	@mkdir -p build
+	$(PYTHON) -m measolve tcl $< > $@
+
 # NETLISTS
-# xschem writes the cell's subcircuit from its schematic (-x: no GUI, -q: quit when done)
+# xschem writes the cell's subcircuit from its schematic (-x: no GUI, -q: quit when done). The
+# device sizes are tcleval() attributes, so a size missing from build/sizes.tcl comes out as ?.
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC) | kit
+build/netlist/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC) build/sizes.tcl | kit
 	@mkdir -p build/netlist build/xschem $(HOME)/.xschem
 	@rm -f $@
-	$(XSCHEM) --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x \
+	$(XSCHEM) --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; source build/sizes.tcl' -n -s -q -x \
 	    -o build/netlist -N $*.spice $< > build/xschem/$*.log 2>&1 && test -s $@ || \
 	    { tail -n 20 build/xschem/$*.log; echo "no netlist from $<, see build/xschem/$*.log"; exit 1; }
+	@! grep -n '=?\|tcleval' $@ || { rm -f $@; echo "$@: a size did not reach the netlist"; exit 1; }
 
 # LAYOUT
 # Magic runs each cell's Tcl generator headless and writes the GDS
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl | kit
+build/gds/%.gds: layout/%.tcl layout/primitives.tcl build/sizes.tcl | kit
 	@mkdir -p build/gds build/mag
 	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/mag/$*.log 2>&1 && test -s $@ || \
@@ -51,7 +70,7 @@ check-layout: $(LAYOUTS)
 	$(PYTHON) -m measolve.layoutcheck build/gds/comparator.gds
 
 # SIGN-OFF
-signoff: netlists layout
+signoff: netlists layout build/size/sizes.toml
 	$(SIGNOFF) run signoff/dldo.toml $(if $(JOBS),-j $(JOBS))
 	@$(MAKE) --no-print-directory pending
 
@@ -60,11 +79,17 @@ pending:
 	@cat signoff/pending
 
 # everything that CI runs
-test: netlists layout
+test: netlists layout build/size/sizes.toml
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check-layout
 	$(SIGNOFF) run signoff/dldo.toml $(if $(JOBS),-j $(JOBS))
 	@$(MAKE) --no-print-directory pending
+	$(PYTHON) -m measolve proof $(SPEC_RUN)/values.csv
+
+# PROOF
+# the sizing tool's predictions against the figures of the last sign-off run
+proof:
+	$(PYTHON) -m measolve proof $(SPEC_RUN)/values.csv
 
 # generated copies of the last full run's table, committed for the datasheet
 spec: $(SPEC_RUN)/table.md $(SPEC_RUN)/values.csv

@@ -16,15 +16,15 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
      - planned CPU-min
      - measured CPU-s a run
      - CPU-min
-   * - install, pytest, netlists, layouts, layout check
+   * - install, pytest, netlists, layouts, layout check, ``measolve size``
      -
      - 12
-     -
-     - under 1
-   * - drc, lvs, pex of the comparator
-     - 1 cell
+     - pytest 120 CPU-s, ``measolve size`` 9.4 CPU-s
+     - 2.5
+   * - drc, lvs, pex of the comparator and pass_unit
+     - 2 cells
      - 12
-     - 4, 2 and 2 s wall (report.json)
+     - 5, 1 and 1 s wall (report.json)
      - 0.2
    * - comp_offset (RC)
      - 40 x 3
@@ -41,22 +41,27 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
      -
      - 13.1 (tt), 13.2 (ss)
      - 0.7
+   * - unit (RC)
+     - 3
+     -
+     - 0.13 to 0.17 (ss, three runs)
+     - under 0.1
    * - planted faults
-     - 3 of 5
+     - 4 of 5
      - 20
      - half_width_input 120 short runs, no_vref_filter 3 comp_decision runs, no_guard_ring a
-       layout and the check
+       layout and the check, ss_tables_as_tt one proof (4.3 CPU-s)
      - about 5, estimated from the run counts
    * - proof
-     -
      - 1
-     -
-     - not built
+     - 1
+     - 4.3
+     - 0.1
    * - total
      -
      - 64
      -
-     - 30
+     - 32
 
 The planned total here leaves out load_step (45 CPU-minutes), which is not built yet. With it
 the plan's budget is 109 CPU-minutes.

@@ -2,9 +2,10 @@ Comparator
 ==========
 
 The comparator decides at each rising clock edge whether VOUT is above VREF. DEC goes high
-when VOUT is above VREF and holds through the precharge phase. It is hand-sized here for an
-offset sigma of at most 3.2 mV and a decision time of at most 20 ns at 2 mV, against the limits
-of 4 mV and 40 ns. The sizing tool will take these numbers over.
+when VOUT is above VREF and holds through the precharge phase. Its sizes come from the sizing tool
+(``make size``, design/sizes.toml), which picks the preamplifier's finger width for an offset
+sigma of 2.52 mV at every corner and checks a decision time of at most 20 ns at 2 mV, against
+the limits of 4 mV and 40 ns (doc/sizing.rst).
 
 Ports
 -----
@@ -96,39 +97,38 @@ The tail resistor sets the current from the common source at about 1.6 V - VGS =
 * tail current 0.8 V / 250 kohm = 3.2 uA, 1.6 uA a side;
 * load drop 1.6 uA x 200 kohm = 0.32 V, so the outputs sit near 1.48 V, the StrongARM's input
   common mode;
-* W/L of 1.5 a side gives an inversion coefficient near 2, gm about 22 uS and a gain of about
-  4.4 (the operating-point simulation gives 5.3 at tt, 5.2 at ss and 5.5 at ff);
+* four fingers of 1.5 um x 4 um a side run at gm/ID of about 17 /V with the common source at
+  0.81 V (body effect included), so gm is 27 uS and the gain 5.41 at tt, 5.28 at ss and 5.46 at
+  ff (sizing tool); a separate operating-point simulation of the preamplifier gives the gain
+  within 5 % (tests/test_sizing.py);
 * the outputs settle with the 200 kohm loads and their capacitance, so the comparator decides on
   VOUT as it was a few nanoseconds before the clock edge (Input lag, below).
 
 Offset
 ------
 
-Pelgrom's law gives the threshold mismatch of a pair as AVT / sqrt(W L). A 40-pair Monte Carlo
-probe of nfet_01v8 (W = 2 um, L = 0.5 um, tt_mm) gave an AVT of about 6 mV um. The
-coefficients of the device-table work will replace this value.
+The sizing tool (``measolve.comparator.offset_sigma``) adds the preamplifier pair's mismatch to
+the StrongARM's, referred to the input through the preamplifier's gain. The StrongARM's
+cross-coupled pairs are referred to its own input through the integration gain
+(gm/ID)_in x |VTP|. Each device takes the mismatch coefficient of the measured pairs at its own
+length (doc/devices.rst, Mismatch).
 
-.. list-table::
+.. list-table:: Offset sigma at tt, measolve size on the committed tables
    :header-rows: 1
 
    * - contribution
-     - estimate
      - input-referred sigma
-   * - preamplifier pair, W L = 24 um2 a side
-     - 6 / sqrt(24)
-     - 1.2 mV
-   * - StrongARM, input pair and latch at L = 0.3 um, about 13 mV at its own input
-     - 13 mV / 5.3
-     - 2.5 mV
-   * - load resistors, 1 % mismatch (not modelled by the kit)
-     - 0.01 x I / gm, with I = 1.6 uA and gm = 22 uS
-     - 0.7 mV
+   * - preamplifier pair, 4 fingers of 1.5 x 4 um a side, 4.7 mV um
+     - 0.96 mV
+   * - StrongARM, 12.4 mV at its own input (integration gain 2.5), over a preamplifier gain of 5.41
+     - 2.29 mV
    * - total
-     -
-     - 2.9 mV
+     - 2.49 mV
 
-The kit models no mismatch of res_xhigh_po, so the Monte Carlo of the offset bench sees only the
-transistors. The resistor term above is a hand estimate and stays outside the signed figure.
+The signed-off figure is 2.25 mV (Results). The kit models no mismatch of res_xhigh_po, so the
+Monte Carlo of the offset bench sees only the transistors. A 1 % mismatch of the load resistors
+would add about 0.7 mV (0.01 x I / gm, with I = 1.6 uA and gm = 27 uS) in quadrature, a hand
+estimate that stays outside both the prediction and the signed figure.
 
 Decision time
 -------------

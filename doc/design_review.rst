@@ -78,8 +78,12 @@ Findings of the plan's design review
      - high
      - Proof table with the loop line and a corner-spread line, five fault entries each added
        with its part.
-     - Two faults exist (``half_width_input``, ``no_guard_ring``). The proof and the other three
-       faults are pending.
+     - Closed in part. ``measolve proof`` runs in CI after ``signoff run`` with the offset,
+       unit-current and unit corner-spread lines (doc/proof.rst). Fault ``ss_tables_as_tt`` is
+       caught by the spread lines at ss/tt (+8.6 points) and ff/tt (+10.3 points) while the tt
+       unit line stays within 10 % (-8.5 %). Faults ``half_width_input``, ``no_guard_ring`` and
+       ``no_vref_filter`` exist. The loop line, the VCO lines and the faults
+       ``vco_starving_long_l`` and ``swapped_sense`` are pending.
    * - 10
      - A settling-measurement fault could only shorten t_settle and never fail its row.
      - medium
@@ -88,8 +92,9 @@ Findings of the plan's design review
    * - 11
      - The proof re-ran 120 offset samples, about 80 CPU-minutes.
      - medium
-     - The proof reads report.json and spec/values.csv and simulates nothing.
-     - Not built yet: measolve proof.
+     - The proof reads spec/values.csv and simulates nothing.
+     - ``measolve proof`` takes 4.3 CPU-s, and the fault ``ss_tables_as_tt`` runs it once on the
+       committed values (doc/budget.rst).
    * - 12
      - One unit moves VOUT about 47 mV at 1 mA, so 30 mV of ripple at 1 mA cannot be met with
        64 equal units.

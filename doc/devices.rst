@@ -198,7 +198,7 @@ tables of the run above).
 Cost
 ----
 
-``measolve tables --jobs 6`` took 14.1 s of wall time and 70.5 CPU-s of user time on the 8-core
-machine (run of 2026-12-23): six sweep runs of a few seconds each and twelve pair runs of about
-7 CPU-s. CI runs only the one-point sweeps and a four-pair run of the same code
-(tests/test_devices.py), a few seconds each.
+``measolve tables --jobs 6`` took 20.1 s of wall time and 89.9 CPU-s of user time on the idle
+8-core machine (run of 2026-12-23, with the VSB sweeps and the resistor table), and gave the
+committed tables again byte for byte. CI runs only the one-point sweeps and a four-pair run of the
+same code (tests/test_devices.py), a few seconds each.

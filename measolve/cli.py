@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from measolve import devices, spice
+from measolve import devices, proof, size, spice
 
 PLOT_LENGTHS_UM = (0.15, 0.5, 4.0)
 PLOT_VDS_V = 0.9
@@ -50,6 +50,24 @@ def plots(args):
     return 0
 
 
+def sizing(args):
+    sizes, unit, rows = size.size(args.inputs, args.out)
+    print(f"wrote {args.out}")
+    print(f"{'corner':8}" + "".join(f"{name:>17}" for name in size.PREDICTIONS))
+    for row in rows:
+        print(f"{row['corner']:8}" + "".join(f"{row[name]:17.4g}" for name in size.PREDICTIONS))
+    return 0
+
+
+def sizes_tcl(args):
+    sys.stdout.write(size.tcl(args.sizes))
+    return 0
+
+
+def proving(args):
+    return proof.run(args.values, args.sizes)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measolve")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,10 +80,21 @@ def main(argv=None):
     drawn.add_argument("--tables", default=str(devices.TABLES))
     drawn.add_argument("--out", default="doc/devices")
     drawn.set_defaults(action=plots)
+    sized = commands.add_parser("size", help="design/dldo.toml to design/sizes.toml and predictions")
+    sized.add_argument("--inputs", default=str(size.INPUTS))
+    sized.add_argument("--out", default=str(size.SIZES))
+    sized.set_defaults(action=sizing)
+    tcl = commands.add_parser("tcl", help="a sizes file as Tcl for the xschem and Magic generators")
+    tcl.add_argument("sizes", nargs="?", default=str(size.SIZES))
+    tcl.set_defaults(action=sizes_tcl)
+    proved = commands.add_parser("proof", help="predictions against a sign-off values file")
+    proved.add_argument("values", help="values.csv of a sign-off run")
+    proved.add_argument("--sizes", default=str(size.SIZES))
+    proved.set_defaults(action=proving)
     args = parser.parse_args(argv)
     try:
         return args.action(args)
-    except (spice.SpiceError, devices.TableError) as error:
+    except (spice.SpiceError, devices.TableError, size.SizeError) as error:
         print(f"measolve {args.command}: {error}", file=sys.stderr)
         return 1
 

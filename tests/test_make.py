@@ -18,11 +18,12 @@ RULES = {
 
 @pytest.fixture
 def tree(tmp_path):
-    """A copy of the Makefile and the sources its build rules read."""
+    """A copy of the Makefile and the sources its build rules read, with the sizing tool that
+    turns design/sizes.toml into build/sizes.tcl."""
     path = tmp_path / "tree"
     path.mkdir()
     shutil.copy(ROOT / "Makefile", path)
-    for folder in ["xschem", "layout"]:
+    for folder in ["xschem", "layout", "design", "measolve"]:
         shutil.copytree(ROOT / folder, path / folder)
     (path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "pending", path / "signoff")
@@ -100,11 +101,23 @@ def test_tool_without_output_fails_and_retries(tree, tmp_path, kit, target, body
 
 
 def test_tool_with_output_builds_once(tree, tmp_path, kit):
-    magic = stub(tmp_path, "magic", "echo GDS > build/gds/comparator.gds")
+    # the generator is the fifth argument of the Magic command line
+    magic = stub(tmp_path, "magic", 'echo GDS > build/gds/$(basename "$5" .tcl).gds')
     for run in (1, 2):
         result = make(tree, "layout", f"MAGIC={magic}", pdk_root=kit)
         assert result.returncode == 0, result.stdout
-    assert calls(tmp_path) == ["magic"]
+    assert calls(tmp_path) == ["magic", "magic"]
+
+
+@pytest.mark.parametrize("line", ["XM1 d g s b nfet L=? W=2", "XM1 d g s b nfet L=tcleval($x) W=2"])
+def test_netlist_with_a_size_that_did_not_resolve_fails(tree, tmp_path, kit, line):
+    # xschem writes ? for a tcleval() whose variable is missing, and still exits 0
+    xschem = stub(tmp_path, "xschem", f"mkdir -p build/netlist\nfor cell in comparator pass_unit; do "
+                  f"echo '{line}' > build/netlist/$cell.spice; done")
+    result = make(tree, "netlists", f"XSCHEM={xschem}", pdk_root=kit)
+    assert result.returncode != 0
+    assert "a size did not reach the netlist" in result.stdout
+    assert not (tree / "build/netlist/comparator.spice").exists()
 
 
 # SPEC
@@ -122,7 +135,8 @@ def test_spec_needs_signoff_run(tree):
 @pytest.mark.parametrize("jobs, expected", [("2", "signoff/dldo.toml -j 2"), ("", "signoff/dldo.toml")])
 def test_jobs_reach_signoff(tree, tmp_path, kit, jobs, expected):
     signoff = stub(tmp_path, "signoff", 'echo "arguments: $*"')
-    result = make(tree, "-o", "netlists", "-o", "layout", "signoff", f"SIGNOFF={signoff}",
+    result = make(tree, "-o", "netlists", "-o", "layout", "-o", "build/size/sizes.toml", "signoff",
+                  f"SIGNOFF={signoff}",
                   f"JOBS={jobs}", pdk_root=kit)
     assert result.returncode == 0, result.stdout
     assert f"arguments: run {expected}\n" in result.stdout

@@ -122,11 +122,11 @@ C {ipin.sym} -2100 -580 0 0 {name=p3 lab=CLK}
 C {ipin.sym} -2100 -540 0 0 {name=p4 lab=VOUT}
 C {ipin.sym} -2100 -300 0 0 {name=p5 lab=VREF}
 C {opin.sym} 1660 -360 0 0 {name=p6 lab=DEC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -2000 -240 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -2000 -240 0 0 {name=C1 model=cap_mim_m3_1 W="tcleval($sizes(comparator.cap_side_um))" L="tcleval($sizes(comparator.cap_side_um))" MF=1 spiceprefix=X}
 C {lab_pin.sym} -2000 -180 3 0 {name=l1 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1800 -140 0 0 {name=PA1
-L=4
-W=1.5
+L="tcleval($sizes(comparator.pair_length_um))"
+W="tcleval($sizes(comparator.vout_finger_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,8 +141,8 @@ spiceprefix=X
 C {lab_pin.sym} -1820 -140 0 0 {name=l2 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} -1760 -140 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1620 -140 0 0 {name=PA2
-L=4
-W=1.5
+L="tcleval($sizes(comparator.pair_length_um))"
+W="tcleval($sizes(comparator.vout_finger_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,8 +157,8 @@ spiceprefix=X
 C {lab_pin.sym} -1640 -140 0 0 {name=l4 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} -1580 -140 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1440 -140 0 0 {name=PA3
-L=4
-W=1.5
+L="tcleval($sizes(comparator.pair_length_um))"
+W="tcleval($sizes(comparator.vout_finger_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,8 +173,8 @@ spiceprefix=X
 C {lab_pin.sym} -1460 -140 0 0 {name=l6 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} -1400 -140 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1260 -140 0 0 {name=PA4
-L=4
-W=1.5
+L="tcleval($sizes(comparator.pair_length_um))"
+W="tcleval($sizes(comparator.vout_finger_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -189,14 +189,14 @@ spiceprefix=X
 C {lab_pin.sym} -1280 -140 0 0 {name=l8 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} -1220 -140 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} -1510 -300 2 0 {name=RA
-L=63.4
+L="tcleval([expr $sizes(comparator.load_segments) * $sizes(comparator.segment_length_um)])"
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -1470 -300 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -980 -140 0 0 {name=PB1
-L=4
-W=1.5
+L="tcleval($sizes(comparator.pair_length_um))"
+W="tcleval($sizes(comparator.vref_finger_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -211,8 +211,8 @@ spiceprefix=X
 C {lab_pin.sym} -1000 -140 0 0 {name=l11 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} -940 -140 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -140 0 0 {name=PB2
-L=4
-W=1.5
+L="tcleval($sizes(comparator.pair_length_um))"
+W="tcleval($sizes(comparator.vref_finger_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -227,8 +227,8 @@ spiceprefix=X
 C {lab_pin.sym} -820 -140 0 0 {name=l13 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} -760 -140 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -620 -140 0 0 {name=PB3
-L=4
-W=1.5
+L="tcleval($sizes(comparator.pair_length_um))"
+W="tcleval($sizes(comparator.vref_finger_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -243,8 +243,8 @@ spiceprefix=X
 C {lab_pin.sym} -640 -140 0 0 {name=l15 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} -580 -140 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -440 -140 0 0 {name=PB4
-L=4
-W=1.5
+L="tcleval($sizes(comparator.pair_length_um))"
+W="tcleval($sizes(comparator.vref_finger_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -259,7 +259,7 @@ spiceprefix=X
 C {lab_pin.sym} -460 -140 0 0 {name=l17 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} -400 -140 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} -690 -300 2 0 {name=RB
-L=63.4
+L="tcleval([expr $sizes(comparator.load_segments) * $sizes(comparator.segment_length_um)])"
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -268,7 +268,7 @@ C {lab_pin.sym} -1820 -380 0 0 {name=l20 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -1820 -220 0 0 {name=l21 sig_type=std_logic lab=pon}
 C {lab_pin.sym} -380 -220 0 1 {name=l22 sig_type=std_logic lab=pop}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} -1100 0 2 0 {name=RT
-L=79.25
+L="tcleval([expr $sizes(comparator.tail_segments) * $sizes(comparator.segment_length_um)])"
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -276,8 +276,8 @@ C {lab_pin.sym} -1060 0 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1780 -60 0 0 {name=l24 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -1100 60 3 0 {name=l25 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -420 0 0 {name=PPA
-L=0.3
-W=2
+L="tcleval($sizes(comparator.platch_length_um))"
+W="tcleval($sizes(comparator.platch_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -290,8 +290,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -420 0 1 {name=PPB
-L=0.3
-W=2
+L="tcleval($sizes(comparator.platch_length_um))"
+W="tcleval($sizes(comparator.platch_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,8 +304,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 -320 0 0 {name=NA
-L=0.3
-W=2
+L="tcleval($sizes(comparator.nlatch_length_um))"
+W="tcleval($sizes(comparator.nlatch_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -318,8 +318,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -320 0 1 {name=NB
-L=0.3
-W=2
+L="tcleval($sizes(comparator.nlatch_length_um))"
+W="tcleval($sizes(comparator.nlatch_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -332,8 +332,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MA
-L=0.3
-W=2
+L="tcleval($sizes(comparator.input_length_um))"
+W="tcleval($sizes(comparator.input_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -346,8 +346,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 1 {name=MB
-L=0.3
-W=2
+L="tcleval($sizes(comparator.input_length_um))"
+W="tcleval($sizes(comparator.input_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -360,8 +360,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 330 -60 0 0 {name=MT
-L=0.15
-W=2
+L="tcleval($sizes(comparator.tail_length_um))"
+W="tcleval($sizes(comparator.tail_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -392,8 +392,8 @@ C {lab_pin.sym} 310 -60 0 0 {name=l41 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 370 -60 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 350 0 3 0 {name=l43 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -40 -420 0 0 {name=R1
-L=0.15
-W=1
+L="tcleval($sizes(comparator.reset_length_um))"
+W="tcleval($sizes(comparator.reset_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -409,8 +409,8 @@ C {lab_pin.sym} 0 -420 0 1 {name=l44 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -60 -420 0 0 {name=l45 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} -20 -360 0 1 {name=l46 sig_type=std_logic lab=outn}
 C {sky130_fd_pr/pfet_01v8.sym} -220 -420 0 0 {name=R3
-L=0.15
-W=1
+L="tcleval($sizes(comparator.reset_length_um))"
+W="tcleval($sizes(comparator.reset_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -426,8 +426,8 @@ C {lab_pin.sym} -180 -420 0 1 {name=l47 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -240 -420 0 0 {name=l48 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} -200 -360 0 1 {name=l49 sig_type=std_logic lab=dip}
 C {sky130_fd_pr/pfet_01v8.sym} 740 -420 0 1 {name=R2
-L=0.15
-W=1
+L="tcleval($sizes(comparator.reset_length_um))"
+W="tcleval($sizes(comparator.reset_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -443,8 +443,8 @@ C {lab_pin.sym} 700 -420 0 0 {name=l50 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 760 -420 0 1 {name=l51 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 720 -360 0 0 {name=l52 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/pfet_01v8.sym} 920 -420 0 1 {name=R4
-L=0.15
-W=1
+L="tcleval($sizes(comparator.reset_length_um))"
+W="tcleval($sizes(comparator.reset_width_um))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -1,0 +1,101 @@
+Sizing
+======
+
+``make size`` runs ``measolve size``. It reads design/dldo.toml, sizes the comparator and the pass
+unit from the device tables (doc/devices.rst), writes design/sizes.toml with a table of
+predictions at tt, ss and ff, and prints that table. It takes about 8 s. The xschem schematics
+and the Magic generators read every size from design/sizes.toml through build/sizes.tcl, so a
+change of the inputs reaches both views, and LVS holds them together. Every sign-off run checks
+that a fresh ``measolve size`` gives the committed file.
+
+Inputs
+------
+
+design/dldo.toml holds the regulator's conditions (VIN, VOUT, loads, units), the aims of the
+sizing, and the choices that the equations do not make: the preamplifier's length, finger count,
+tail current and load drop, the StrongARM's devices, the VREF filter and the unit's length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - aim
+     - value
+     - reason
+   * - comparator offset sigma
+     - 2.52 mV
+     - the 4 mV limit over 1.22, the upper two-sided 95 % point of a 40-sample sigma
+       (1 + 1.96 / sqrt(78)), and over 1.3, the proof's bound on the prediction
+   * - decision time at 2 mV
+     - 20 ns
+     - half the 40 ns limit, against 62.5 ns of half period at 8 MHz
+   * - unit current at ss
+     - 0.2083 mA
+     - 10 mA from three quarters of the 64 units, so a quarter stays in reserve at ss
+
+Comparator
+----------
+
+The equations are in measolve/comparator.py, each with its source above it.
+
+* Preamplifier. The tail current is (VCM - VGS) / RT, with VGS looked up at the pair's current
+  density and at VSB equal to the common source, found by fixed-point iteration. The gain is
+  gm (RL || 1/gds). The load resistor is the load drop over half the tail current, and both
+  resistors are whole 15.85 um segments of res_xhigh_po_0p69 (50.0 kohm each).
+* Offset (Pelgrom). Each pair contributes sigma(dVT) and sigma(dbeta/beta) ID/gm with the
+  coefficient of the measured pairs at its length. The StrongARM's input pair counts fully at its
+  own input, and its cross-coupled pairs through the integration gain (gm/ID)_in |VTP|. The
+  StrongARM's sum is referred to the comparator's input through the preamplifier's gain.
+* Decision time. From the clock's mid-point with the switch fully on, the input drain nodes fall
+  by VTN, then they and the outputs fall by |VTP| at the pair's current (integration), the latch
+  regenerates the integrated difference to VIN/2 with tau = C_out / (gm_n + gm_p), and the kit
+  cells (buf_1, two nand2_1, buf_4 into 300 fF) add 0.86 ns at tt from the kit's Liberty data,
+  scaled to ss and ff by the drive current of the kit's short devices.
+* Energy. Both input drain nodes and the losing output swing fully each decision, the winning
+  output dips by |VTP|, and the clock charges the switch and the four reset gates.
+
+The sizing takes the least finger width on a 0.05 um step (from the kit's 0.42 um) whose predicted
+offset sigma meets the aim at all three corners, and refuses the result if the predicted decision
+time misses its aim at any corner. The tail resistor follows the pair's VGS, and so the width.
+
+Pass unit
+---------
+
+measolve/pass_unit.py takes ID/W of pfet_01v8 at |VGS| = VIN, |VDS| = VIN - VOUT = 0.2 V and
+VSB = 0 from the tables and gives the least width on a 0.05 um step for the unit current at ss.
+It also predicts the current of a given width at each corner.
+
+Predictions
+-----------
+
+.. list-table:: design/sizes.toml, ``make size`` on the committed inputs and tables
+   :header-rows: 1
+
+   * - corner
+     - offset sigma (mV)
+     - preamplifier gain
+     - decision at 2 mV (ns)
+     - energy a decision (pJ)
+     - unit current (mA)
+   * - tt
+     - 2.486
+     - 5.407
+     - 1.089
+     - 0.137
+     - 0.2315
+   * - ss
+     - 2.502
+     - 5.282
+     - 1.234
+     - 0.138
+     - 0.2101
+   * - ff
+     - 2.505
+     - 5.462
+     - 0.928
+     - 0.134
+     - 0.2558
+
+The comparator comes out with a finger width of 1.5 um (4 fingers of 4 um a side), 4 load and
+5 tail segments, the sizes it was first drawn and signed off with. The unit comes out at
+4.3 um x 0.15 um in one finger. ``measolve proof`` holds the offset and unit predictions against the sign-off run
+(doc/proof.rst).

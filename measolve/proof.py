@@ -1,0 +1,145 @@
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from measolve import devices, size
+from measolve.devices import TableError
+
+OFFSET_ROW = "comp_offset_sigma"
+OFFSET_SAMPLES = 40
+UNIT_ROW = "unit_current"
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+OFFSET_BOUND = 0.30
+UNIT_BOUND = 0.10
+SPREAD_BOUND_POINTS = 5.0
+
+
+class ProofError(ValueError):
+    pass
+
+
+@dataclass
+class Line:
+    name: str
+    corner: str
+    predicted: float
+    measured: float
+    error: float        # relative, or in points for a spread
+    bound: float
+    points: bool = False
+
+    @property
+    def within(self):
+        return abs(self.error) <= self.bound
+
+    def text(self):
+        if self.points:
+            error = f"{self.error:+.1f} pt"
+            bound = f"{self.bound:g} pt"
+        else:
+            error = f"{100 * self.error:+.1f} %"
+            bound = f"{100 * self.bound:g} %"
+        status = "within" if self.within else "OUTSIDE"
+        return (f"{self.name:22} {self.corner:7} {self.predicted:10.4g} {self.measured:10.4g} "
+                f"{error:>9} {bound:>6}  {status}")
+
+
+# MEASURED FIGURES
+
+def read_values(path):
+    """{(row, corner): (value, where, netlist)} from a sign-off values file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ProofError(f"no values file {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header != COLUMNS:
+        raise ProofError(f"{path}: header {header}, expected {','.join(COLUMNS)}")
+    values = {}
+    for number, record in enumerate(reader, start=2):
+        if len(record) != len(COLUMNS):
+            raise ProofError(f"{path}: cannot read line {number} {record}")
+        row, where, value, _, netlist = record
+        if row not in (OFFSET_ROW, UNIT_ROW):
+            continue
+        corner = where.split(",")[0].strip()
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise ProofError(f"{path}: line {number} gives {row} at {corner} as '{value}'") from None
+        if not math.isfinite(number_value) or number_value <= 0:
+            raise ProofError(f"{path}: line {number} gives {row} at {corner} as {value}")
+        if (row, corner) in values:
+            raise ProofError(f"{path}: {row} at {corner} is given twice")
+        values[row, corner] = (number_value, where, netlist)
+    return values
+
+
+def measured(values, row, corner, path):
+    if (row, corner) not in values:
+        raise ProofError(f"{path}: no {row} at {corner}")
+    value, where, netlist = values[row, corner]
+    if netlist != "layout":
+        raise ProofError(f"{path}: {row} at {corner} comes from the {netlist} netlist, not the "
+                         "extracted layout")
+    if row == OFFSET_ROW and f"sigma of {OFFSET_SAMPLES} samples" not in where:
+        raise ProofError(f"{path}: {row} at {corner} is '{where}', not the sigma of "
+                         f"{OFFSET_SAMPLES} samples")
+    return value
+
+
+# PROOF
+
+def lines(values_path, sizes_path=size.SIZES, corners=devices.CORNERS):
+    values = read_values(values_path)
+    comparator_sizes, unit, conditions = size.read_sizes(sizes_path)
+    rows = {row["corner"]: row for row in
+            size.predict(comparator_sizes, unit, conditions["vin_v"],
+                         conditions["vin_v"] - conditions["vout_v"], conditions["overdrive_v"],
+                         corners)}
+    result = []
+    for corner in corners:
+        predicted = rows[corner]["offset_sigma_mv"]
+        value = measured(values, OFFSET_ROW, corner, values_path)
+        result.append(Line("offset sigma (mV)", corner, predicted, value, predicted / value - 1,
+                           OFFSET_BOUND))
+    for corner in corners:
+        predicted = rows[corner]["unit_ma"]
+        value = measured(values, UNIT_ROW, corner, values_path)
+        result.append(Line("unit current (mA)", corner, predicted, value, predicted / value - 1,
+                           UNIT_BOUND))
+    typical = "tt"
+    for corner in corners:
+        if corner == typical:
+            continue
+        predicted = rows[corner]["unit_ma"] / rows[typical]["unit_ma"]
+        value = measured(values, UNIT_ROW, corner, values_path) \
+            / measured(values, UNIT_ROW, typical, values_path)
+        result.append(Line("unit current spread", f"{corner}/{typical}", predicted, value,
+                           100 * (predicted - value), SPREAD_BOUND_POINTS, points=True))
+    return result
+
+
+def run(values_path, sizes_path=size.SIZES, out=print):
+    """Print the proof table, and return 0 when every line is within its bound."""
+    try:
+        table = lines(values_path, sizes_path)
+    except (ProofError, TableError, size.SizeError) as error:
+        out(f"measolve proof: {error}")
+        out("measolve proof: FAIL, the proof cannot run")
+        return 1
+    out(f"measolve proof: predictions from {sizes_path} against {values_path}")
+    out(f"{'line':22} {'corner':7} {'predicted':>10} {'measured':>10} {'error':>9} {'bound':>6}  status")
+    for line in table:
+        out(line.text())
+    outside = [line for line in table if not line.within]
+    if outside:
+        for line in outside:
+            out(f"measolve proof: outside: {line.name} {line.corner}")
+        out(f"measolve proof: FAIL, {len(outside)} of {len(table)} lines outside their bounds")
+        return 1
+    out(f"measolve proof: PASS, {len(table)} lines within their bounds")
+    return 0

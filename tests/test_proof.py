@@ -1,0 +1,116 @@
+import pytest
+
+from measolve import proof, size
+
+HEADER = "row,where,value,unit,netlist"
+
+
+@pytest.fixture(scope="module")
+def predicted():
+    sizes, unit, conditions = size.read_sizes()
+    rows = size.predict(sizes, unit, conditions["vin_v"], conditions["vin_v"] - conditions["vout_v"],
+                        conditions["overdrive_v"])
+    return {row["corner"]: row for row in rows}
+
+
+def values(predicted, offset=None, unit=None, netlist="layout", samples=40, drop=None, extra=()):
+    """A values file whose figures are the predictions divided by the given factors."""
+    offset = offset or {}
+    unit = unit or {}
+    lines = [HEADER]
+    for corner in ("tt", "ss", "ff"):
+        value = predicted[corner]["offset_sigma_mv"] / offset.get(corner, 1.0)
+        lines.append(f'comp_offset_sigma,"{corner}, sigma of {samples} samples",{value!r},mV,{netlist}')
+        lines.append(f"comp_decision_2mv,{corner},1.5,ns,{netlist}")
+    for corner in ("tt", "ss", "ff"):
+        value = predicted[corner]["unit_ma"] / unit.get(corner, 1.0)
+        lines.append(f"unit_current,{corner},{value!r},mA,{netlist}")
+    lines += list(extra)
+    return [line for line in lines if drop is None or drop not in line]
+
+
+def prove(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    printed = []
+    code = proof.run(path, out=printed.append)
+    return code, "\n".join(printed)
+
+
+def test_predictions_equal_to_the_figures_pass(tmp_path, predicted):
+    code, text = prove(tmp_path, values(predicted))
+    assert code == 0
+    assert "PASS, 8 lines" in text
+
+
+def test_committed_values_file_passes():
+    assert proof.run(size.ROOT / "spec" / "values.csv", out=lambda line: None) == 0
+
+
+# each bound, just inside and just past, with the prediction high and low
+
+@pytest.mark.parametrize("ratio, code", [(1.295, 0), (1.305, 1), (0.705, 0), (0.695, 1)])
+def test_offset_bound(tmp_path, predicted, ratio, code):
+    assert prove(tmp_path, values(predicted, offset={"ss": ratio}))[0] == code
+
+
+@pytest.mark.parametrize("ratio, code", [(1.099, 0), (1.101, 1), (0.901, 0), (0.899, 1)])
+def test_unit_bound(tmp_path, predicted, ratio, code):
+    # every corner moves together, so the spread lines stay within and only the unit lines fail
+    factors = {corner: ratio for corner in ("tt", "ss", "ff")}
+    code_, text = prove(tmp_path, values(predicted, unit=factors))
+    assert code_ == code
+    assert "outside: unit current spread" not in text
+    if code:
+        assert "3 of 8 lines" in text
+
+
+@pytest.mark.parametrize("shift, code", [(0.049, 0), (0.051, 1), (-0.049, 0), (-0.051, 1)])
+def test_spread_bound(tmp_path, predicted, shift, code):
+    # the measured ss current moves so that ss/tt moves by the given points
+    ratio = predicted["ss"]["unit_ma"] / predicted["tt"]["unit_ma"]
+    factor = ratio / (ratio - shift)
+    code_, text = prove(tmp_path, values(predicted, unit={"ss": factor}))
+    assert code_ == code
+    if code:
+        assert "outside: unit current spread ss/tt" in text
+
+
+def test_one_line_outside_among_many_within_fails(tmp_path, predicted):
+    code, text = prove(tmp_path, values(predicted, offset={"ff": 1.5}))
+    assert code == 1
+    assert "outside: offset sigma (mV) ff" in text
+    assert "1 of 8 lines" in text
+
+
+# inputs that must fail
+
+def test_missing_file_fails(tmp_path):
+    assert proof.run(tmp_path / "values.csv", out=lambda line: None) == 1
+
+
+@pytest.mark.parametrize("drop", ["unit_current,ff", '"tt, sigma', HEADER])
+def test_missing_figure_or_header_fails(tmp_path, predicted, drop):
+    code, text = prove(tmp_path, values(predicted, drop=drop))
+    assert code == 1
+    assert "cannot run" in text
+
+
+@pytest.mark.parametrize("bad", ["unit_current,tt,nan,mA,layout", "unit_current,tt,abc,mA,layout",
+                                 "unit_current,tt,-0.2,mA,layout", "unit_current,tt,0.23,mA",
+                                 "unit_current,tt,0.23,mA,layout"])
+def test_garbled_or_repeated_figure_fails(tmp_path, predicted, bad):
+    code, text = prove(tmp_path, values(predicted, extra=[bad]))
+    assert code == 1
+    assert "cannot run" in text
+
+
+def test_schematic_figures_or_another_sample_count_fail(tmp_path, predicted):
+    assert prove(tmp_path, values(predicted, netlist="schematic"))[0] == 1
+    assert prove(tmp_path, values(predicted, samples=30))[0] == 1
+
+
+def test_missing_sizes_fail(tmp_path, predicted):
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(values(predicted)) + "\n")
+    assert proof.run(path, tmp_path / "sizes.toml", out=lambda line: None) == 1

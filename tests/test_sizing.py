@@ -1,0 +1,265 @@
+import copy
+import dataclasses
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pandas as pd
+import pytest
+
+from measolve import comparator, devices, pass_unit, size, spice
+
+needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
+                               reason="ngspice or the kit is not installed")
+
+SIZES, UNIT, CONDITIONS = size.read_sizes()
+
+
+@pytest.fixture(scope="module")
+def inputs():
+    return size.read_inputs()
+
+
+# PASS UNIT
+
+def test_unit_width_by_hand():
+    # the ss table row at VGS = 1.8 V, VDS = 0.2 V, L = 0.15 um of the 5 um device, and 10 mA
+    # over three quarters of 64 units
+    table = pd.read_csv(devices.table_path("pfet_01v8", "ss"), comment="#")
+    row = table[(table["vsb_v"] == 0) & (table["vds_v"] == 0.2) & (table["l_um"] == 0.15)
+                & (table["vgs_v"].round(3) == 1.8)]
+    density = row["id_a"].item() / 5
+    target = 10e-3 / 48
+    assert pass_unit.width_for(target, "ss") == pytest.approx(math.ceil(target / density / 0.05) * 0.05)
+    assert pass_unit.unit_current(4.3, "ss") == pytest.approx(4.3 * density, rel=1e-6)
+
+
+def test_unit_series_resistance_holds_its_own_equation():
+    width, series_ohm_um = 4.65, 172.0
+    current = pass_unit.unit_current(width, "tt", series_ohm_um=series_ohm_um)
+    series = series_ohm_um / width
+    density = devices.lookup("pfet_01v8", "tt", 0.15, vgs=1.8 - current * series,
+                             vds=0.2 - 2 * current * series)["id_w_a_per_um"]
+    assert current == pytest.approx(width * density, rel=1e-6)
+    assert current < pass_unit.unit_current(width, "tt")
+
+
+@needs_kit
+def test_unit_current_against_a_separate_run(tmp_path):
+    # the unit with 37 ohm in its source and its drain, as 172 ohm um gives at 4.65 um
+    body = """VIN vin 0 1.8
+VOUT vout 0 1.6
+RS vin s 36.99
+RD d vout 36.99
+X1 d 0 s vin sky130_fd_pr__pfet_01v8 W=4.65 L=0.15 nf=1
+.control
+op
+let unit_ma = 1e3 * i(vout)
+print unit_ma
+.endc"""
+    run = spice.run(body, tmp_path / "unit")
+    predicted = 1e3 * pass_unit.unit_current(4.65, "tt", series_ohm_um=172.0)
+    assert predicted == pytest.approx(run.figure("unit_ma"), rel=0.02)
+
+
+@pytest.mark.parametrize("dropout", [0.0, -0.01, 1.8])
+def test_unit_refuses_a_dropout_past_its_range(dropout):
+    with pytest.raises(devices.TableError):
+        pass_unit.unit_current(4.3, "tt", dropout_v=dropout)
+
+
+def test_unit_refuses_a_dropout_below_the_tables():
+    with pytest.raises(devices.TableError):
+        pass_unit.unit_current(4.3, "tt", dropout_v=0.099)
+    assert pass_unit.unit_current(4.3, "tt", dropout_v=0.1) > 0
+
+
+@pytest.mark.parametrize("width, series", [(0.0, 0.0), (-1.0, 0.0), (4.65, -1.0)])
+def test_unit_refuses_a_width_or_resistance_past_its_range(width, series):
+    with pytest.raises(devices.TableError):
+        pass_unit.unit_current(width, "tt", series_ohm_um=series)
+
+
+def test_unit_current_rises_from_ss_through_tt_to_ff():
+    currents = [pass_unit.unit_current(4.3, corner) for corner in ("ss", "tt", "ff")]
+    assert currents == sorted(currents)
+    assert currents[0] / currents[1] == pytest.approx(0.91, abs=0.02)
+
+
+# COMPARATOR
+
+def test_preamp_meets_its_own_equations():
+    bias = comparator.preamp(SIZES, "tt")
+    assert bias["tail_a"] * bias["tail_ohm"] == pytest.approx(bias["common_v"], rel=1e-4)
+    assert bias["common_v"] + bias["vgs_v"] == pytest.approx(1.6, abs=2e-5)
+    assert bias["out_v"] == pytest.approx(1.8 - bias["tail_a"] / 2 * bias["load_ohm"], rel=1e-9)
+    assert bias["gain"] < bias["gm_s"] * bias["load_ohm"]
+
+
+@needs_kit
+def test_preamp_against_an_operating_point(tmp_path):
+    # the preamplifier alone at tt, its gain from 1 mV of differential input
+    fingers = "\n".join(
+        f"XP{side}{index} out{side} in{side} ptail 0 sky130_fd_pr__nfet_01v8 L=4 W=1.5 nf=1"
+        for side in "ab" for index in range(4))
+    body = f"""VDD vin 0 1.8
+VA ina 0 1.6005
+VB inb 0 1.5995
+{fingers}
+XRA vin outa 0 sky130_fd_pr__res_xhigh_po_0p69 L=63.4 mult=1
+XRB vin outb 0 sky130_fd_pr__res_xhigh_po_0p69 L=63.4 mult=1
+XRT ptail 0 0 sky130_fd_pr__res_xhigh_po_0p69 L=79.25 mult=1
+.control
+op
+let ptail_v = v(ptail)
+let gain = (v(outb) - v(outa)) / 1e-3
+print ptail_v gain
+.endc"""
+    run = spice.run(body, tmp_path / "preamp")
+    bias = comparator.preamp(SIZES, "tt")
+    assert bias["common_v"] == pytest.approx(run.figure("ptail_v"), abs=0.015)
+    assert bias["gain"] == pytest.approx(run.figure("gain"), rel=0.05)
+
+
+def test_pair_sigma_by_hand():
+    # the preamplifier pair: 4 fingers of 1.5 x 4 um, 4.70 mV um at L = 4 um
+    avt = (1.20789 * 4 + 0.934328 * math.sqrt(24)) / 2
+    abeta = (0.0387183 * 4 + 0.0306661 * math.sqrt(24)) / 2
+    gm_id = 16.8
+    expected = math.hypot(1e-3 * avt / math.sqrt(24), 1e-2 * abeta / math.sqrt(24) / gm_id)
+    assert comparator.pair_sigma("nfet_01v8", 6.0, 4.0, gm_id) == pytest.approx(expected, rel=1e-4)
+    assert expected == pytest.approx(0.96e-3, rel=0.01)
+
+
+def test_offset_sigma_adds_the_latch_through_the_preamp_gain():
+    parts = comparator.offset_sigma(SIZES, "tt")
+    assert parts["sigma_v"] == pytest.approx(
+        math.hypot(parts["preamp_v"], parts["latch_input_v"] / parts["preamp_gain"]), rel=1e-9)
+    wider = dataclasses.replace(SIZES, vout_finger_width_um=3.0, vref_finger_width_um=3.0)
+    assert comparator.offset_sigma(wider, "tt")["sigma_v"] < parts["sigma_v"]
+
+
+def test_decision_time_follows_the_regeneration_law():
+    # ten times the overdrive saves tau ln 10 of regeneration and nothing else
+    small = comparator.decision_time(SIZES, "tt", 2e-3)
+    large = comparator.decision_time(SIZES, "tt", 20e-3)
+    assert small["time_s"] - large["time_s"] == pytest.approx(small["tau_s"] * math.log(10), rel=1e-6)
+    assert small["logic_s"] == pytest.approx(0.86e-9, rel=1e-6)
+    assert comparator.decision_time(SIZES, "ss", 2e-3)["logic_s"] > small["logic_s"]
+
+
+def test_energy_by_hand():
+    caps = comparator.node_capacitances(SIZES, "tt")
+    vtp = comparator.threshold("pfet_01v8", "tt", 0.3)
+    expected = 1.8 ** 2 * (2 * caps["middle_f"] + caps["output_f"] + caps["clock_f"]) \
+        + 1.8 * vtp * caps["output_f"]
+    assert comparator.energy(SIZES, "tt") == pytest.approx(expected, rel=1e-9)
+    # a transient of the schematic comparator gave 0.121 pJ from VIN a decision at tt
+    assert 1e12 * (expected - 1.8 ** 2 * caps["clock_f"]) == pytest.approx(0.121, rel=0.2)
+
+
+@pytest.mark.parametrize("overdrive", [0.0, -1e-3])
+def test_decision_time_refuses_an_overdrive_that_is_not_positive(overdrive):
+    with pytest.raises(devices.TableError):
+        comparator.decision_time(SIZES, "tt", overdrive)
+
+
+@pytest.mark.parametrize("change", [{"input_width_um": 0.0}, {"pair_fingers": -4},
+                                    {"wiring_ff": math.nan}, {"vcm_v": 1.8}])
+def test_comparator_sizes_refuse_a_bad_value(change):
+    with pytest.raises(devices.TableError):
+        dataclasses.replace(SIZES, **change)
+
+
+# SIZE
+
+def test_size_reproduces_the_committed_sizes(tmp_path):
+    size.size(out=tmp_path / "sizes.toml")
+    assert (tmp_path / "sizes.toml").read_text() == size.SIZES.read_text()
+
+
+def test_offset_aim_by_hand(inputs):
+    assert size.offset_aim_v(inputs) == pytest.approx(4e-3 / (1 + 1.96 / math.sqrt(78)) / 1.3)
+
+
+def test_finger_width_is_the_least_on_its_step_that_meets_the_aim(inputs):
+    aim = size.offset_aim_v(inputs)
+    worst = max(comparator.offset_sigma(SIZES, corner)["sigma_v"] for corner in devices.CORNERS)
+    narrower = dataclasses.replace(SIZES, vout_finger_width_um=SIZES.vout_finger_width_um - 0.05,
+                                   vref_finger_width_um=SIZES.vref_finger_width_um - 0.05)
+    worse = max(comparator.offset_sigma(narrower, corner)["sigma_v"] for corner in devices.CORNERS)
+    assert worst <= aim < worse
+
+
+def test_a_tighter_offset_aim_widens_the_pair(inputs):
+    tighter = copy.deepcopy(inputs)
+    tighter["comparator"]["aims"]["offset_sigma_mv"] = 3.5
+    assert size.size_comparator(tighter).vout_finger_width_um > SIZES.vout_finger_width_um
+
+
+def test_a_decision_aim_just_under_the_prediction_is_refused(inputs):
+    worst = max(comparator.decision_time(SIZES, corner, 2e-3)["time_s"] for corner in devices.CORNERS)
+    tight = copy.deepcopy(inputs)
+    tight["comparator"]["aims"]["decision_ns"] = 0.99 * worst * 1e9
+    with pytest.raises(size.SizeError, match="decision time"):
+        size.size_comparator(tight)
+
+
+@pytest.mark.parametrize("reserve", [1.0, -0.1])
+def test_unit_target_refuses_a_reserve_past_its_range(inputs, reserve):
+    bad = copy.deepcopy(inputs)
+    bad["pass_unit"]["reserve"] = reserve
+    with pytest.raises(size.SizeError):
+        size.unit_target_a(bad)
+
+
+def test_missing_or_garbled_inputs_fail(tmp_path):
+    with pytest.raises(size.SizeError, match="no inputs"):
+        size.read_inputs(tmp_path / "dldo.toml")
+    (tmp_path / "dldo.toml").write_text("vin_v = = 1.8\n")
+    with pytest.raises(size.SizeError):
+        size.read_inputs(tmp_path / "dldo.toml")
+    text = size.INPUTS.read_text().replace("tail_ua = 3.2", "tail_ua = \"3.2\"")
+    (tmp_path / "dldo.toml").write_text(text)
+    with pytest.raises(size.SizeError, match="tail_ua"):
+        size.size(tmp_path / "dldo.toml", tmp_path / "sizes.toml")
+    text = size.INPUTS.read_text().replace("reserve = 0.25\n", "")
+    (tmp_path / "dldo.toml").write_text(text)
+    with pytest.raises(size.SizeError, match="reserve"):
+        size.size(tmp_path / "dldo.toml", tmp_path / "sizes.toml")
+
+
+def test_missing_sizes_fail(tmp_path):
+    with pytest.raises(size.SizeError):
+        size.read_sizes(tmp_path / "sizes.toml")
+    text = size.SIZES.read_text().replace("width_um = 4.65\n", "")
+    (tmp_path / "sizes.toml").write_text(text)
+    with pytest.raises(size.SizeError, match="pass_unit.width_um"):
+        size.read_sizes(tmp_path / "sizes.toml")
+
+
+def test_tcl_sets_every_size():
+    lines = size.tcl().splitlines()
+    assert "set sizes(comparator.vout_finger_width_um) 1.5" in lines
+    assert "set sizes(pass_unit.width_um) 4.65" in lines
+    assert len([line for line in lines if line.startswith("set sizes(")]) \
+        == len(size.COMPARATOR_KEYS) + len(size.UNIT_KEYS)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_size_fails_on_a_missing_or_garbled_table(tmp_path, damage):
+    for folder in ("measolve", "design", "tables"):
+        shutil.copytree(size.ROOT / folder, tmp_path / folder)
+    table = tmp_path / "tables" / "pfet_01v8_ss.csv"
+    if damage == "missing":
+        table.unlink()
+    else:
+        table.write_text(table.read_text().replace("0.15,", "0.15,abc", 1))
+    environment = dict(os.environ, PYTHONPATH=str(tmp_path))
+    made = subprocess.run([sys.executable, "-m", "measolve", "size", "--out", "sizes.toml"],
+                          cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert made.returncode == 1
+    assert "pfet_01v8_ss.csv" in made.stderr
+    assert not (tmp_path / "sizes.toml").exists()

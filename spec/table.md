@@ -17,3 +17,4 @@
 | mean VOUT minus VREF, magnitude, at 10 mA | at most 15 |  | mV |  |  |  | not measured (stretch) |
 | comparator kickback onto VREF, fed through 10 kohm | at most 2 | 1.044 | mV | ff | 0.991 | 1.044 | met (stretch) |
 | bounding box of the whole regulator | at most 60000 |  | um2 |  |  |  | not measured (stretch) |
+| pass unit current at VIN 1.8 V, drain 1.6 V, gate 0 V | at least 0.2083 | 0.20923 | mA | ss | 0.20923 | 0.25077 | met (stretch) |
