@@ -33,12 +33,12 @@ kit:
 size:
 	$(PYTHON) -m measolve size
 
-build/size/sizes.toml: design/dldo.toml $(wildcard tables/*.csv)
+build/size/sizes.toml: design/dldo.toml $(wildcard tables/*.csv) $(wildcard measolve/*.py)
 	@mkdir -p build/size
 	$(PYTHON) -m measolve size --out $@
 
 # the same sizes as Tcl variables, sizes(CELL.KEY), for both generators
-build/sizes.tcl: $(SIZES) | kit
+build/sizes.tcl: $(SIZES) $(wildcard measolve/*.py) | kit
 	@mkdir -p build
 	$(PYTHON) -m measolve tcl $< > $@
 
@@ -84,12 +84,12 @@ test: netlists layout build/size/sizes.toml
 	$(MAKE) --no-print-directory check-layout
 	$(SIGNOFF) run signoff/dldo.toml $(if $(JOBS),-j $(JOBS))
 	@$(MAKE) --no-print-directory pending
-	$(PYTHON) -m measolve proof $(SPEC_RUN)/values.csv
+	$(PYTHON) -m measolve proof $(SPEC_RUN)/values.csv --netlists build/netlist
 
 # PROOF
 # the sizing tool's predictions against the figures of the last sign-off run
 proof:
-	$(PYTHON) -m measolve proof $(SPEC_RUN)/values.csv
+	$(PYTHON) -m measolve proof $(SPEC_RUN)/values.csv --netlists build/netlist
 
 # generated copies of the last full run's table, committed for the datasheet
 spec: $(SPEC_RUN)/table.md $(SPEC_RUN)/values.csv

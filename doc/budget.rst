@@ -19,7 +19,7 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
    * - install, pytest, netlists, layouts, layout check, ``measolve size``
      -
      - 12
-     - pytest 120 CPU-s, ``measolve size`` 9.4 CPU-s
+     - pytest 140 CPU-s, ``measolve size`` 9.4 CPU-s
      - 2.5
    * - drc, lvs, pex of the comparator and pass_unit
      - 2 cells

@@ -46,7 +46,7 @@ Circuit
      - size
    * - preamplifier input pair
      - PA1-PA4 (VOUT), PB1-PB4 (VREF), nfet_01v8
-     - 4 fingers of W = 1.5 um, L = 4 um each side
+     - 4 fingers of W = 1.15 um, L = 4 um each side
    * - preamplifier loads
      - RA, RB, res_xhigh_po_0p69
      - 4 segments of 15.85 um each, about 200 kohm
@@ -97,8 +97,8 @@ The tail resistor sets the current from the common source at about 1.6 V - VGS =
 * tail current 0.8 V / 250 kohm = 3.2 uA, 1.6 uA a side;
 * load drop 1.6 uA x 200 kohm = 0.32 V, so the outputs sit near 1.48 V, the StrongARM's input
   common mode;
-* four fingers of 1.5 um x 4 um a side run at gm/ID of about 17 /V with the common source at
-  0.81 V (body effect included), so gm is 27 uS and the gain 5.41 at tt, 5.28 at ss and 5.46 at
+* four fingers of 1.15 um x 4 um a side run at gm/ID of about 15.7 /V with the common source at
+  0.80 V (body effect included), so gm is 25 uS and the gain 4.94 at tt, 4.87 at ss and 5.05 at
   ff (sizing tool); a separate operating-point simulation of the preamplifier gives the gain
   within 5 % (tests/test_sizing.py);
 * the outputs settle with the 200 kohm loads and their capacitance, so the comparator decides on
@@ -118,17 +118,18 @@ length (doc/devices.rst, Mismatch).
 
    * - contribution
      - input-referred sigma
-   * - preamplifier pair, 4 fingers of 1.5 x 4 um a side, 4.7 mV um
-     - 0.96 mV
-   * - StrongARM, 12.4 mV at its own input (integration gain 2.5), over a preamplifier gain of 5.41
-     - 2.29 mV
+   * - preamplifier pair, 4 fingers of 1.15 x 4 um a side, from the 1.5 x 4 um finger pairs
+     - 1.30 mV
+   * - preamplifier loads, 63.4 um of res_xhigh_po_0p69 each, 0.98 % for the pair over gm/ID
+     - 0.63 mV
+   * - StrongARM, 9.9 mV at its own input (integration gain 2.5), over a preamplifier gain of 4.94
+     - 2.01 mV
    * - total
-     - 2.49 mV
+     - 2.48 mV
 
-The signed-off figure is 2.25 mV (Results). The kit models no mismatch of res_xhigh_po, so the
-Monte Carlo of the offset bench sees only the transistors. A 1 % mismatch of the load resistors
-would add about 0.7 mV (0.01 x I / gm, with I = 1.6 uA and gm = 27 uS) in quadrature, a hand
-estimate that stays outside both the prediction and the signed figure.
+The signed-off figure is 2.59 mV at tt (Results), 4 % above the prediction. The kit models the
+mismatch of res_xhigh_po (a Pelgrom term on the body resistance), so the offset bench's Monte
+Carlo holds the load resistors as well as the transistors.
 
 Decision time
 -------------
@@ -164,11 +165,19 @@ their 200 kohm loads.
      - tt
      - ss
      - ff
-   * - schematic
+   * - schematic, 1.15 um fingers
+     - 3.05 / 3.16
+     - 3.05 / 3.16
+     - 3.05 / 2.99
+   * - schematic, 1.5 um fingers
      - 3.52 / 3.69
      - 3.52 / 3.69
      - 3.40 / 3.52
-   * - extracted (RC), dummies on ptail
+   * - extracted (RC), 1.15 um fingers
+     - 5.27 / 5.27
+     - 5.27 / 5.45
+     - 5.16 / 5.27
+   * - extracted (RC), 1.5 um fingers, dummies on ptail
      - 5.74 / 5.80
      - 5.74 / 5.80
      - 5.63 / 5.63
@@ -181,7 +190,7 @@ The dummy fingers of the first layout were shorted on pon and pop, so their junc
 capacitance loaded the preamplifier's outputs. Each pair row now ends in source strips, and the
 dummies are shorted on ptail, a common-mode node. The extracted wiring on pon and pop is
 11.3 fF and 10.5 fF (15.9 fF and 15.6 fF before). The loop model takes the extracted lag of
-5.8 ns. The search resolves the lag to about 0.12 ns with the fast ramp and 0.18 ns with the slow
+5.5 ns. The search resolves the lag to about 0.12 ns with the fast ramp and 0.18 ns with the slow
 one, and the lag is nearly the same at both slopes, as a single time constant gives.
 
 VREF filter
@@ -236,12 +245,12 @@ therefore steps its input right after the conditioning decision, 95 ns before th
 first layout (about 9.7 ns) and the step 40 ns before the trial, the threshold moved by 0.8 mV
 towards the conditioning decision. The decision bench and the regulator change the input at the
 falling edge, 62 ns before the next decision, which leaves under 0.2 uV of a 30 mV step with
-5.8 ns.
+5.5 ns.
 
 Results
 -------
 
-.. list-table:: Extracted (RC), signoff run signoff/dldo.toml, 2026-12-23, dummies on ptail
+.. list-table:: Extracted (RC), 1.15 um fingers, full signoff run signoff/dldo.toml of 2026-12-23
    (spec/table.md)
    :header-rows: 1
 
@@ -251,41 +260,45 @@ Results
      - ff
      - limit
    * - offset sigma, 40 samples (mV)
-     - 2.25
-     - 2.27
-     - 2.26
+     - 2.59
+     - 2.67
+     - 2.56
      - 4
    * - mean offset of the 40 samples (mV)
-     - -0.05
-     - -0.16
-     - +0.09
+     - +0.39
+     - +0.30
+     - +0.51
      -
    * - decision time at +2 mV / -2 mV, 8 MHz (ns)
-     - 1.49 / 1.26
-     - 1.81 / 1.51
-     - 1.30 / 1.05
+     - 1.50 / 1.27
+     - 1.82 / 1.53
+     - 1.31 / 1.06
      - 40
    * - decision time at +2 mV / -2 mV, 0.5 MHz (ns)
-     - 1.49 / 1.25
-     - 1.80 / 1.51
-     - 1.30 / 1.05
+     - 1.50 / 1.26
+     - 1.82 / 1.53
+     - 1.31 / 1.05
      - 40
    * - input lag, 1 mV/ns / 0.2 mV/ns (ns)
-     - 5.74 / 5.80
-     - 5.74 / 5.80
-     - 5.63 / 5.63
+     - 5.27 / 5.27
+     - 5.27 / 5.45
+     - 5.16 / 5.27
      -
    * - kickback (mV)
+     - 0.98
+     - 0.96
      - 1.02
-     - 0.99
-     - 1.04
      - 2 (stretch)
 
 The mean offset is taken from the 40 per-sample values in each corner's run logs. The area of
-the cell is 3,370 um2, and its wiring adds 188 fF. The first layout, with the dummies on pon and
-pop, gave an offset sigma of 2.11, 2.09 and 2.10 mV and a kickback of 0.75, 0.74 and 0.76 mV.
+the cell is 3,324 um2, and its wiring adds 187 fF (report.json). The comparator was first signed
+off with 1.5 um fingers, the hand size, which gave an offset sigma of 2.25, 2.27 and 2.26 mV and a
+kickback of 1.02, 0.99 and 1.04 mV with the same decision times within 0.02 ns. The sizing tool
+took the fingers to 1.15 um once the mismatch of each device came from pairs of its own size and
+the load resistors were counted (doc/sizing.rst). Before that, with the dummies on pon and pop,
+the first layout gave 2.11, 2.09 and 2.10 mV and a kickback of 0.75, 0.74 and 0.76 mV.
 
-.. list-table:: Schematic, signoff sim --schematic, 2026-12-23
+.. list-table:: Schematic, 1.15 um fingers, signoff sim --schematic, 2026-12-23
    :header-rows: 1
 
    * - figure
@@ -294,25 +307,28 @@ pop, gave an offset sigma of 2.11, 2.09 and 2.10 mV and a kickback of 0.75, 0.74
      - ff
      - limit
    * - offset sigma, 40 samples (mV)
-     - 2.24
-     - 2.23
-     - 2.30
+     - 2.54
+     - 2.54
+     - 2.62
      - 4
    * - decision time at +2 mV / -2 mV, larger of 8 MHz and 0.5 MHz (ns)
-     - 1.11 / 0.87
-     - 1.34 / 1.05
-     - 0.99 / 0.74
+     - 1.12 / 0.89
+     - 1.35 / 1.07
+     - 0.99 / 0.75
      - 40
    * - input lag, 1 mV/ns / 0.2 mV/ns (ns)
-     - 3.52 / 3.69
-     - 3.52 / 3.69
-     - 3.40 / 3.52
+     - 3.05 / 3.16
+     - 3.05 / 3.16
+     - 3.05 / 2.99
      -
    * - kickback (mV)
-     - 0.41
+     - 0.35
+     - 0.33
      - 0.38
-     - 0.44
      - 2 (stretch)
+
+With 1.5 um fingers the schematic gave 2.24, 2.23 and 2.30 mV and a kickback of 0.41, 0.38 and
+0.44 mV.
 
 The half-width fault was run on the schematic of the first layout's generation, with the search
 widened to +-80 mV: its offset was 39.9 mV at tt, 44.4 mV at ss and 35.0 mV at ff.

@@ -185,7 +185,8 @@ of the fixes are from the sign-off runs of 2026-12-23 named in doc/comparator.rs
      - medium
      - Each pair row ends in source strips and the dummies are shorted on ptail. The extracted
        lag is now 5.6 to 5.8 ns at tt, ss and ff (9.5 to 9.8 ns before), and 3.4 to 3.7 ns on
-       the schematic. The loop model takes 5.8 ns. The kickback rose from 0.75 to 1.0 mV and the
+       the schematic. The loop model takes 5.8 ns (5.5 ns since the sizing tool took the
+       preamplifier's fingers to 1.15 um). The kickback rose from 0.75 to 1.0 mV and the
        offset sigma from 2.11 to 2.26 mV, both well inside their limits.
      - The ramp case of comp_decision prints lag_fast_ns and lag_slow_ns at every corner.
        test_input_lag_against_time_constant and test_input_lag_past_the_search_prints_no_lag
@@ -256,3 +257,86 @@ of the fixes are from the sign-off runs of 2026-12-23 named in doc/comparator.rs
      - test_decision_at_the_overdrive_limit (1.9 mV passes, 2.1 mV fails, both signs),
        test_kickback_missing_comparator_fails, test_kickback_garbled_comparator_fails,
        test_centroid_limit at 0.0100 um.
+
+Cases of the review of the sizing tool
+--------------------------------------
+
+One reviewer hunted failures in the sizing tool, the proof and the generators that read
+design/sizes.toml, with probes in a copy of the repository (Monte Carlo pairs, changed inputs,
+damaged tables, a sign-off run of the faults). The generators stopped on a missing size, every
+drawn size reached both views, and the equations were right in form and units. The cases below
+were found and mended before the tool landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - S1
+     - Fault ``ss_tables_as_tt`` could not pass, because the committed spec/values.csv had no
+       unit rows and the clean copy's proof stopped.
+     - high
+     - spec/ renewed from a full sign-off run with the unit bench.
+     - faults check; test_committed_values_file_passes.
+   * - S2
+     - tests/test_make.py failed 10 of 13 cases on the new build/sizes.tcl rule.
+     - high
+     - The test tree carries design/ and measolve/.
+     - tests/test_make.py, and test_netlist_with_a_size_that_did_not_resolve_fails.
+   * - S3
+     - The local mismatch coefficient ignored width. Monte Carlo gave 8.3 and 9.2 mV for a
+       2 x 0.3 um nfet pair against 10.6 mV predicted, and 2.1 to 2.3 mV for a 1.5 x 4 um finger
+       against 1.9 mV. The kit models res_xhigh_po mismatch, which the model and
+       doc/comparator.rst said it did not (0.6 mV at the input). The 11 % agreement of the
+       offset line came from errors that cancelled.
+     - medium
+     - Pairs of the StrongARM's size and of one preamplifier finger added to the tables, the
+       nearest pair in log W and log L, fingers averaged, resistor pairs and a load term. The
+       sizing then took the fingers from 1.5 to 1.15 um, and the prediction reads 3 to 7 % low
+       against the new sign-off run (doc/proof.rst).
+     - test_pair_sigma_by_hand, test_load_mismatch_by_hand, test_local_coefficient_by_hand,
+       test_resistor_mismatch_by_hand, test_a_device_past_the_measured_pairs_is_refused.
+   * - S4
+     - The proof did not tie the measured figures to the sizes. With 2.2 um fingers and a
+       4.3 um unit written into sizes.toml it still passed.
+     - medium
+     - ``--netlists`` checks every W and L of the schematics that sign-off held the layouts to
+       against design/sizes.toml, and make test passes it. The fault's command reads the
+       committed values and has no run folder, so it does not.
+     - test_netlists_of_other_sizes_fail, test_missing_or_garbled_netlist_fails.
+   * - S5
+     - The spread lines see only the pfet. Reading the nfet ss tables as tt passes the proof.
+     - medium
+     - Listed. The VCO's frequency spread (nfet V-to-I) is the line to catch it.
+     - test_nfet_ss_tables_as_tt_is_caught, an expected failure; signoff/pending
+       ``measolve:proof:corner_spread``.
+   * - S6
+     - build/size/sizes.toml did not depend on measolve/*.py, so a changed equation left a
+       stale file that the rebuilt check compared with itself (a local tree only).
+     - low
+     - The sizes rules depend on measolve/*.py.
+     - Makefile.
+   * - S7
+     - vref_v and vout_v could differ: the tool sized the preamplifier at VREF and the proof
+       predicted at VOUT (2.50 against 2.31 mV with VREF at 1.5 V).
+     - low
+     - Unequal values are refused.
+     - test_unequal_vref_and_vout_are_refused.
+   * - S8
+     - A table with rows missing from one curve was read, and lookups blended unequal curves or
+       stopped with a bare ValueError.
+     - low
+     - Every curve must hold the same VGS grid, and every combination of L, VDS and VSB must
+       be there.
+     - test_garbled_table_raises (curve).
+   * - S9
+     - For the 1.2 V output of the next release the unit works at 0.6 V, where the VDS grid
+       has a gap from 0.45 to 0.9 V. A 2.1 um unit read 4.4 % high at ff.
+     - low
+     - Left for the 1.2 V sizing run (signoff/pending ``measolve:next:sizing_1v2``).
+     - None yet.
+

@@ -81,8 +81,9 @@ Mismatch
 
 Each area has 200 pairs of identical devices in one netlist, on the kit's tt_mm section, so every
 instance draws its own mismatch from the run's fixed seed (1000 plus ten times the area's index,
-plus one for the pfet). A shared gate sweep from 0 to 1.8 V in 10 mV steps at |VDS| = 50 mV gives
-each device's current. Two gate voltages of each device are read:
+plus one for the pfet, and 2000 plus ten times the length's index for the resistor pairs). A
+shared gate sweep from 0 to 1.8 V in 10 mV steps at |VDS| = 50 mV gives each device's current.
+Two gate voltages of each device are read:
 
 * the gate voltage at 20 nA x W/L, in weak to moderate inversion, where a threshold shift moves
   the current most and a beta difference shifts the gate voltage by only (dbeta/beta)/(gm/ID);
@@ -94,7 +95,7 @@ currents. A synthetic pair with known shifts is recovered within 0.05 mV and 0.0
 
 sigma = A / sqrt(W L) is fitted by least squares weighted by 1/sigma^2, so every area counts
 with its relative error, and the 95 % interval of A comes from the residuals with Student's t on
-five degrees of freedom. The fit refuses fewer than five areas, fewer than 200 pairs in an area,
+the areas' degrees of freedom. The fit refuses fewer than five areas, fewer than 200 pairs in an area,
 and a sigma that is not a positive number.
 
 .. list-table:: tables/pelgrom.csv, ``measolve tables --jobs 6``, run of 2026-12-23
@@ -108,11 +109,11 @@ and a sigma that is not a positive number.
    * - nfet_01v8
      - 0.5 x 0.15
      - 60.2
-     - 16.5
-     - 2.79
+     - 16
+     - 2.8
    * - nfet_01v8
      - 1 x 0.3
-     - 15.0
+     - 15
      - 8.2
      - 0.35
    * - nfet_01v8
@@ -124,7 +125,7 @@ and a sigma that is not a positive number.
      - 2 x 2
      - 2.76
      - 5.5
-     - 0.080
+     - 0.08
    * - nfet_01v8
      - 4 x 4
      - 1.21
@@ -132,9 +133,19 @@ and a sigma that is not a positive number.
      - 0.039
    * - nfet_01v8
      - 6 x 4
-     - 0.93
+     - 0.934
      - 4.6
      - 0.031
+   * - nfet_01v8
+     - 2 x 0.3
+     - 8.25
+     - 6.4
+     - 0.16
+   * - nfet_01v8
+     - 1.5 x 4
+     - 2.28
+     - 5.6
+     - 0.062
    * - pfet_01v8
      - 0.5 x 0.15
      - 28.2
@@ -149,7 +160,7 @@ and a sigma that is not a positive number.
      - 2 x 0.5
      - 8.82
      - 8.8
-     - 0.080
+     - 0.08
    * - pfet_01v8
      - 2 x 2
      - 4.36
@@ -165,6 +176,16 @@ and a sigma that is not a positive number.
      - 1.57
      - 7.7
      - 0.036
+   * - pfet_01v8
+     - 2 x 0.3
+     - 10.9
+     - 8.4
+     - 0.0071
+   * - pfet_01v8
+     - 1.5 x 4
+     - 3.41
+     - 8.4
+     - 0.066
 
 .. list-table:: Fitted coefficients with their 95 % intervals, same run
    :header-rows: 1
@@ -173,20 +194,30 @@ and a sigma that is not a positive number.
      - AVT (mV um)
      - Abeta (% um)
    * - nfet_01v8
-     - 5.6 (3.4 to 7.8)
-     - 0.16 (0.10 to 0.23)
+     - 5.7 (4.2 to 7.2)
+     - 0.15 (0.11 to 0.20)
    * - pfet_01v8
-     - 8.1 (7.2 to 8.9)
-     - 0.012 (-0.010 to 0.033)
+     - 8.1 (7.6 to 8.7)
+     - 0.007 (-0.003 to 0.017)
 
-The kit's nfet mismatch does not follow 1/sqrt(W L) at short lengths. sigma dVT x sqrt(W L) falls
-from 16.5 mV um at 0.5 x 0.15 um to 4.6 mV um at 6 x 4 um, so the nfet's interval is wide. A
-sizing equation should not take the fitted coefficient for a short device.
-``measolve.devices.local_coefficient`` gives sigma x sqrt(W L) of the measured pairs at a device's
-own length (the mean of the two 4 um pairs at 4 um), interpolated in log L between the measured
-lengths, and it refuses a length outside 0.15 to 4 um. The comparator's equations use it. The
-preamplifier devices (4 fingers of 1.5 x 4 um, 24 um2) sit at the 6 x 4 point, 0.93 mV, and a
-StrongARM device of 2 x 0.3 um takes 8.2 mV um where the fit gives 5.6.
+The last two sizes of each device are those of the comparator's StrongARM (2 x 0.3 um) and of one
+preamplifier finger as first drawn (1.5 x 4 um). The kit's mismatch follows 1/sqrt(W L) neither
+at short lengths nor at narrow widths. sigma dVT x sqrt(W L) of the nfet falls from 16.5 mV um at 0.5 x 0.15 um to
+4.6 mV um at 6 x 4 um, a 2 x 0.3 um pair gives 6.4 mV um where a 1 x 0.3 um pair gives 8.2, and a
+1.5 x 4 um finger gives 5.6 mV um where the 6 x 4 um pair gives 4.6. A sizing equation therefore
+does not take the fitted coefficient. ``measolve.devices.local_coefficient`` gives
+sigma x sqrt(W L) of the measured pair nearest to a device in log W and log L, and refuses a
+device that is more than a factor of 2 from every measured pair in W or in L. The sizing treats a
+width that no pair covers as one it cannot predict, and passes over it.
+
+Resistor pairs
+--------------
+
+res_xhigh_po_0p69 strips of 2 to 63.4 um, 200 pairs each on tt_mm with 0.3 V across, give the
+sigma of dR/R of a pair. The fit gives 6.50 % um (6.25 to 6.75), so the comparator's 63.4 um loads
+mismatch by 0.98 %. The kit models this mismatch on the resistor's body
+(sw_mm_sky130_fd_pr__res_xhigh_po, 4.64 % um for one resistor, 6.56 % um for a pair), and
+``measolve.devices.resistor_mismatch`` gives it from the fit.
 
 Plots
 -----
@@ -198,7 +229,8 @@ tables of the run above).
 Cost
 ----
 
-``measolve tables --jobs 6`` took 20.1 s of wall time and 89.9 CPU-s of user time on the idle
-8-core machine (run of 2026-12-23, with the VSB sweeps and the resistor table), and gave the
-committed tables again byte for byte. CI runs only the one-point sweeps and a four-pair run of the
-same code (tests/test_devices.py), a few seconds each.
+``measolve tables --jobs 6`` took 28.3 s of wall time and 122 CPU-s of user time on the
+8-core machine (run of 2026-12-23, with the VSB sweeps, the resistor table and the resistor
+pairs), and gave the transistor tables and pairs of the run before it again byte for byte. CI
+runs only the one-point sweeps and four-pair runs of the same code (tests/test_devices.py), a few
+seconds each.

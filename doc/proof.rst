@@ -32,8 +32,10 @@ the loop model, and stay on the open list until then.
 Result
 ------
 
-.. list-table:: ``measolve proof spec/values.csv``, values of the full sign-off run of 2026-12-23
-   (commit "Sizing tool, pass unit and proof"), extracted (RC) netlists
+.. list-table:: ``measolve proof spec/values.csv --netlists build/netlist``, values of the full
+   sign-off run of 2026-12-23 with 1.15 um preamplifier fingers (commit "Mismatch of each device
+   from pairs of its own size and of the load resistors, and the proof tied to the drawn sizes"),
+   extracted (RC) netlists
    :header-rows: 1
 
    * - line
@@ -43,19 +45,19 @@ Result
      - error
    * - offset sigma (mV)
      - tt
-     - 2.488
-     - 2.249
-     - +10.6 %
+     - 2.479
+     - 2.593
+     - -4.4 %
    * - offset sigma (mV)
      - ss
-     - 2.505
-     - 2.269
-     - +10.4 %
+     - 2.471
+     - 2.668
+     - -7.4 %
    * - offset sigma (mV)
      - ff
-     - 2.507
-     - 2.257
-     - +11.1 %
+     - 2.479
+     - 2.559
+     - -3.1 %
    * - unit current (mA)
      - tt
      - 0.2290
@@ -82,28 +84,32 @@ Result
      - 1.096
      - +0.0 points
 
-The offset prediction reads 11 % high at every corner. Its largest part is the StrongARM's input
-pair, 2 x 0.3 um, whose mismatch coefficient comes from the 1 x 0.3 um pairs, and the integration
-gain of about 2.5 that refers the cross-coupled pairs to the StrongARM's input is a first-order
-figure.
+The first offset model read 11 % high against the comparator with 1.5 um fingers (2.49 against
+2.25 mV at tt). It took each device's mismatch from the measured pair nearest in length only and
+left out the load resistors. A review found that a 2 x 0.3 um pair matches better than a 1 x 0.3 um
+pair scaled by its area, that a 1.5 x 4 um finger matches worse than the 6 x 4 um pair, and that the
+kit models res_xhigh_po mismatch, and that the errors cancelled. The tables now hold pairs of the
+StrongARM's size and of one preamplifier finger, and resistor pairs (doc/devices.rst). With the
+corrected model the sizing took the fingers to 1.15 um, and the prediction reads 3 to 7 % low.
 
-The unit current agrees within 0.1 %, and that agreement is partly built in. The unit's source and
-drain resistance (172 ohm um a side) is an input of the sizing, taken from Magic's extraction of
-the first drawn unit (39.9 ohm a side at 4.3 um). Without it the tables predicted 9 to 11 % more
-current than the extracted unit gave, which was outside the bound at ff. With it the sizing widened
-the unit to 4.65 um, and the extraction of the new layout gave the current that the 1/W scaling of
-the resistance predicted. The figure that this line proves is therefore the device model from the
-tables and the scaling of the drawn resistance, not an independent layout estimate.
+When make test runs the proof it passes ``--netlists build/netlist``, so the proof first checks
+that the schematics that sign-off held the layouts to carry every size of design/sizes.toml.
 
 Planted fault
 -------------
 
 The fault ss_tables_as_tt (tests/faults/ss_tables_as_tt.patch) makes the tool read the ss tables
 for tt. Its command runs the proof on the committed spec/values.csv, since the fault's copy has no
-fresh run. In the sign-off run of 2026-12-23 (``signoff run signoff/dldo.toml --only faults``) the
+fresh run. In the full sign-off run of 2026-12-23 the
 tt unit-current line stayed within its bound (-8.5 %), and the spread lines caught it at both
 corners: ss/tt predicted 1.000 against 0.914 (+8.6 points) and ff/tt 1.198 against 1.096
 (+10.3 points).
+
+The spread lines see only the pfet unit. A tool that read only the nfet ss tables as tt would
+pass: the offset prediction barely moves with the corner, and no nfet figure has a spread line
+yet. tests/test_proof.py keeps that case as a listed miss (an expected failure), and the VCO's
+frequency spread, whose V-to-I device is an nfet, is the line that is to catch it
+(signoff/pending, measolve:proof:corner_spread).
 
 Figures compared once
 ---------------------
@@ -120,12 +126,12 @@ compared once with simulations.
      - simulated
    * - decision time at 2 mV (ns), against the slower sign, schematic
      - tt / ss / ff
-     - 1.09 / 1.23 / 0.93
-     - 1.11 / 1.34 / 0.99
+     - 1.09 / 1.24 / 0.93
+     - 1.12 / 1.35 / 0.99
    * - the same, extracted (RC)
      - tt / ss / ff
-     - 1.09 / 1.23 / 0.93
-     - 1.49 / 1.81 / 1.30
+     - 1.09 / 1.24 / 0.93
+     - 1.50 / 1.82 / 1.31
    * - energy a decision from VIN (pJ), schematic, DEC held
      - tt / ss / ff
      - 0.114 / 0.117 / 0.111

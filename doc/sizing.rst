@@ -41,9 +41,10 @@ The equations are in measolve/comparator.py, each with its source above it.
   density and at VSB equal to the common source, found by fixed-point iteration. The gain is
   gm (RL || 1/gds). The load resistor is the load drop over half the tail current, and both
   resistors are whole 15.85 um segments of res_xhigh_po_0p69 (50.0 kohm each).
-* Offset (Pelgrom). Each pair contributes sigma(dVT) and sigma(dbeta/beta) ID/gm with the
-  coefficient of the measured pairs at its length. The StrongARM's input pair counts fully at its
-  own input, and its cross-coupled pairs through the integration gain (gm/ID)_in |VTP|. The
+* Offset (Pelgrom). Each finger contributes sigma(dVT) and sigma(dbeta/beta) ID/gm with the
+  coefficient of the measured pair nearest to it, and a device of n fingers averages them over n.
+  The load resistors add sigma(dR/R) ID/gm. The StrongARM's input pair counts fully at its own
+  input, and its cross-coupled pairs through the integration gain (gm/ID)_in |VTP|. The
   StrongARM's sum is referred to the comparator's input through the preamplifier's gain.
 * Decision time. From the clock's mid-point with the switch fully on, the input drain nodes fall
   by VTN, then they and the outputs fall by |VTP| at the pair's current (integration), the latch
@@ -55,14 +56,21 @@ The equations are in measolve/comparator.py, each with its source above it.
 
 The sizing takes the least finger width on a 0.05 um step (from the kit's 0.42 um) whose predicted
 offset sigma meets the aim at all three corners, and refuses the result if the predicted decision
-time misses its aim at any corner. The tail resistor follows the pair's VGS, and so the width.
+time misses its aim at any corner. A width that no measured pair covers within a factor of 2 has
+no prediction and is passed over. The tail resistor follows the pair's VGS, and so the width.
+VREF and VOUT must be equal in the inputs, because the preamplifier is sized at VREF and proved
+at VOUT.
 
 Pass unit
 ---------
 
 measolve/pass_unit.py takes ID/W of pfet_01v8 at |VGS| = VIN, |VDS| = VIN - VOUT = 0.2 V and
-VSB = 0 from the tables and gives the least width on a 0.05 um step for the unit current at ss.
-It also predicts the current of a given width at each corner.
+VSB = 0 from the tables, with a series resistance of 172 ohm um / W in the source and in the
+drain, and gives the least width on a 0.05 um step for the unit current at ss. It also predicts
+the current of a given width at each corner. The resistance is an input of design/dldo.toml: Magic
+extracted 39.9 ohm a side from the first drawn unit of 4.3 um (signoff pex, 2026-12-23), and it
+scales as 1/W because it is the spreading resistance of the contacted strips. Without it the
+tables predicted 9 to 11 % more current than the extracted unit gave.
 
 Predictions
 -----------
@@ -77,25 +85,25 @@ Predictions
      - energy a decision (pJ)
      - unit current (mA)
    * - tt
-     - 2.486
-     - 5.407
-     - 1.089
+     - 2.479
+     - 4.936
+     - 1.091
      - 0.137
-     - 0.2315
+     - 0.2290
    * - ss
-     - 2.502
-     - 5.282
-     - 1.234
+     - 2.471
+     - 4.872
+     - 1.236
      - 0.138
-     - 0.2101
+     - 0.2094
    * - ff
-     - 2.505
-     - 5.462
-     - 0.928
+     - 2.479
+     - 5.045
+     - 0.930
      - 0.134
-     - 0.2558
+     - 0.2509
 
-The comparator comes out with a finger width of 1.5 um (4 fingers of 4 um a side), 4 load and
-5 tail segments, the sizes it was first drawn and signed off with. The unit comes out at
-4.3 um x 0.15 um in one finger. ``measolve proof`` holds the offset and unit predictions against the sign-off run
-(doc/proof.rst).
+The comparator comes out with 4 fingers of 1.15 um x 4 um a side, 4 load and 5 tail segments.
+It was first drawn by hand with 1.5 um fingers, which the first version of the offset model also
+chose. The unit comes out at 4.65 um x 0.15 um in one finger. ``measolve proof`` holds the offset
+and unit predictions against the sign-off run (doc/proof.rst).

@@ -65,7 +65,7 @@ def sizes_tcl(args):
 
 
 def proving(args):
-    return proof.run(args.values, args.sizes)
+    return proof.run(args.values, args.sizes, netlists=args.netlists)
 
 
 def main(argv=None):
@@ -90,6 +90,7 @@ def main(argv=None):
     proved = commands.add_parser("proof", help="predictions against a sign-off values file")
     proved.add_argument("values", help="values.csv of a sign-off run")
     proved.add_argument("--sizes", default=str(size.SIZES))
+    proved.add_argument("--netlists", help="the run's netlists folder, whose sizes must match")
     proved.set_defaults(action=proving)
     args = parser.parse_args(argv)
     try:

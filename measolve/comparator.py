@@ -120,20 +120,22 @@ def latch_tail(sizes, corner, gate_v):
 
 # OFFSET
 # Pelgrom, Duinmaijer and Welbers, "Matching properties of MOS transistors", IEEE JSSC 24(5),
-# 1989: sigma(dVT) = AVT / sqrt(W L) and sigma(dbeta/beta) = Abeta / sqrt(W L), with the
-# coefficients of the measured pairs at each device's length. A pair's input offset is
-# sigma^2 = sigma(dVT)^2 + (sigma(dbeta/beta) ID/gm)^2.
+# 1989: sigma(dVT) = AVT / sqrt(W L) and sigma(dbeta/beta) = Abeta / sqrt(W L) for each finger,
+# with the coefficients of the measured pair nearest to the finger, and a device of n fingers
+# averages them over n. A pair's input offset is sigma^2 = sigma(dVT)^2 + (sigma(dbeta/beta) ID/gm)^2.
+# The load resistors add sigma(dR/R) ID/gm of the preamplifier pair.
 # The StrongARM's cross-coupled pairs are referred to its input through the integration gain
 # (gm/ID)_in |VTP|, the differential voltage that the outputs gain per volt of input while they
 # fall by |VTP| (Razavi, "The StrongARM latch", IEEE Solid-State Circuits Magazine 7(2), 2015).
 # Everything after the preamplifier is referred to the comparator input through its gain.
-# The kit models no mismatch of res_xhigh_po, so the load resistors are left out.
 
-def pair_sigma(device, width_um, length_um, gm_id_per_v):
+def pair_sigma(device, width_um, length_um, gm_id_per_v, fingers=1):
     area = width_um * length_um
-    sigma_vt = 1e-3 * devices.local_coefficient(device, length_um, "avt_mv_um") / math.sqrt(area)
-    sigma_beta = 1e-2 * devices.local_coefficient(device, length_um, "abeta_pct_um") / math.sqrt(area)
-    return math.hypot(sigma_vt, sigma_beta / gm_id_per_v)
+    avt = devices.local_coefficient(device, width_um, length_um, "avt_mv_um")
+    abeta = devices.local_coefficient(device, width_um, length_um, "abeta_pct_um")
+    sigma_vt = 1e-3 * avt / math.sqrt(area)
+    sigma_beta = 1e-2 * abeta / math.sqrt(area)
+    return math.hypot(sigma_vt, sigma_beta / gm_id_per_v) / math.sqrt(fingers)
 
 
 def integration_gain(sizes, corner):
@@ -145,18 +147,21 @@ def integration_gain(sizes, corner):
 def offset_sigma(sizes, corner):
     """Input-referred offset sigma (V) and its parts."""
     gain, pre, start = integration_gain(sizes, corner)
-    preamp_v = pair_sigma(N, sizes.pair_fingers * sizes.vout_finger_width_um,
-                          sizes.pair_length_um, pre["gm_id_per_v"])
+    pair_v = pair_sigma(N, sizes.vout_finger_width_um, sizes.pair_length_um, pre["gm_id_per_v"],
+                        sizes.pair_fingers)
+    load_v = devices.resistor_mismatch(sizes.load_segments * sizes.segment_length_um) \
+        / pre["gm_id_per_v"]
+    preamp_v = math.hypot(pair_v, load_v)
     input_v = pair_sigma(N, sizes.input_width_um, sizes.input_length_um, start["gm_id_per_v"])
     # the cross-coupled pairs' VT mismatch alone: they switch, so beta plays little part
-    nlatch_v = 1e-3 * devices.local_coefficient(N, sizes.nlatch_length_um) \
+    nlatch_v = 1e-3 * devices.local_coefficient(N, sizes.nlatch_width_um, sizes.nlatch_length_um) \
         / math.sqrt(sizes.nlatch_width_um * sizes.nlatch_length_um)
-    platch_v = 1e-3 * devices.local_coefficient(P, sizes.platch_length_um) \
+    platch_v = 1e-3 * devices.local_coefficient(P, sizes.platch_width_um, sizes.platch_length_um) \
         / math.sqrt(sizes.platch_width_um * sizes.platch_length_um)
     latch_v = math.sqrt(input_v ** 2 + (nlatch_v ** 2 + platch_v ** 2) / gain ** 2)
     total = math.hypot(preamp_v, latch_v / pre["gain"])
-    return {"sigma_v": total, "preamp_v": preamp_v, "latch_input_v": latch_v,
-            "preamp_gain": pre["gain"], "integration_gain": gain}
+    return {"sigma_v": total, "preamp_v": preamp_v, "pair_v": pair_v, "load_v": load_v,
+            "latch_input_v": latch_v, "preamp_gain": pre["gain"], "integration_gain": gain}
 
 
 # CAPACITANCES

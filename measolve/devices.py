@@ -33,7 +33,9 @@ DIFFUSION_UM = 0.29
 
 # Monte Carlo pairs: W x L in um, pairs per area, and the biases that dVT and dbeta/beta are
 # taken at (VDS 50 mV, so the pair sits in the linear region and DIBL plays no part)
-PAIR_SIZES_UM = ((0.5, 0.15), (1.0, 0.3), (2.0, 0.5), (2.0, 2.0), (4.0, 4.0), (6.0, 4.0))
+# the last two are the StrongARM's devices and one preamplifier finger
+PAIR_SIZES_UM = ((0.5, 0.15), (1.0, 0.3), (2.0, 0.5), (2.0, 2.0), (4.0, 4.0), (6.0, 4.0),
+                 (2.0, 0.3), (1.5, 4.0))
 PAIRS = 200
 PAIR_VDS_V = 0.05
 PAIR_CURRENT_A_PER_SQUARE = 20e-9
@@ -45,6 +47,10 @@ MIN_PAIRS = 200
 
 class TableError(ValueError):
     pass
+
+
+class CoverageError(TableError):
+    """A device that no measured pair covers."""
 
 
 def model(device):
@@ -168,6 +174,12 @@ def _parse_table(path, modified, size):
         raise TableError(f"{path}: a column holds something other than numbers")
     if table.isna().any().any() or len(table) < 4:
         raise TableError(f"{path}: missing values")
+    # every curve must hold the same gate voltages, or a lookup would blend unequal curves
+    grids = table.groupby(["l_um", "vds_v", "vsb_v"])["vgs_v"].apply(lambda vgs: tuple(vgs.round(6)))
+    if grids.nunique() != 1:
+        raise TableError(f"{path}: the curves do not share one VGS grid")
+    if len(grids) != table["l_um"].nunique() * table["vds_v"].nunique() * table["vsb_v"].nunique():
+        raise TableError(f"{path}: a curve of some L, VDS and VSB is missing")
     return derive(table)
 
 
@@ -386,21 +398,27 @@ def pelgrom_fit(areas_um2, sigmas, pairs):
 
 
 # LOCAL MISMATCH COEFFICIENTS
-# Below L = 1 um the pairs lie well above the fit (sigma x sqrt(W L) is 16.5 mV um for the
-# nfet at 0.15 um against a fit of 5.6), so a device is given the coefficient of the measured
-# pairs at its own length, interpolated in log L.
+# The kit's mismatch follows neither 1/sqrt(W L) at short lengths (the nfet pairs give 16.5 mV um
+# at 0.15 um against a fit of 5.6) nor at narrow widths (a 2 x 0.3 um pair gives less than
+# a 1 x 0.3 um pair scaled by its area). A device is therefore given the coefficient of the
+# measured pair nearest to it in log W and log L, and one more than a factor of 2 away from every
+# measured pair in W or in L is refused.
 
-def local_coefficient(device, length_um, kind="avt_mv_um", folder=TABLES):
-    """sigma x sqrt(W L) of the measured pairs at length_um: mV um for dVT, % um for dbeta/beta."""
+def local_coefficient(device, width_um, length_um, kind="avt_mv_um", folder=TABLES):
+    """sigma x sqrt(W L) of the nearest measured pair: mV um for dVT, % um for dbeta/beta."""
+    if not (width_um > 0 and length_um > 0):
+        raise TableError(f"a device of {width_um!r} x {length_um!r} um")
     pairs = read_pairs(device, folder)
     column = {"avt_mv_um": "sigma_dvt_mv", "abeta_pct_um": "sigma_dbeta_pct"}[kind]
-    coefficient = pairs[column] * np.sqrt(pairs["w_um"] * pairs["l_um"])
-    by_length = coefficient.groupby(pairs["l_um"]).mean()
-    lengths = by_length.index.to_numpy(dtype=float)
-    if not lengths[0] - 1e-9 <= length_um <= lengths[-1] + 1e-9:
-        raise TableError(f"L = {length_um:g} um is outside the measured pairs "
-                         f"({lengths[0]:g} to {lengths[-1]:g} um)")
-    return float(np.interp(math.log(length_um), np.log(lengths), by_length.to_numpy()))
+    width_step = np.abs(np.log(pairs["w_um"].to_numpy(float) / width_um))
+    length_step = np.abs(np.log(pairs["l_um"].to_numpy(float) / length_um))
+    distance = np.hypot(width_step, length_step)
+    nearest = int(np.argmin(distance))
+    if width_step[nearest] > math.log(2) + 1e-9 or length_step[nearest] > math.log(2) + 1e-9:
+        raise CoverageError(f"no measured {device} pair within a factor of 2 of {width_um:g} x "
+                            f"{length_um:g} um")
+    row = pairs.iloc[nearest]
+    return float(row[column] * math.sqrt(row["w_um"] * row["l_um"]))
 
 
 def read_pairs(device, folder=TABLES):
@@ -424,6 +442,7 @@ def read_pairs(device, folder=TABLES):
 RESISTOR = "res_xhigh_po_0p69"
 RESISTOR_LENGTHS_UM = (2.0, 5.0, 10.0, 20.0, 40.0, 80.0)
 RESISTOR_VOLTS = 0.3
+RESISTOR_WIDTH_UM = 0.69
 
 
 def resistor_deck(lengths_um=RESISTOR_LENGTHS_UM):
@@ -472,6 +491,54 @@ def resistance(corner, length_um, folder=TABLES):
     return end + per_um * length_um
 
 
+# RESISTOR MISMATCH
+# Pairs of equal res_xhigh_po_0p69 strips on tt_mm, each with 0.3 V across; dR/R of a pair is
+# the difference of its two currents over their mean.
+
+RESISTOR_PAIR_LENGTHS_UM = (2.0, 5.0, 15.85, 40.0, 63.4)
+
+
+def resistor_pair_deck(length_um, pairs):
+    lines = [f"V1 a 0 {RESISTOR_VOLTS:g}"]
+    for index in range(2 * pairs):
+        lines.append(f"vm{index} a r{index} 0")
+        lines.append(f"xr{index} r{index} 0 0 sky130_fd_pr__{RESISTOR} L={length_um:g} mult=1")
+    currents = " ".join(f"i(vm{index})" for index in range(2 * pairs))
+    lines += [".control", "op", f"wrdata pairs.txt {currents}", ".endc"]
+    return "\n".join(lines)
+
+
+def resistor_pair_run(length_um, pairs, folder, seed):
+    result = spice.run(resistor_pair_deck(length_um, pairs), folder,
+                       title=f"{RESISTOR} pairs L={length_um:g}", corner="tt", seed=seed,
+                       temp=TEMP_C, mismatch=True, tables=["pairs.txt"])
+    raw = result.tables["pairs.txt"]
+    names = [f"i(vm{index})" for index in range(2 * pairs)]
+    missing = [name for name in names if name not in raw]
+    if missing:
+        raise spice.SpiceError(f"{folder}: pairs.txt has no column {missing[0]}")
+    currents = np.abs(raw[names].to_numpy()[0])
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise TableError(f"{folder}: a resistor current is not a positive number")
+    first, second = currents[0::2], currents[1::2]
+    # the resistances are the inverse of the currents
+    return (second - first) / ((first + second) / 2)
+
+
+def resistor_mismatch(length_um, folder=TABLES):
+    """sigma of dR/R of a pair of res_xhigh_po_0p69 strips of one length, from the fit."""
+    path = Path(folder) / "pelgrom.csv"
+    if not path.is_file():
+        raise TableError(f"no table {path}")
+    table = pd.read_csv(path, comment="#")
+    fit = table[(table["device"] == RESISTOR) & (table["kind"] == "ar_pct_um")]
+    if len(fit) != 1 or not np.isfinite(fit["value"].item()) or fit["value"].item() <= 0:
+        raise TableError(f"{path}: no ar_pct_um for {RESISTOR}")
+    if not length_um > 0:
+        raise TableError(f"a resistor length of {length_um!r} um")
+    return 1e-2 * fit["value"].item() / math.sqrt(RESISTOR_WIDTH_UM * length_um)
+
+
 # REGENERATION
 
 def regenerate(out=TABLES, work=ROOT / "build" / "tables", jobs=1,
@@ -499,6 +566,10 @@ def regenerate(out=TABLES, work=ROOT / "build" / "tables", jobs=1,
         resistors = list(pool.map(lambda corner: resistor_sweep(corner, work / f"{RESISTOR}_{corner}"),
                                   CORNERS))
         results = list(pool.map(run_pairs, pair_jobs))
+        resistor_pairs = list(pool.map(
+            lambda job: resistor_pair_run(job[1], PAIRS, work / f"pairs_{RESISTOR}_{job[0]}",
+                                          seed=2000 + 10 * job[0]),
+            enumerate(RESISTOR_PAIR_LENGTHS_UM)))
     with (out / f"{RESISTOR}.csv").open("w") as stream:
         stream.write(f"# Generated by {command}; {TEMP_C} C, {RESISTOR_VOLTS:g} V across, "
                      "bulk at the low end\n")
@@ -521,11 +592,21 @@ def regenerate(out=TABLES, work=ROOT / "build" / "tables", jobs=1,
                      "low": 1e3 * avt[1], "high": 1e3 * avt[2]})
         rows.append({"device": device, "kind": "abeta_pct_um", "value": 100 * abeta[0],
                      "low": 100 * abeta[1], "high": 100 * abeta[2]})
+    areas = [RESISTOR_WIDTH_UM * length for length in RESISTOR_PAIR_LENGTHS_UM]
+    sigma_r = [np.std(mismatch, ddof=1) for mismatch in resistor_pairs]
+    for length, mismatch, sigma in zip(RESISTOR_PAIR_LENGTHS_UM, resistor_pairs, sigma_r):
+        rows.append({"device": RESISTOR, "kind": "pair", "w_um": RESISTOR_WIDTH_UM, "l_um": length,
+                     "pairs": len(mismatch), "sigma_dr_pct": 100 * sigma})
+    ar = pelgrom_fit(areas, sigma_r, [len(mismatch) for mismatch in resistor_pairs])
+    rows.append({"device": RESISTOR, "kind": "ar_pct_um", "value": 100 * ar[0],
+                 "low": 100 * ar[1], "high": 100 * ar[2]})
     path = out / "pelgrom.csv"
     with path.open("w") as stream:
         stream.write(f"# Generated by {command}; tt_mm, {TEMP_C} C, {PAIRS} pairs an area, "
                      "fit sigma = A / sqrt(W L) with 95 % intervals\n")
-        pd.DataFrame(rows).to_csv(stream, index=False, float_format="%.6g")
+        columns = ["device", "kind", "w_um", "l_um", "pairs", "sigma_dvt_mv", "sigma_dbeta_pct",
+                   "sigma_dr_pct", "value", "low", "high"]
+        pd.DataFrame(rows, columns=columns).to_csv(stream, index=False, float_format="%.6g")
     return path
 
 

@@ -1,5 +1,6 @@
 import csv
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -91,11 +92,76 @@ def measured(values, row, corner, path):
     return value
 
 
+# DRAWN SIZES
+# The netlists that a sign-off run held its layouts to must carry the sizes that the proof
+# predicts from, or the figures belong to another design.
+
+KIT = "sky130_fd_pr__"
+PARAMETER = re.compile(r"\b(W|L)\s*=\s*(\S+)", re.I)
+
+
+def expected_devices(sizes, unit):
+    n, p = "nfet_01v8", "pfet_01v8"
+    pair = sizes.pair_length_um
+    comparator = (
+        [(n, sizes.vout_finger_width_um, pair)] * sizes.pair_fingers
+        + [(n, sizes.vref_finger_width_um, pair)] * sizes.pair_fingers
+        + [(n, sizes.input_width_um, sizes.input_length_um)] * 2
+        + [(n, sizes.nlatch_width_um, sizes.nlatch_length_um)] * 2
+        + [(n, sizes.tail_width_um, sizes.tail_length_um)]
+        + [(p, sizes.platch_width_um, sizes.platch_length_um)] * 2
+        + [(p, sizes.reset_width_um, sizes.reset_length_um)] * 4
+        + [(devices.RESISTOR, None, sizes.load_segments * sizes.segment_length_um)] * 2
+        + [(devices.RESISTOR, None, sizes.tail_segments * sizes.segment_length_um)]
+        + [("cap_mim_m3_1", sizes.cap_side_um, sizes.cap_side_um)])
+    unit_devices = [(p, unit["width_um"], unit["length_um"])] * int(unit["fingers"])
+    return {"comparator": comparator, "pass_unit": unit_devices}
+
+
+def drawn_devices(path):
+    """(device, W, L) of every kit device in a SPICE netlist; W is None where none is given."""
+    path = Path(path)
+    if not path.is_file():
+        raise ProofError(f"no netlist {path}")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0][0] in "Xx" or not any(word.startswith(KIT) for word in words):
+            continue
+        device = next(word for word in words if word.startswith(KIT))[len(KIT):]
+        values = {}
+        for name, value in PARAMETER.findall(line):
+            try:
+                values[name.upper()] = float(value)
+            except ValueError:
+                raise ProofError(f"{path}: cannot read {name}={value} of {words[0]}") from None
+        if "L" not in values:
+            raise ProofError(f"{path}: {words[0]} has no L")
+        found.append((device, values.get("W"), values["L"]))
+    return found
+
+
+def _key(device):
+    name, width, length = device
+    return (name, -1.0 if width is None else round(width, 4), round(length, 4))
+
+
+def check_netlists(folder, sizes, unit):
+    for cell, expected in expected_devices(sizes, unit).items():
+        drawn = sorted(map(_key, drawn_devices(Path(folder) / f"{cell}.spice")))
+        if drawn != sorted(map(_key, expected)):
+            raise ProofError(f"{folder}/{cell}.spice does not carry the sizes of the sizes file: "
+                             f"{sorted(set(drawn) ^ set(map(_key, expected)))}")
+
+
 # PROOF
 
-def lines(values_path, sizes_path=size.SIZES, corners=devices.CORNERS):
+def lines(values_path, sizes_path=size.SIZES, corners=devices.CORNERS, netlists=None):
     values = read_values(values_path)
     comparator_sizes, unit, conditions = size.read_sizes(sizes_path)
+    if netlists is not None:
+        check_netlists(netlists, comparator_sizes, unit)
     rows = {row["corner"]: row for row in
             size.predict(comparator_sizes, unit, conditions["vin_v"],
                          conditions["vin_v"] - conditions["vout_v"], conditions["overdrive_v"],
@@ -123,15 +189,19 @@ def lines(values_path, sizes_path=size.SIZES, corners=devices.CORNERS):
     return result
 
 
-def run(values_path, sizes_path=size.SIZES, out=print):
+def run(values_path, sizes_path=size.SIZES, out=print, netlists=None):
     """Print the proof table, and return 0 when every line is within its bound."""
     try:
-        table = lines(values_path, sizes_path)
+        table = lines(values_path, sizes_path, netlists=netlists)
     except (ProofError, TableError, size.SizeError) as error:
         out(f"measolve proof: {error}")
         out("measolve proof: FAIL, the proof cannot run")
         return 1
     out(f"measolve proof: predictions from {sizes_path} against {values_path}")
+    if netlists is None:
+        out("measolve proof: the sizes were not checked against the run's netlists (no --netlists)")
+    else:
+        out(f"measolve proof: the netlists in {netlists} carry the sizes of {sizes_path}")
     out(f"{'line':22} {'corner':7} {'predicted':>10} {'measured':>10} {'error':>9} {'bound':>6}  status")
     for line in table:
         out(line.text())

@@ -60,6 +60,9 @@ def offset_aim_v(inputs):
 def size_comparator(inputs, corners=devices.CORNERS):
     vin = _get(inputs, "vin_v")
     vref = _get(inputs, "vref_v")
+    # the preamplifier is biased at VREF and proved at VOUT, which the loop makes equal
+    if abs(vref - _get(inputs, "vout_v")) > 1e-9:
+        raise SizeError(f"vref_v = {vref:g} V and vout_v = {_get(inputs, 'vout_v'):g} V must be equal")
     preamp = "comparator.preamp"
     latch = {key: _get(inputs, f"comparator.latch.{key}") for key in
              ("input_width_um", "input_length_um", "nlatch_width_um", "nlatch_length_um",
@@ -91,9 +94,14 @@ def size_comparator(inputs, corners=devices.CORNERS):
         tail_segments = max(1, round((vref - bias["vgs_v"]) / tail_a / segment_ohm))
         return sizes(width, tail_segments)
 
+    # a width that no measured pair covers has no prediction, so it is not taken
     def meets(steps):
         trial = candidate(steps)
-        return max(comparator.offset_sigma(trial, corner)["sigma_v"] for corner in corners) <= aim
+        try:
+            worst = max(comparator.offset_sigma(trial, corner)["sigma_v"] for corner in corners)
+        except devices.CoverageError:
+            return False
+        return worst <= aim
 
     first_tail = max(1, round((vref - vin / 2) / tail_a / segment_ohm))
     low = math.ceil(comparator.MIN_WIDTH_UM / step - 1e-9) - 1

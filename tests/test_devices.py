@@ -191,23 +191,40 @@ def test_garbled_resistor_table_raises(tmp_path, damage):
 
 
 def test_local_coefficient_by_hand():
-    # nfet pairs of the committed run: 1 x 0.3 um gave 14.98 mV, and at L = 4 um the 4 x 4 and
-    # 6 x 4 pairs gave 1.208 and 0.934 mV
-    assert devices.local_coefficient("nfet_01v8", 0.3) == pytest.approx(14.9837 * math.sqrt(0.3),
-                                                                        rel=1e-4)
-    assert devices.local_coefficient("nfet_01v8", 4.0) == pytest.approx(
-        (1.20789 * 4 + 0.934328 * math.sqrt(24)) / 2, rel=1e-4)
+    # nfet pairs of the committed run: 2 x 0.3 um gave 8.25 mV and 6 x 4 um 0.934 mV; a device
+    # takes the nearest pair in log W and log L
+    assert devices.local_coefficient("nfet_01v8", 2.0, 0.3) == pytest.approx(8.25061 * math.sqrt(0.6),
+                                                                           rel=1e-4)
+    assert devices.local_coefficient("nfet_01v8", 5.0, 4.0) == pytest.approx(0.934328 * math.sqrt(24),
+                                                                           rel=1e-4)
 
 
-@pytest.mark.parametrize("length", [0.149, 4.01])
-def test_local_coefficient_refuses_a_length_past_the_pairs(length):
+@pytest.mark.parametrize("width, length", [(2.0, 0.074), (2.0, 8.1), (12.1, 4.0)])
+def test_local_coefficient_refuses_a_device_past_the_pairs(width, length):
+    with pytest.raises(devices.CoverageError):
+        devices.local_coefficient("nfet_01v8", width, length)
+
+
+def test_resistor_mismatch_by_hand():
+    # 6.50 % um for a pair, over sqrt(W L) of the 63.4 um load
+    assert devices.resistor_mismatch(63.4) == pytest.approx(6.50274e-2 / math.sqrt(0.69 * 63.4),
+                                                            rel=1e-4)
     with pytest.raises(devices.TableError):
-        devices.local_coefficient("nfet_01v8", length)
+        devices.resistor_mismatch(0.0)
 
 
 def test_missing_pair_table_raises(tmp_path):
     with pytest.raises(devices.TableError):
-        devices.local_coefficient("nfet_01v8", 1.0, folder=tmp_path)
+        devices.local_coefficient("nfet_01v8", 1.0, 1.0, folder=tmp_path)
+    with pytest.raises(devices.TableError):
+        devices.resistor_mismatch(10.0, folder=tmp_path)
+
+
+@needs_kit
+def test_resistor_pair_run_smoke(tmp_path):
+    mismatch = devices.resistor_pair_run(15.85, 4, tmp_path / "pairs", seed=5)
+    assert len(mismatch) == 4
+    assert 0 < np.std(mismatch) < 0.1
 
 
 def test_missing_table_raises(tmp_path):
@@ -215,15 +232,18 @@ def test_missing_table_raises(tmp_path):
         devices.read_table("nfet_01v8", "tt", tmp_path)
 
 
-@pytest.mark.parametrize("damage", ["columns", "text", "short"])
+@pytest.mark.parametrize("damage", ["columns", "text", "short", "curve"])
 def test_garbled_table_raises(tmp_path, damage):
     text = devices.table_path("nfet_01v8", "tt").read_text().splitlines()
     if damage == "columns":
         text[1] = text[1].replace("gm_s", "gm")
     elif damage == "text":
         text[5] = text[5].replace(",", ",x", 1)
-    else:
+    elif damage == "short":
         text = text[:3]
+    else:
+        # three gate voltages gone from one curve
+        del text[40:43]
     (tmp_path / "nfet_01v8_tt.csv").write_text("\n".join(text) + "\n")
     with pytest.raises(devices.TableError):
         devices.read_table("nfet_01v8", "tt", tmp_path)

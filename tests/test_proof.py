@@ -1,6 +1,6 @@
 import pytest
 
-from measolve import proof, size
+from measolve import devices, proof, size
 
 HEADER = "row,where,value,unit,netlist"
 
@@ -108,6 +108,76 @@ def test_garbled_or_repeated_figure_fails(tmp_path, predicted, bad):
 def test_schematic_figures_or_another_sample_count_fail(tmp_path, predicted):
     assert prove(tmp_path, values(predicted, netlist="schematic"))[0] == 1
     assert prove(tmp_path, values(predicted, samples=30))[0] == 1
+
+
+# drawn sizes
+
+def netlists(folder, change=None):
+    """Netlists of the committed sizes, one device line each, with one W changed if asked."""
+    sizes, unit, _ = size.read_sizes()
+    folder.mkdir(exist_ok=True)
+    for cell, devices_ in proof.expected_devices(sizes, unit).items():
+        lines = [f".subckt {cell} a b c"]
+        for index, (device, width, length) in enumerate(devices_):
+            if change and index == 0 and cell == change[0]:
+                width = change[1]
+            size_text = f"L={length:g}" if width is None else f"L={length:g}\n+ W={width:g}"
+            lines.append(f"X{index} a b c sky130_fd_pr__{device} {size_text} nf=1 m=1")
+        lines.append(".ends")
+        (folder / f"{cell}.spice").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def prove_with_netlists(tmp_path, predicted, folder):
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(values(predicted)) + "\n")
+    printed = []
+    return proof.run(path, out=printed.append, netlists=folder), "\n".join(printed)
+
+
+def test_netlists_with_the_sizes_pass(tmp_path, predicted):
+    code, text = prove_with_netlists(tmp_path, predicted, netlists(tmp_path / "netlists"))
+    assert code == 0
+    assert "carry the sizes" in text
+
+
+@pytest.mark.parametrize("change", [("comparator", 2.2), ("pass_unit", 4.3)])
+def test_netlists_of_other_sizes_fail(tmp_path, predicted, change):
+    code, text = prove_with_netlists(tmp_path, predicted, netlists(tmp_path / "netlists", change))
+    assert code == 1
+    assert "does not carry the sizes" in text
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_missing_or_garbled_netlist_fails(tmp_path, predicted, damage):
+    folder = netlists(tmp_path / "netlists")
+    path = folder / "pass_unit.spice"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text().replace("W=4.65", "W=wide"))
+    assert prove_with_netlists(tmp_path, predicted, folder)[0] == 1
+
+
+def test_the_aim_takes_the_proof_bound_and_sample_count():
+    inputs = size.read_inputs()
+    assert inputs["comparator"]["aims"]["prediction_bound"] == proof.OFFSET_BOUND
+    assert inputs["comparator"]["aims"]["offset_samples"] == proof.OFFSET_SAMPLES
+
+
+# A listed miss: the nfet tables read at ss for tt move no proof line past its bound, because
+# only the pfet unit has a spread line and the offset barely moves with the corner. The VCO's
+# spread line (nfet V-to-I) is to catch it.
+
+@pytest.mark.xfail(strict=True, reason="listed miss: no nfet spread line until the VCO lines land")
+def test_nfet_ss_tables_as_tt_is_caught(monkeypatch):
+    original = devices.table_path
+
+    def swapped(device, corner, folder=devices.TABLES):
+        return original(device, "ss" if device == "nfet_01v8" and corner == "tt" else corner, folder)
+
+    monkeypatch.setattr(devices, "table_path", swapped)
+    assert proof.run(size.ROOT / "spec" / "values.csv", out=lambda line: None) == 1
 
 
 def test_missing_sizes_fail(tmp_path, predicted):

@@ -102,8 +102,9 @@ def test_preamp_meets_its_own_equations():
 def test_preamp_against_an_operating_point(tmp_path):
     # the preamplifier alone at tt, its gain from 1 mV of differential input
     fingers = "\n".join(
-        f"XP{side}{index} out{side} in{side} ptail 0 sky130_fd_pr__nfet_01v8 L=4 W=1.5 nf=1"
-        for side in "ab" for index in range(4))
+        f"XP{side}{index} out{side} in{side} ptail 0 sky130_fd_pr__nfet_01v8 "
+        f"L={SIZES.pair_length_um:g} W={SIZES.vout_finger_width_um:g} nf=1"
+        for side in "ab" for index in range(SIZES.pair_fingers))
     body = f"""VDD vin 0 1.8
 VA ina 0 1.6005
 VB inb 0 1.5995
@@ -124,20 +125,37 @@ print ptail_v gain
 
 
 def test_pair_sigma_by_hand():
-    # the preamplifier pair: 4 fingers of 1.5 x 4 um, 4.70 mV um at L = 4 um
-    avt = (1.20789 * 4 + 0.934328 * math.sqrt(24)) / 2
-    abeta = (0.0387183 * 4 + 0.0306661 * math.sqrt(24)) / 2
+    # one preamplifier finger of 1.5 x 4 um measured 2.278 mV and 0.0625 %, so four fingers a
+    # side average that down by 2
     gm_id = 16.8
-    expected = math.hypot(1e-3 * avt / math.sqrt(24), 1e-2 * abeta / math.sqrt(24) / gm_id)
-    assert comparator.pair_sigma("nfet_01v8", 6.0, 4.0, gm_id) == pytest.approx(expected, rel=1e-4)
-    assert expected == pytest.approx(0.96e-3, rel=0.01)
+    expected = math.hypot(2.27819e-3, 0.0624655e-2 / gm_id) / 2
+    assert comparator.pair_sigma("nfet_01v8", 1.5, 4.0, gm_id, fingers=4) == pytest.approx(expected, rel=1e-4)
+    # a 1.15 um finger takes the same coefficient over its own area
+    narrow = math.hypot(2.27819e-3 * math.sqrt(6 / 4.6), 0.0624655e-2 * math.sqrt(6 / 4.6) / gm_id) / 2
+    assert comparator.pair_sigma("nfet_01v8", 1.15, 4.0, gm_id, fingers=4) == pytest.approx(narrow, rel=1e-4)
+
+
+def test_load_mismatch_by_hand():
+    # 6.50 % um over sqrt(0.69 x 63.4 um2), referred through gm/ID of the preamplifier pair
+    parts = comparator.offset_sigma(SIZES, "tt")
+    bias = comparator.preamp(SIZES, "tt")
+    expected = 6.50274e-2 / math.sqrt(0.69 * 63.4) / bias["gm_id_per_v"]
+    assert parts["load_v"] == pytest.approx(expected, rel=1e-4)
+    assert parts["preamp_v"] == pytest.approx(math.hypot(parts["pair_v"], parts["load_v"]), rel=1e-9)
+
+
+@pytest.mark.parametrize("width, length", [(0.74, 4.0), (1.5, 8.1), (2.0, 0.14)])
+def test_a_device_past_the_measured_pairs_is_refused(width, length):
+    with pytest.raises(devices.CoverageError):
+        devices.local_coefficient("nfet_01v8", width, length)
+    assert devices.local_coefficient("nfet_01v8", 0.76, 4.0) > 0
 
 
 def test_offset_sigma_adds_the_latch_through_the_preamp_gain():
     parts = comparator.offset_sigma(SIZES, "tt")
     assert parts["sigma_v"] == pytest.approx(
         math.hypot(parts["preamp_v"], parts["latch_input_v"] / parts["preamp_gain"]), rel=1e-9)
-    wider = dataclasses.replace(SIZES, vout_finger_width_um=3.0, vref_finger_width_um=3.0)
+    wider = dataclasses.replace(SIZES, vout_finger_width_um=2.0, vref_finger_width_um=2.0)
     assert comparator.offset_sigma(wider, "tt")["sigma_v"] < parts["sigma_v"]
 
 
@@ -215,6 +233,13 @@ def test_unit_target_refuses_a_reserve_past_its_range(inputs, reserve):
         size.unit_target_a(bad)
 
 
+def test_unequal_vref_and_vout_are_refused(inputs):
+    changed = copy.deepcopy(inputs)
+    changed["vref_v"] = 1.5
+    with pytest.raises(size.SizeError, match="must be equal"):
+        size.size_comparator(changed)
+
+
 def test_missing_or_garbled_inputs_fail(tmp_path):
     with pytest.raises(size.SizeError, match="no inputs"):
         size.read_inputs(tmp_path / "dldo.toml")
@@ -242,7 +267,7 @@ def test_missing_sizes_fail(tmp_path):
 
 def test_tcl_sets_every_size():
     lines = size.tcl().splitlines()
-    assert "set sizes(comparator.vout_finger_width_um) 1.5" in lines
+    assert f"set sizes(comparator.vout_finger_width_um) {SIZES.vout_finger_width_um:g}" in lines
     assert "set sizes(pass_unit.width_um) 4.65" in lines
     assert len([line for line in lines if line.startswith("set sizes(")]) \
         == len(size.COMPARATOR_KEYS) + len(size.UNIT_KEYS)
