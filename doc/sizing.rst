@@ -72,6 +72,11 @@ extracted 39.9 ohm a side from the first drawn unit of 4.3 um (signoff pex, 2026
 scales as 1/W because it is the spreading resistance of the contacted strips. Without it the
 tables predicted 9 to 11 % more current than the extracted unit gave.
 
+The stretch row unit_current is judged on the extracted unit. On the schematic, where the kit's
+nrd and nrs (0.29 um / W squares of diffusion) stand in for the drawn strips, the unit gives
+0.222, 0.204 and 0.243 mA at tt, ss and ff (``signoff sim signoff/dldo.toml unit --schematic``,
+2026-12-23), under the 0.2083 mA of the row at ss.
+
 Predictions
 -----------
 

@@ -461,18 +461,7 @@ proc build {} {
     port_label VIN metal3 $vin_x [expr {($y_rvin + $bank_vin) / 2.0}]
     port_label VSS metal3 $vss_x $star_y
 
-    select top cell
-    puts "comparator bounding box (um): [lmap v [box values] {expr {$v * 0.005}}]"
-    file delete -force $gds_path
-    gds write $gds_path
-    if {![file exists $gds_path]} {
-        error "no GDS was written"
-    }
+    write_cell $gds_path
 }
 
-if {[catch build message]} {
-    puts stderr "comparator layout failed: $message"
-    puts stderr $::errorInfo
-    exit 1
-}
-quit -noprompt
+run_generator build

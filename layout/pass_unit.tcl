@@ -71,18 +71,7 @@ proc build {} {
     port_label VIN metal1 {*}[turned $source_x $label_y]
     port_label VOUT metal1 {*}[turned $drain_x $label_y]
 
-    select top cell
-    puts "pass_unit bounding box (um): [lmap v [box values] {expr {$v * 0.005}}]"
-    file delete -force $gds_path
-    gds write $gds_path
-    if {![file exists $gds_path]} {
-        error "no GDS was written"
-    }
+    write_cell $gds_path
 }
 
-if {[catch build message]} {
-    puts stderr "pass_unit layout failed: $message"
-    puts stderr $::errorInfo
-    exit 1
-}
-quit -noprompt
+run_generator build

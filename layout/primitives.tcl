@@ -293,3 +293,25 @@ proc quarter_turn {} {
 proc turned {x y} {
     return [list $y [expr {-$x}]]
 }
+
+# CELL OUTPUT
+proc write_cell {gds_path} {
+    select top cell
+    puts "[cellname list self] bounding box (um): [lmap v [box values] {expr {$v * 0.005}}]"
+    file delete -force $gds_path
+    gds write $gds_path
+    if {![file exists $gds_path]} {
+        error "no GDS was written"
+    }
+}
+
+# A generator runs headless, so any error must end Magic with a non-zero exit
+proc run_generator {body} {
+    if {[catch $body message]} {
+        puts stderr "[file tail [info script]] failed: $message"
+        puts stderr $::errorInfo
+        exit 1
+    }
+    quit -noprompt
+}
+

@@ -421,11 +421,18 @@ def local_coefficient(device, width_um, length_um, kind="avt_mv_um", folder=TABL
     return float(row[column] * math.sqrt(row["w_um"] * row["l_um"]))
 
 
-def read_pairs(device, folder=TABLES):
+def _pelgrom_table(folder):
     path = Path(folder) / "pelgrom.csv"
     if not path.is_file():
         raise TableError(f"no table {path}")
-    table = pd.read_csv(path, comment="#")
+    try:
+        return path, pd.read_csv(path, comment="#")
+    except (pd.errors.ParserError, UnicodeDecodeError) as error:
+        raise TableError(f"cannot read {path}: {error}") from error
+
+
+def read_pairs(device, folder=TABLES):
+    path, table = _pelgrom_table(folder)
     pairs = table[(table["device"] == device) & (table["kind"] == "pair")]
     columns = ["w_um", "l_um", "sigma_dvt_mv", "sigma_dbeta_pct"]
     if len(pairs) < MIN_AREAS or pairs[columns].isna().any().any() \
@@ -527,10 +534,7 @@ def resistor_pair_run(length_um, pairs, folder, seed):
 
 def resistor_mismatch(length_um, folder=TABLES):
     """sigma of dR/R of a pair of res_xhigh_po_0p69 strips of one length, from the fit."""
-    path = Path(folder) / "pelgrom.csv"
-    if not path.is_file():
-        raise TableError(f"no table {path}")
-    table = pd.read_csv(path, comment="#")
+    path, table = _pelgrom_table(folder)
     fit = table[(table["device"] == RESISTOR) & (table["kind"] == "ar_pct_um")]
     if len(fit) != 1 or not np.isfinite(fit["value"].item()) or fit["value"].item() <= 0:
         raise TableError(f"{path}: no ar_pct_um for {RESISTOR}")
@@ -611,10 +615,7 @@ def regenerate(out=TABLES, work=ROOT / "build" / "tables", jobs=1,
 
 
 def read_pelgrom(folder=TABLES):
-    path = Path(folder) / "pelgrom.csv"
-    if not path.is_file():
-        raise TableError(f"no table {path}")
-    table = pd.read_csv(path, comment="#")
+    path, table = _pelgrom_table(folder)
     fits = {}
     for _, row in table[table["kind"] != "pair"].iterrows():
         fits[row["device"], row["kind"]] = (row["value"], row["low"], row["high"])
