@@ -10,6 +10,7 @@ from measolve.devices import TableError
 OFFSET_ROW = "comp_offset_sigma"
 OFFSET_SAMPLES = 40
 UNIT_ROW = "unit_current"
+UNITS = {OFFSET_ROW: "mV", UNIT_ROW: "mA"}
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 OFFSET_BOUND = 0.30
@@ -63,10 +64,12 @@ def read_values(path):
     for number, record in enumerate(reader, start=2):
         if len(record) != len(COLUMNS):
             raise ProofError(f"{path}: cannot read line {number} {record}")
-        row, where, value, _, netlist = record
-        if row not in (OFFSET_ROW, UNIT_ROW):
+        row, where, value, unit, netlist = record
+        if row not in UNITS:
             continue
         corner = where.split(",")[0].strip()
+        if unit != UNITS[row]:
+            raise ProofError(f"{path}: line {number} gives {row} in '{unit}', not {UNITS[row]}")
         try:
             number_value = float(value)
         except ValueError:

@@ -98,6 +98,7 @@ def test_missing_figure_or_header_fails(tmp_path, predicted, drop):
 
 @pytest.mark.parametrize("bad", ["unit_current,tt,nan,mA,layout", "unit_current,tt,abc,mA,layout",
                                  "unit_current,tt,-0.2,mA,layout", "unit_current,tt,0.23,mA",
+                                 "unit_current,tt,229,uA,layout",
                                  "unit_current,tt,0.23,mA,layout"])
 def test_garbled_or_repeated_figure_fails(tmp_path, predicted, bad):
     code, text = prove(tmp_path, values(predicted, extra=[bad]))
