@@ -66,10 +66,11 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
 The planned total here leaves out load_step (45 CPU-minutes), which is not built yet. With it
 the plan's budget is 109 CPU-minutes.
 
-A clean-clone ``bash .ci/run`` (CI=true, empty HOME, a copy of shared/ beside it) of the same
-commit, pinned to 2 cores with ``taskset -c 0,1``, took 14 min 47 s of wall time and 28.2
-CPU-minutes of user time (0.4 of system time). signoff's spec check took 703 s and its faults
-check 168 s of that.
+A clean-clone ``bash .ci/run`` (CI=true, empty HOME, a copy of shared/ beside it) of commit
+87d52c5, pinned to 2 cores with ``taskset -c 0,1``, took 18 min 10 s of wall time and 32.4
+CPU-minutes of user time (0.5 of system time). signoff's spec check took 740 s and its faults
+check 186 s of that, and pytest 2 min 19 s. The bench lines above were measured on the comparator
+with 1.5 um fingers; the 1.15 um comparator runs the same decks on a netlist of the same size.
 
 comp_offset is a third of the plan's cost over its line. Each sample runs 18 transients of three
 clock edges on the extracted netlist, whose RC network has about 1,230 resistors. The two

@@ -35,8 +35,8 @@ run checks that a fresh `measolve size` gives the committed file.
 ## Run time
 
 We measured `make test` in clean-clone `bash .ci/run` runs (CI=true, empty HOME), runs of
-2026-12-23. At commit c90f580 it took 5 min 20 s on 8 cores, with 27.4 CPU-minutes of user time.
-At commit 9d3d7da, pinned to 2 cores with taskset, it took 14 min 47 s and 28.2 CPU-minutes.
+2026-12-23. At commit 87d52c5, pinned to 2 cores with taskset, it took 18 min 10 s with 32.4
+CPU-minutes of user time. At commit 43dd469 it took 6 min 56 s on 8 cores, with 29.0 CPU-minutes.
 
 `signoff run` takes `-j N` to limit its cores, and `make test JOBS=2` passes it on. Its default
 is the number of CPUs that the process may run on, so `taskset -c 0,1 make test` limits signoff to
