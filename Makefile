@@ -84,7 +84,7 @@ test: netlists layout build/size/sizes.toml
 	$(MAKE) --no-print-directory check-layout
 	$(SIGNOFF) run signoff/dldo.toml $(if $(JOBS),-j $(JOBS))
 	@$(MAKE) --no-print-directory pending
-	$(PYTHON) -m measolve proof $(SPEC_RUN)/values.csv --netlists build/netlist
+	@$(MAKE) --no-print-directory proof
 
 # PROOF
 # the sizing tool's predictions against the figures of the last sign-off run

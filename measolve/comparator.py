@@ -167,15 +167,12 @@ def offset_sigma(sizes, corner):
 # CAPACITANCES
 # Every diffusion and gate is taken at VGS = VDS = VIN/2 from the tables, the middle of its swing.
 
-def _capacitance(device, corner, width_um, length_um, vin_v, part):
-    values = devices.lookup(device, corner, length_um, vgs=vin_v / 2, vds=vin_v / 2)
-    return values[part] * width_um
-
-
 def node_capacitances(sizes, corner):
-    """Capacitance (F) of one latch output (outp) and of one input drain node (dip)."""
+    """Capacitance (F) of one latch output (outp), of one input drain node (dip) and of the
+    clock's gates."""
     def cap(device, width, length, part):
-        return _capacitance(device, corner, width, length, sizes.vin_v, part)
+        half = sizes.vin_v / 2
+        return devices.lookup(device, corner, length, vgs=half, vds=half)[part] * width
     drains = (cap(N, sizes.nlatch_width_um, sizes.nlatch_length_um, "cdd_w_f_per_um")
               + cap(P, sizes.platch_width_um, sizes.platch_length_um, "cdd_w_f_per_um")
               + cap(P, sizes.reset_width_um, sizes.reset_length_um, "cdd_w_f_per_um"))

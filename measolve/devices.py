@@ -153,12 +153,17 @@ def write_table(table, path, command):
         table[STORED].to_csv(stream, index=False, float_format="%.6g")
 
 
-def read_table(device, corner, folder=TABLES):
+def _version(device, corner, folder):
+    """The table's path with its modification time and size, which key the parsed copies."""
     path = table_path(device, corner, folder)
     if not path.is_file():
         raise TableError(f"no table {path}")
     stat = path.stat()
-    return _parse_table(str(path), stat.st_mtime_ns, stat.st_size).copy()
+    return str(path), stat.st_mtime_ns, stat.st_size
+
+
+def read_table(device, corner, folder=TABLES):
+    return _parse_table(*_version(device, corner, folder)).copy()
 
 
 # sizing reads the same six tables many times, so each version of a file is parsed once
@@ -208,10 +213,7 @@ def _file_slices(path, modified, size):
 
 
 def table_slices(device, corner, folder=TABLES):
-    read_table(device, corner, folder)
-    path = table_path(device, corner, folder)
-    stat = path.stat()
-    return _file_slices(str(path), stat.st_mtime_ns, stat.st_size)
+    return _file_slices(*_version(device, corner, folder))
 
 
 def curve(table, length_um, vds_v, vsb_v=0.0, parts=None):

@@ -130,7 +130,7 @@ def drawn_devices(path):
     found = []
     for line in text.splitlines():
         words = line.split()
-        if not words or not words[0][0] in "Xx" or not any(word.startswith(KIT) for word in words):
+        if not words or words[0][0] not in "Xx" or not any(word.startswith(KIT) for word in words):
             continue
         device = next(word for word in words if word.startswith(KIT))[len(KIT):]
         values = {}

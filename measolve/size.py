@@ -3,7 +3,6 @@ import tomllib
 from pathlib import Path
 
 from measolve import comparator, devices, pass_unit
-from measolve.devices import TableError
 
 ROOT = Path(__file__).resolve().parents[1]
 INPUTS = ROOT / "design" / "dldo.toml"
@@ -116,16 +115,16 @@ def size_comparator(inputs, corners=devices.CORNERS):
             high = middle
         else:
             low = middle
-    candidate = candidate(high)
+    chosen = candidate(high)
 
     limit = _get(inputs, "comparator.aims.decision_ns") * 1e-9
     overdrive = _get(inputs, "comparator.aims.overdrive_mv") * 1e-3
     for corner in corners:
-        time = comparator.decision_time(candidate, corner, overdrive)["time_s"]
+        time = comparator.decision_time(chosen, corner, overdrive)["time_s"]
         if time > limit:
             raise SizeError(f"predicted decision time {time * 1e9:.3g} ns at {corner} is over the "
                             f"aim of {limit * 1e9:g} ns")
-    return candidate
+    return chosen
 
 
 # PASS UNIT
@@ -170,9 +169,11 @@ def predict(sizes, unit, vin_v, dropout_v, overdrive_v, corners=devices.CORNERS)
 # SIZES FILE
 
 def _value(value):
+    """A TOML and Tcl number: integers as they are, floats always with a point or exponent."""
     if isinstance(value, int):
         return str(value)
-    return f"{value:.6g}" if "." in f"{value:.6g}" or "e" in f"{value:.6g}" else f"{value:.6g}.0"
+    text = f"{value:.6g}"
+    return text if "." in text or "e" in text else f"{text}.0"
 
 
 def render(inputs, sizes, unit, rows):
