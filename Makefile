@@ -8,14 +8,16 @@ JOBS ?=
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = xschem/xschemrc
-CELLS = comparator pass_unit
+# every cell has a schematic; the vco has no layout yet
+CELLS = comparator pass_unit vco
+LAYOUT_CELLS = comparator pass_unit
 
 SIZES = design/sizes.toml
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds)
+LAYOUTS = $(LAYOUT_CELLS:%=build/gds/%.gds)
 SPEC_RUN = build/signoff/dldo/spec
 
-.PHONY: all kit size proof netlists layout check-layout signoff pending test spec tables clean
+.PHONY: all kit size proof netlists layout check-layout signoff pending test spec tables vco-plot loop-study clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -101,6 +103,14 @@ spec: $(SPEC_RUN)/table.md $(SPEC_RUN)/values.csv
 
 $(SPEC_RUN)/table.md $(SPEC_RUN)/values.csv:
 	@echo "$@ is missing. A full sign-off run (make signoff) must come first."; exit 1
+
+# the VCO's tuning curves from the committed figures, for doc/vco.rst
+vco-plot:
+	$(PYTHON) -m measolve vco-plot spec/values.csv --out doc/vco/tuning.png
+
+# the loop study of doc/loop_study.rst from the committed sizes
+loop-study:
+	$(PYTHON) -m measolve loop-study --plots $(if $(JOBS),--jobs $(JOBS))
 
 # DEVICE TABLES
 # ngspice sweeps and Monte Carlo pairs into tables/, and their plots into doc/devices/; not in CI

@@ -19,9 +19,9 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
    * - install, pytest, netlists, layouts, layout check, ``measolve size``
      -
      - 12
-     - pytest 140 CPU-s, ``measolve size`` 9.4 CPU-s
-     - 2.5
-   * - drc, lvs, pex of the comparator and pass_unit
+     - pytest 238 s of wall time (377 tests), ``measolve size`` 8.2 CPU-s
+     - 4.5
+   * - drc, lvs, pex of the comparator and pass_unit (the vco has no layout yet)
      - 2 cells
      - 12
      - 5, 1 and 1 s wall (report.json)
@@ -46,6 +46,11 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
      -
      - 0.13 to 0.17 (ss, three runs)
      - under 0.1
+   * - vco_tune (schematic)
+     - 3
+     -
+     - 11.0 (tt), 11.0 (ss), 13.4 (ff), and its post script 0.5
+     - 0.6
    * - planted faults
      - 4 of 5
      - 20
@@ -55,13 +60,13 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
    * - proof
      - 1
      - 1
-     - 4.3
+     - 4.0, of which the 27 VCO predictions take most
      - 0.1
    * - total
      -
      - 64
      -
-     - 32
+     - 34
 
 The planned total here leaves out load_step (45 CPU-minutes), which is not built yet. With it
 the plan's budget is 109 CPU-minutes.
@@ -71,6 +76,15 @@ A clean-clone ``bash .ci/run`` (CI=true, empty HOME, a copy of shared/ beside it
 CPU-minutes of user time (0.5 of system time). signoff's spec check took 740 s and its faults
 check 186 s of that, and pytest 2 min 19 s. The bench lines above were measured on the comparator
 with 1.5 um fingers; the 1.15 um comparator runs the same decks on a netlist of the same size.
+The vco_tune line was measured the same way on the decks of the full sign-off run of 2026-12-23
+that added the VCO. Each of its runs is nine transients, the longest the bottom step of about
+170 us.
+
+The clean-clone run of commit 3c8b9fe (the VCO, the loop model and the error-path sizing), pinned
+the same way on an otherwise quiet machine, took 26 min 22 s of wall time and 47.5 CPU-minutes
+of user time (0.6 of system time). signoff's spec check took 1049 s, its faults check 265 s, and
+pytest 3 min 58 s (377 tests). The spec check took 720 s in a run of commit b1f24ba the same
+day, and the cause of the difference was not looked into.
 
 comp_offset is a third of the plan's cost over its line. Each sample runs 18 transients of three
 clock edges on the extracted netlist, whose RC network has about 1,230 resistors. The two
@@ -89,6 +103,10 @@ Outside CI
 ``measolve tables --jobs 6`` (``make tables JOBS=6``) is not part of CI. It took 70.5 CPU-s of
 user time and 14.1 s of wall time on the 8-core machine (run of 2026-12-23). CI runs its one-point
 smoke tests, a few CPU-s each, inside pytest.
+
+``measolve loop-study --jobs 6 --plots`` (``make loop-study``) runs 1014 load steps of the cycle
+model, 1 to 2 CPU-s each, so about 25 CPU-minutes, estimated from the run count. It took about
+4.5 minutes of wall time on the 8-core machine (run of 2026-12-23). CI runs only the model's tests (tests/test_loop.py, under 2 s).
 
 The schematic form of comp_offset costs about 7 CPU-seconds a sample
 (``signoff sim signoff/dldo.toml comp_offset --schematic --samples 40``, 4.6 CPU-minutes for

@@ -43,3 +43,46 @@ extracted netlist.
 
 The comparator decided correctly at both signs of 2 mV in every case, so no case was added as a
 row. The offset bench was not run at the crossings.
+
+.. list-table:: VCO, vco_tune on the schematic, runs of 2026-12-23
+   :header-rows: 1
+
+   * - case
+     - f at 0.5 V (MHz)
+     - f at 0.95 V (MHz)
+     - f at 1.4 V (MHz)
+     - nonlinearity (%)
+     - supply at 0.5 V (uA)
+   * - ss_high_cold
+     - 0.129
+     - 4.31
+     - 10.3
+     - 9.99
+     - 0.50
+   * - ff_low_hot
+     - 0.930
+     - 10.9
+     - 21.7
+     - 3.72
+     - 3.32
+   * - ss_low
+     - 0.337
+     - 8.15
+     - 17.9
+     - 7.21
+     - 1.02
+   * - ff_high
+     - 0.273
+     - 5.95
+     - 12.7
+     - 5.72
+     - 1.17
+
+The VCO has no layout yet, so the runs are on the schematic
+(``signoff sim signoff/crossings.toml vco_tune --corner CASE --schematic``). The ring ran at every
+step in every case, and the top frequency stayed above 10 MHz. With the control held at 0.5 V the
+bottom frequency left the cell's window of 0.15 MHz to 0.5 MHz at both temperature ends
+(0.129 MHz at ss, -40 C, and 0.93 MHz at ff, 125 C), because the V-to-I's turn-on moves with
+temperature. In the regulator VB comes from a replica of that device and follows it, so the case
+is listed in signoff/pending (measolve:crossings:vco_bottom) until clockgen's span bench runs at
+the crossings.

@@ -59,19 +59,29 @@ Findings of the plan's design review
        settled.
      - high
      - Settling into VREF +- 20 mV, a deck that stops itself, a folding load.
-     - Not built yet: fault ``swapped_sense`` with the dldo (pending ``measolve:fault:swapped_sense``).
+     - The loop model measures settling into the band and gives no figures for a run that has
+       not settled 200 us after its step (doc/loop_study.rst). The fault ``swapped_sense`` comes
+       with the dldo (pending ``measolve:fault:swapped_sense``).
    * - 7
      - VB far below the V-to-I's turn-on leaves the clock at fmin for errors up to 40 to 55 mV.
      - high
      - VB from a replica of the V-to-I device, 3 MHz at 20 mV at ss.
-     - Not built yet: error_amp, vco, the loop study.
+     - Answered by the sizing. The turn-on is where the V-to-I carries half the minimum leg's
+       current (0.49 V at tt), VB sits 50 mV below it at VCTRL (three sigma of 1.0 mV at the
+       input, times G = 16.6), and the loop study settles in 9.8 to 11.3 us with a speedup of at
+       least 6.0 over every step delay and corner (doc/loop_study.rst). The error_amp cell and its
+       bench are pending.
    * - 8
      - At 1 mA the few units on cannot carry the 10 mA load, VOUT collapses before the first
        new unit arrives, and the bench measured an artefact.
      - high
      - Folding load, loop model with unit saturation, the S/H hold and the stale DEC.
        Undershoot expected out of reach and kept as a printed stretch row.
-     - Not built yet: the loop model and load_step.
+     - The loop model (measolve/loop.py) has all of these. With the S/H holding while CLK is
+       high the worst settling is 9.8 to 11.3 us and the least speedup 6.0 over 26 step delays
+       and three corners. Tracking while the error is large was faster without an error
+       amplifier time constant but not robust, so the hold is kept. The undershoot comes out at
+       about 1.5 V, out of reach as expected (doc/loop_study.rst). load_step is pending.
    * - 9
      - The loop-model proof and the five planted faults were missing, and the ss-as-tt fault
        would pass the unit-current proof.
@@ -121,10 +131,12 @@ Cases of the second review
        ratio and the VB replica then move fmin past 0.6 MHz on one sign and open a dead zone on
        the other, while span runs only on nominal devices.
      - high
-     - Not built yet. The error path must budget its total input-referred offset, set VB below
-       the turn-on by three times that sigma with the slope raised to suit, and be held by a
-       mismatch run of span on fmin, fmax and the 20 mV point.
-     - Pending ``measolve:cell:error_amp``, ``measolve:sizing:error_amp`` and
+     - The error path must budget its total input-referred offset, set VB below the turn-on by
+       three times that sigma with the slope raised to suit, and be held by a mismatch run of
+       span on fmin, fmax and the 20 mV point.
+     - Sized: measolve/error_amp.py budgets 1.00 mV (op-amp pair 0.86, resistor ratio 0.50, VB
+       replica 0.07), VB sits 50 mV below the turn-on at VCTRL, and G = 16.6 still gives 3 MHz at
+       20 mV at ss (test_sized_error_path_meets_case_6_1). Pending ``measolve:cell:error_amp`` and
        ``measolve:bench:span_mismatch``.
 
 Findings of the project's own runs
@@ -311,9 +323,8 @@ were found and mended before the tool landed.
    * - S5
      - The spread lines see only the pfet. Reading the nfet ss tables as tt passes the proof.
      - medium
-     - Listed. The VCO's frequency spread (nfet V-to-I) is the line to catch it.
-     - test_nfet_ss_tables_as_tt_is_caught, an expected failure; signoff/pending
-       ``measolve:proof:corner_spread``.
+     - Closed with the VCO. Its frequency spread at each vco_tune point (nfet V-to-I) catches it.
+     - test_nfet_ss_tables_as_tt_is_caught.
    * - S6
      - build/size/sizes.toml did not depend on measolve/*.py, so a changed equation left a
        stale file that the rebuilt check compared with itself (a local tree only).
@@ -340,3 +351,190 @@ were found and mended before the tool landed.
      - Left for the 1.2 V sizing run (signoff/pending ``measolve:next:sizing_1v2``).
      - None yet.
 
+
+Cases of the review of the VCO
+------------------------------
+
+One reviewer hunted failures in the VCO's equation, sizing, schematic, tuning bench and proof
+lines, with schematic probes at tt, ss and ff and at two crossings. Power-down stopped every
+edge and left 0.25 to 6.8 nA of supply current, the ring restarted within 0.05 % of its
+frequency, it ran from VCTRL = 0 V (0.18 MHz) to 1.8 V (17 to 19 MHz) with a rising curve, and
+CLK's duty cycle was 46.8 % to 47.6 %. The cases below were found in the work as first committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The bench's control range is written in the deck and the proof's nine points come from
+       design/sizes.toml. With the top moved to 1.35 V in the sizes the proof still passed.
+     - medium
+     - A test holds the deck's range and step count to the sizes file.
+     - test_bench_steps_over_the_sized_range.
+   * - V2
+     - A lookup by VGS blends currents linearly between the 25 mV grid points, and one by ID/W in
+       log, so a diode and its mirror disagree by up to 3 %. The predicted ff/tt spread wobbles
+       by 3 points from f7 to f9, and f8's line sits at -4.3 of its 5 points.
+     - medium
+     - Listed. Blending currents in log for lookups by VGS changes every prediction, the
+       comparator's included, so it waits for a change that reruns the full sign-off.
+     - None yet.
+   * - V3
+     - K is one constant, but the equation runs 9 % slow at 0.61 V and 14 % fast at 1.4 V at
+       ss on the schematic. About 6 % more wiring after extraction than the 5 fF allowance would
+       take the top point past the 20 % bound with a correct tool.
+     - medium
+     - Listed. K is to be fitted against the starving current, or refitted at the bench's ends,
+       when the layout gives the wiring.
+     - The proof's VCO lines.
+   * - V4
+     - At the crossings the fixed-control bottom frequency leaves the cell window: 0.129 MHz at
+       ss, high passives, -40 C, and 0.938 MHz at ff, low passives, 125 C. VCTRL = 0 V gave
+       0.120 MHz at the cold case, above the 0.1 MHz floor.
+     - medium
+     - Listed in signoff/pending (measolve:crossings:vco_bottom). In the regulator VB follows a
+       replica of the V-to-I device, so the case is judged again on clockgen's span bench.
+     - doc/crossings.rst.
+   * - V5
+     - No bench holds the power-down state. Without the hold device r0 floats at 0.72 V and the
+       powered-down cell draws 0.53 uA instead of 0.7 nA.
+     - low
+     - Left to the mode bench of clockgen, which measures the current with EN low and with
+       CLK_SEL high.
+     - None yet.
+   * - V6
+     - The deck said that a ring slowing as VCTRL rises prints nothing, but only a fall of more
+       than about a quarter a step did. A ring slowing 15 % a step gave four values.
+     - low
+     - The post script refuses a curve that does not rise at every step, and the deck says what
+       it catches.
+     - test_too_few_flat_falling_or_garbled_frequencies_fail.
+   * - V7
+     - A resistor length outside the 2 to 80 um table was extrapolated. An 80 uA aim sized a
+       1.4 um V-to-I resistor without complaint.
+     - low
+     - resistance() refuses a length outside the table.
+     - test_a_request_outside_the_tables_is_refused.
+   * - V8
+     - A proof that never added the wiring passed every test, because the wiring's 8 % lies
+       inside the 20 % bound.
+     - medium
+     - A test compares each predicted frequency with the prediction for its netlist.
+     - test_vco_prediction_follows_the_netlist.
+   * - V9
+     - The bound lets some wrong tools through: K = 1.25, no drain capacitance, no buffer load on
+       the first node, or the nfet current set to the pfet one all passed against the measured
+       figures. K = 1.05, no body effect, one mirror unit more, a leg 1.5 times longer and swapped
+       device tables all failed.
+     - low
+     - Accepted as the reach of a 20 % bound. The equation's parts are held by test_vco.
+     - None.
+   * - V10
+     - The test of aims out of reach stopped before the leg was sized, so the checks after it
+       never ran.
+     - low
+     - An aim pair that fits the window but not the corner spread reaches them.
+     - test_aims_out_of_reach_are_refused.
+   * - V11
+     - The V-to-I resistor is sized with the device's drain at VIN/2, while the bias solve takes
+       it at the master diode's gate. The top current came out 39.1 uA against the 40 uA aim.
+     - low
+     - Left, since the aim only sets the scale of the current and the mirror ratio is sized
+       from the solve.
+     - test_vtoi_resistor_gives_the_aimed_top_current (5 %).
+
+Cases of the review of the loop model
+-------------------------------------
+
+One reviewer hunted failures in the loop model, the loop study and the error-path equations,
+with probes of the model at other step times, time steps and an added error-amplifier time
+constant. The model's clock period (decision on lagged VOUT, DEC after the decision time, the
+shift's sign, saturation, the S/H holding the error from before the reroute) was right, 60 us at
+1 mA was steady, and a run that cannot settle gave no figures. The cases below were found in the
+study as first committed, which chose an S/H that tracks above 25 mV of error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The eight step phases were fractions of the last period before the step, but the 1 mA
+       loop is a cycle of 2 to 10 unequal periods, so at ss and ff they fell inside 5 % of one
+       period. Stepping every 0.2 us over 5 us gave a worst settling 1.75 times the reported one.
+     - high
+     - Steps at 26 delays over 5 us after 60 us at 1 mA, more than one cycle at every corner.
+     - doc/loop_study/runs.csv.
+   * - L2
+     - The claim that tracking cut the undershoot from 1.5 V to 0.53 V held only in that slice.
+     - medium
+     - Dropped with L1.
+     - doc/loop_study.rst.
+   * - L3
+     - The 25 mV threshold was not robust: the worst settling was not monotonic in it at any
+       corner, and an offset of a few millivolts moves it.
+     - medium
+     - The S/H holds while CLK is high, as in the architecture.
+     - The S/H rule sweep of the study at tt, ss and ff.
+   * - L4
+     - At ss the error is above 25 mV for 84 % of the 1 mA cycle, so the S/H would have tracked
+       and switched at idle.
+     - medium
+     - Moot with the hold.
+     - None.
+   * - L5
+     - An error amplifier of 1 us time constant reversed the choice (tracking 5.82 against
+       holding 3.65 us in the probe).
+     - high
+     - The model takes a time constant, the study sweeps 0, 0.2 and 1 us, and the choice waits
+       for the error amplifier's step response.
+     - test_amplifier_time_constant_slows_the_control; the study's amplifier cases.
+   * - L6
+     - VB (0.43 to 0.46 V) lay below the model's 0.5 V clamp, so the three sigma of margin was
+       absent and the floor was f(0.5 V).
+     - medium
+     - The model's control reaches down to 0.3 V, with the VCO's equation taken there.
+     - doc/loop_study.rst.
+   * - L7
+     - 3 MHz at 20 mV holds at nominal offset only (2.26 MHz at -3 sigma at ss).
+     - medium
+     - Stated, and left to span_mismatch, which holds every sample.
+     - Pending ``measolve:bench:span_mismatch``.
+   * - L8
+     - The pedestal was sized at ff and the middle of the range only. At 1.4 V it needs 18 mV
+       of margin, where the pfet's share dominates.
+     - low
+     - The S/H is sized over every corner and the bottom, middle and top of the range, which
+       takes the MIM from 6 um to 12 um.
+     - test_the_largest_term_sets_the_size; design/sizes.toml.
+   * - L9
+     - The ff 1 mA figures moved with the time step (ripple 337 mV at 1 ns, 151 mV at 2 ns).
+     - low
+     - Stated in the study, with the 1 ns step kept.
+     - None.
+   * - L10
+     - The droop at 0.15 um was written as 119 fF instead of 112 fF.
+     - low
+     - Corrected.
+     - None.
+   * - L11
+     - VREF's current falls from 0.19 to 0.03 uA as the error grows and steps at each reroute,
+       1.6 mV on the VREF pin through 10 kohm, ahead of the filter capacitor.
+     - low
+     - Left to the error amplifier's bench and the kickback budget.
+     - None yet.
+   * - L12
+     - step_figures had only refusal tests, a tracking test claimed more than it checked, and
+       the pedestal test allowed a factor of 20.
+     - medium
+     - Tests of a settling no faster than one unit a period, of a loop that cannot carry the
+       load, and of the amplifier's time constant, and the tracking test's claim narrowed. The
+       pedestal test stays loose.
+     - tests/test_loop.py.

@@ -76,6 +76,15 @@ corners, so the three corners agree: 3155 ohm/um of length, 2177 ohm per square 
 strip, against 2 kohm per square in the kit's documentation, and -7 ohm of end resistance. The
 comparator's 15.85 um segment is 50.0 kohm.
 
+MIM capacitor
+-------------
+
+tables/cap_mim_m3_1.csv holds the capacitance of cap_mim_m3_1 squares of 2 to 30 um at each
+corner, from the imaginary part of the current at 1 MHz with the bottom plate on ground.
+``measolve.devices.mim_capacitance`` fits C = CA W L + CP 2 (W + L) to it and refuses a side
+outside the measured range. The kit keeps the MIM nominal at its fet corners: a 5 um square is
+53.0 fF, against 53.8 fF from the typical 2.0 fF/um2 and 0.19 fF/um of the kit's parameters.
+
 Mismatch
 --------
 

@@ -7,7 +7,9 @@ netlist), recomputes every prediction from design/sizes.toml and the committed t
 simulates nothing. It prints one line for each prediction and corner and exits non-zero when a
 line is outside its bound. A figure that is missing, repeated, not a positive number, taken from
 the schematic instead of the extracted layout, or an offset sigma of other than 40 samples stops
-the proof with a failure, and so does a missing values or sizes file.
+the proof with a failure, and so does a missing values or sizes file. The VCO has no layout yet,
+so its figures may come from the schematic. Its predictions then leave out the layout's wiring,
+all nine figures of a corner must come from the same netlist, and each line names it.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +26,16 @@ the proof with a failure, and so does a missing values or sizes file.
    * - unit current spread, ss/tt and ff/tt
      - the same figures
      - 5 points of the measured ratio
+   * - VCO frequency at each of the nine vco_tune points
+     - vco_cell_fmin, vco_f2 to vco_f8 and vco_cell_ftop at tt, ss and ff
+     - 20 %
+   * - VCO frequency spread, ss/tt and ff/tt, at each point
+     - the same figures
+     - 5 points of the measured ratio
 
 CI runs the proof after ``signoff run`` on that run's values (build/signoff/dldo/spec/values.csv).
-The lines for the VCO frequency, its corner spread and the loop's settling come with the VCO and
-the loop model, and stay on the open list until then.
+The line for the loop's settling comes with the loop model and the load-step bench, and stays on
+the open list until then.
 
 Result
 ------
@@ -84,6 +92,12 @@ Result
      - 1.096
      - +0.0 points
 
+The VCO lines of the full sign-off run of 2026-12-23 that added the VCO (schematic figures) all
+passed. The frequencies lay within -9.1 % (ss, 0.61 V) and +13.9 % (ss, 1.4 V) of the
+measured ones, and the spreads within -3.0 and +3.6 points (ss/tt) and -4.3 and +2.1 points
+(ff/tt). doc/vco.rst gives the table point by point. The comparator and unit lines of that run
+were equal to the ones above, since neither cell changed.
+
 The first offset model read 11 % high against the comparator with 1.5 um fingers (2.49 against
 2.25 mV at tt). It took each device's mismatch from the measured pair nearest in length only and
 left out the load resistors. A review found that a 2 x 0.3 um pair matches better than a 1 x 0.3 um
@@ -105,11 +119,11 @@ tt unit-current line stayed within its bound (-8.5 %), and the spread lines caug
 corners: ss/tt predicted 1.000 against 0.914 (+8.6 points) and ff/tt 1.198 against 1.096
 (+10.3 points).
 
-The spread lines see only the pfet unit. A tool that read only the nfet ss tables as tt would
-pass: the offset prediction barely moves with the corner, and no nfet figure has a spread line
-yet. tests/test_proof.py keeps that case as a listed miss (an expected failure), and the VCO's
-frequency spread, whose V-to-I device is an nfet, is the line that is to catch it
-(signoff/pending, measolve:proof:corner_spread).
+With the VCO lines the same fault also fails the VCO's tt frequency at 0.61 V and every VCO
+spread line at ss/tt. A tool that read only the nfet ss tables as tt passed the proof before the
+VCO lines, because the unit is a pfet and the offset prediction barely moves with the corner. The
+VCO's V-to-I device is an nfet, and tests/test_proof.py now shows that case caught on the VCO
+spread lines, so it is no longer a listed miss.
 
 Figures compared once
 ---------------------

@@ -14,6 +14,8 @@ def tables(args):
     for device in devices.POLARITY:
         for corner in devices.CORNERS:
             print(f"wrote {devices.table_path(device, corner, args.out)}")
+    for name in (devices.RESISTOR, devices.CAPACITOR):
+        print(f"wrote {Path(args.out) / name}.csv")
     print(f"wrote {path}")
     return 0
 
@@ -50,12 +52,60 @@ def plots(args):
     return 0
 
 
+def vco_plot(args):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    from measolve import vco
+    values = proof.read_values(args.values)
+    sizes, control = size.read_vco(args.sizes)
+    points = vco.control_points(*control)
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=80)
+    for corner, colour in zip(devices.CORNERS, ("tab:blue", "tab:red", "tab:green")):
+        measured = [proof.measured(values, row, corner, args.values, ("schematic", "layout"))
+                    for row in proof.VCO_ROWS]
+        kind = values[proof.VCO_ROWS[0], corner][2]
+        predicted = [1e-6 * vco.frequency(sizes, corner, point, wiring=kind == "layout")
+                     for point in points]
+        axes.plot(points, measured, "o-", color=colour, label=f"{corner}, vco_tune ({kind})")
+        axes.plot(points, predicted, "--", color=colour, label=f"{corner}, measolve")
+    axes.set_xlabel("VCTRL (V)")
+    axes.set_ylabel("f (MHz)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(args.out)
+    pyplot.close(figure)
+    print(f"wrote {args.out}")
+    return 0
+
+
+def loop_study(args):
+    from measolve import study
+    design, results, path = study.run(args.out, args.jobs)
+    print(f"wrote {path}")
+    for row in study.summary(results):
+        figures = " ".join(f"{key}={row[key]:.4g}" if row[key] is not None else f"{key}=none"
+                           for key in study.FIGURES + (["speedup_least"] if "speedup_least" in row else []))
+        print(f"{row['case']:18} {row['value']!s:18} {row['corner']:3} worst at {row['worst_delay_us']:4.1f} us {figures}")
+    if args.plots:
+        print(f"wrote {study.plots(design, results, args.out)}")
+    return 0
+
+
 def sizing(args):
-    sizes, unit, rows = size.size(args.inputs, args.out)
+    sizes, unit, rows, vco_sizes, vco_rows = size.size(args.inputs, args.out)
     print(f"wrote {args.out}")
     print(f"{'corner':8}" + "".join(f"{name:>17}" for name in size.PREDICTIONS))
     for row in rows:
         print(f"{row['corner']:8}" + "".join(f"{row[name]:17.4g}" for name in size.PREDICTIONS))
+    print(f"VCO: V-to-I resistor {vco_sizes.vtoi_resistor_um:g} um, minimum-current leg "
+          f"{vco_sizes.minimum_segments} segments, mirror 1/{vco_sizes.mirror_units}")
+    print(f"{'corner':8}VCO frequency (MHz) at the vco_tune points, with wiring")
+    for corner, frequencies in vco_rows.items():
+        print(f"{corner:8}" + "".join(f"{value:8.3g}" for value in frequencies))
     return 0
 
 
@@ -87,6 +137,16 @@ def main(argv=None):
     tcl = commands.add_parser("tcl", help="a sizes file as Tcl for the xschem and Magic generators")
     tcl.add_argument("sizes", nargs="?", default=str(size.SIZES))
     tcl.set_defaults(action=sizes_tcl)
+    tuned = commands.add_parser("vco-plot", help="PNG of the VCO's tuning curves, measured and predicted")
+    tuned.add_argument("values", help="values.csv of a sign-off run")
+    tuned.add_argument("--sizes", default=str(size.SIZES))
+    tuned.add_argument("--out", default="doc/vco/tuning.png")
+    tuned.set_defaults(action=vco_plot)
+    studied = commands.add_parser("loop-study", help="load steps of the cycle model over corners, phases and choices")
+    studied.add_argument("--out", default="doc/loop_study")
+    studied.add_argument("--jobs", type=int, default=4)
+    studied.add_argument("--plots", action="store_true", help="also the PNG plots (needs matplotlib)")
+    studied.set_defaults(action=loop_study)
     proved = commands.add_parser("proof", help="predictions against a sign-off values file")
     proved.add_argument("values", help="values.csv of a sign-off run")
     proved.add_argument("--sizes", default=str(size.SIZES))
@@ -95,7 +155,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.action(args)
-    except (spice.SpiceError, devices.TableError, size.SizeError) as error:
+    except (spice.SpiceError, devices.TableError, size.SizeError, proof.ProofError) as error:
         print(f"measolve {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -202,8 +202,9 @@ def _bracket(values, value, name):
 
 
 def slices(table):
-    """The table split into curves against VGS, keyed by (L, VDS, VSB)."""
-    return {tuple(float(value) for value in key): part.sort_values("vgs_v").reset_index(drop=True)
+    """The table split into curves against VGS, keyed by (L, VDS, VSB), each a dict of arrays."""
+    return {tuple(float(value) for value in key):
+            {name: part.sort_values("vgs_v")[name].to_numpy() for name in STORED}
             for key, part in table.groupby(["l_um", "vds_v", "vsb_v"])}
 
 
@@ -216,11 +217,18 @@ def table_slices(device, corner, folder=TABLES):
     return _file_slices(*_version(device, corner, folder))
 
 
-def curve(table, length_um, vds_v, vsb_v=0.0, parts=None):
-    """Every quantity against VGS at one length, VDS and VSB, interpolated linearly in VDS, and
-    in log L and linearly in VSB with currents and conductances in log. parts, from slices(),
-    saves splitting the table again."""
-    parts = slices(table) if parts is None else parts
+def _derived(values, width_um=WIDTH_UM):
+    result = dict(values)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        result["gm_id_per_v"] = values["gm_s"] / values["id_a"]
+        result["id_w_a_per_um"] = values["id_a"] / width_um
+        result["ft_hz"] = values["gm_s"] / (2 * math.pi * values["cgg_f"])
+        result["gm_gds"] = values["gm_s"] / values["gds_s"]
+    return result
+
+
+def curve_values(parts, length_um, vds_v, vsb_v=0.0):
+    """curve() as a dict of arrays, for lookups in a loop."""
     l0, l1, _ = _bracket([key[0] for key in parts], length_um, "L (um)")
     v0, v1, fraction_v = _bracket([key[1] for key in parts], vds_v, "VDS (V)")
     b0, b1, fraction_b = _bracket([key[2] for key in parts], vsb_v, "VSB (V)")
@@ -234,20 +242,30 @@ def curve(table, length_um, vds_v, vsb_v=0.0, parts=None):
             if key not in parts:
                 raise TableError(f"the table has no curve at L = {key[0]:g} um, "
                                  f"VDS = {key[1]:g} V, VSB = {key[2]:g} V")
-        return {name: (1 - fraction_v) * parts[low][name].to_numpy()
-                + fraction_v * parts[high][name].to_numpy() for name in STORED}
+        return {name: (1 - fraction_v) * np.asarray(parts[low][name])
+                + fraction_v * np.asarray(parts[high][name]) for name in STORED}
 
     blends = [(at_vds(length, vsb), wl * wb)
               for length, wl in ((l0, 1 - fraction_l), (l1, fraction_l))
               for vsb, wb in ((b0, 1 - fraction_b), (b1, fraction_b)) if wl * wb > 0]
-    result = {"vsb_v": vsb_v, "vgs_v": blends[0][0]["vgs_v"], "vds_v": vds_v, "l_um": length_um}
+    grid = blends[0][0]["vgs_v"]
+    result = {"vsb_v": np.full_like(grid, vsb_v), "vgs_v": grid,
+              "vds_v": np.full_like(grid, vds_v), "l_um": np.full_like(grid, length_um)}
     for name in ["id_a", "gm_s", "gds_s", "cgg_f", "cdd_f"]:
         if name in ("id_a", "gm_s", "gds_s"):
             logs = sum(weight * np.log(np.maximum(part[name], 1e-30)) for part, weight in blends)
             result[name] = np.exp(logs)
         else:
             result[name] = sum(weight * part[name] for part, weight in blends)
-    return derive(pd.DataFrame(result)[STORED])
+    return _derived({name: result[name] for name in STORED})
+
+
+def curve(table, length_um, vds_v, vsb_v=0.0, parts=None):
+    """Every quantity against VGS at one length, VDS and VSB, interpolated linearly in VDS, and
+    in log L and linearly in VSB with currents and conductances in log. parts, from slices(),
+    saves splitting the table again."""
+    parts = slices(table) if parts is None else parts
+    return pd.DataFrame(curve_values(parts, length_um, vds_v, vsb_v))[COLUMNS]
 
 
 def per_width(values):
@@ -268,24 +286,24 @@ def lookup(device, corner, length_um, gm_id=None, vgs=None, id_w=None, vds=0.9, 
     model(device)
     if corner not in CORNERS:
         raise TableError(f"unknown corner {corner!r} (one of {', '.join(CORNERS)})")
-    points = curve(None, length_um, vds, vsb, parts=table_slices(device, corner, folder))
+    points = curve_values(table_slices(device, corner, folder), length_um, vds, vsb)
     if id_w is not None:
-        density = points["id_w_a_per_um"].to_numpy()
+        density = points["id_w_a_per_um"]
         rising = np.all(np.diff(density) > 0)
         if not rising or not density[0] <= id_w <= density[-1]:
             raise TableError(f"ID/W = {id_w:g} A/um is outside the table ({density[0]:.3g} to "
                              f"{density[-1]:.3g} A/um at L = {length_um:g} um)")
-        vgs = float(np.interp(math.log(id_w), np.log(density), points["vgs_v"].to_numpy()))
+        vgs = float(np.interp(math.log(id_w), np.log(density), points["vgs_v"]))
     if vgs is not None:
-        grid = points["vgs_v"].to_numpy()
+        grid = points["vgs_v"]
         if not grid[0] - 1e-6 <= vgs <= grid[-1] + 1e-6:
             raise TableError(f"VGS = {vgs:g} V is outside the table ({grid[0]:g} to {grid[-1]:g} V)")
         vgs = min(max(vgs, grid[0]), grid[-1])
-        return per_width({name: float(np.interp(vgs, grid, points[name].to_numpy()))
-                          for name in QUANTITIES})
+        return per_width({name: float(np.interp(vgs, grid, points[name])) for name in QUANTITIES})
 
     # gm/ID falls with VGS above its weak-inversion plateau, but the pfet model has a small
     # hump near 0.95 V, so the bias is taken only where one VGS gives the gm/ID asked for
+    points = pd.DataFrame(points)
     points = points[points["id_w_a_per_um"] > 1e-12].reset_index(drop=True)
     branch = points.iloc[int(np.argmax(points["gm_id_per_v"].to_numpy())):].reset_index(drop=True)
     ratio = branch["gm_id_per_v"].to_numpy()
@@ -473,30 +491,38 @@ def resistor_sweep(corner, folder, lengths_um=RESISTOR_LENGTHS_UM):
                          "r_ohm": [run.figure(f"r{index}_ohm") for index in range(len(lengths_um))]})
 
 
-def read_resistor(corner, folder=TABLES):
-    """End resistance (ohm) and resistance per um of length (ohm/um) of res_xhigh_po_0p69 at
-    one corner, fitted to the table."""
-    path = Path(folder) / f"{RESISTOR}.csv"
+def _passive_table(path, corner, size, value):
+    """The rows of one corner of a resistor or capacitor table: three sizes or more, each with a
+    positive value."""
     if not path.is_file():
         raise TableError(f"no table {path}")
     try:
         table = pd.read_csv(path, comment="#")
     except (pd.errors.ParserError, UnicodeDecodeError) as error:
         raise TableError(f"cannot read {path}: {error}") from error
-    if list(table.columns) != ["corner", "l_um", "r_ohm"]:
-        raise TableError(f"{path}: columns {list(table.columns)}, expected corner, l_um, r_ohm")
+    if list(table.columns) != ["corner", size, value]:
+        raise TableError(f"{path}: columns {list(table.columns)}, expected corner, {size}, {value}")
     part = table[table["corner"] == corner]
-    if len(part) < 3 or not pd.api.types.is_numeric_dtype(part["r_ohm"]) \
-            or part[["l_um", "r_ohm"]].isna().any().any() or (part["r_ohm"] <= 0).any():
-        raise TableError(f"{path}: fewer than three lengths at {corner}, or a missing value")
+    if len(part) < 3 or not pd.api.types.is_numeric_dtype(part[value]) \
+            or part[[size, value]].isna().any().any() or (part[value] <= 0).any():
+        raise TableError(f"{path}: fewer than three sizes at {corner}, or a missing value")
+    return part
+
+
+def read_resistor(corner, folder=TABLES):
+    """End resistance (ohm) and resistance per um of length (ohm/um) of res_xhigh_po_0p69 at
+    one corner, fitted to the table."""
+    part = _passive_table(Path(folder) / f"{RESISTOR}.csv", corner, "l_um", "r_ohm")
     slope, end = np.polyfit(part["l_um"].to_numpy(float), part["r_ohm"].to_numpy(float), 1)
     return float(end), float(slope)
 
 
 def resistance(corner, length_um, folder=TABLES):
     end, per_um = read_resistor(corner, folder)
-    if length_um <= 0:
-        raise TableError(f"a resistor length of {length_um:g} um")
+    low, high = RESISTOR_LENGTHS_UM[0], RESISTOR_LENGTHS_UM[-1]
+    if not low - 1e-9 <= length_um <= high + 1e-9:
+        raise TableError(f"a resistor length of {length_um:g} um is outside the table "
+                         f"({low:g} to {high:g} um)")
     return end + per_um * length_um
 
 
@@ -545,6 +571,53 @@ def resistor_mismatch(length_um, folder=TABLES):
     return 1e-2 * fit["value"].item() / math.sqrt(RESISTOR_WIDTH_UM * length_um)
 
 
+# MIM CAPACITOR
+# cap_mim_m3_1 squares at 1 MHz, the top plate driven and the bottom plate on ground. The
+# capacitance is fitted as C = CA W L + CP 2 (W + L) at each corner.
+
+CAPACITOR = "cap_mim_m3_1"
+CAPACITOR_SIDES_UM = (2.0, 5.0, 10.0, 20.0, 30.0)
+CAPACITOR_HZ = 1e6
+
+
+def capacitor_deck(sides_um=CAPACITOR_SIDES_UM):
+    lines = []
+    for index, side in enumerate(sides_um):
+        lines.append(f"v{index} t{index} 0 dc 0 ac 1")
+        lines.append(f"xc{index} t{index} 0 sky130_fd_pr__{CAPACITOR} W={side:g} L={side:g} MF=1")
+    lines += [".control", f"ac lin 1 {CAPACITOR_HZ:g} {CAPACITOR_HZ:g}"]
+    for index in range(len(sides_um)):
+        lines += [f"let c{index}_f = abs(imag(i(v{index}))) / (2 * pi * {CAPACITOR_HZ:g})",
+                  f"print c{index}_f"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def capacitor_sweep(corner, folder, sides_um=CAPACITOR_SIDES_UM):
+    run = spice.run(capacitor_deck(sides_um), folder, title=f"{CAPACITOR} at {corner}",
+                    corner=corner, temp=TEMP_C)
+    return pd.DataFrame({"corner": corner, "side_um": sides_um,
+                         "c_f": [run.figure(f"c{index}_f") for index in range(len(sides_um))]})
+
+
+def read_capacitor(corner, folder=TABLES):
+    """Area (F/um2) and perimeter (F/um) capacitance of cap_mim_m3_1 at one corner, and the
+    range of sides measured, fitted to the table."""
+    part = _passive_table(Path(folder) / f"{CAPACITOR}.csv", corner, "side_um", "c_f")
+    side = part["side_um"].to_numpy(float)
+    (area, perimeter), *_ = np.linalg.lstsq(np.column_stack([side * side, 4 * side]),
+                                            part["c_f"].to_numpy(float), rcond=None)
+    return float(area), float(perimeter), (float(side.min()), float(side.max()))
+
+
+def mim_capacitance(corner, width_um, length_um, folder=TABLES):
+    area, perimeter, (low, high) = read_capacitor(corner, folder)
+    for name, value in (("width", width_um), ("length", length_um)):
+        if not low - 1e-9 <= value <= high + 1e-9:
+            raise TableError(f"{CAPACITOR} {name} {value:g} um is outside the table ({low:g} to {high:g} um)")
+    return area * width_um * length_um + perimeter * 2 * (width_um + length_um)
+
+
 # REGENERATION
 
 def regenerate(out=TABLES, work=ROOT / "build" / "tables", jobs=1,
@@ -571,6 +644,8 @@ def regenerate(out=TABLES, work=ROOT / "build" / "tables", jobs=1,
         list(pool.map(run_sweep, sweeps))
         resistors = list(pool.map(lambda corner: resistor_sweep(corner, work / f"{RESISTOR}_{corner}"),
                                   CORNERS))
+        capacitors = list(pool.map(
+            lambda corner: capacitor_sweep(corner, work / f"{CAPACITOR}_{corner}"), CORNERS))
         results = list(pool.map(run_pairs, pair_jobs))
         resistor_pairs = list(pool.map(
             lambda job: resistor_pair_run(job[1], PAIRS, work / f"pairs_{RESISTOR}_{job[0]}",
@@ -580,6 +655,10 @@ def regenerate(out=TABLES, work=ROOT / "build" / "tables", jobs=1,
         stream.write(f"# Generated by {command}; {TEMP_C} C, {RESISTOR_VOLTS:g} V across, "
                      "bulk at the low end\n")
         pd.concat(resistors, ignore_index=True).to_csv(stream, index=False, float_format="%.6g")
+    with (out / f"{CAPACITOR}.csv").open("w") as stream:
+        stream.write(f"# Generated by {command}; {TEMP_C} C, {CAPACITOR_HZ:g} Hz, bottom plate on "
+                     "ground\n")
+        pd.concat(capacitors, ignore_index=True).to_csv(stream, index=False, float_format="%.6g")
 
     rows = []
     for device in POLARITY:

@@ -4,17 +4,20 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from measolve import devices, size
+from measolve import devices, size, vco
 from measolve.devices import TableError
 
 OFFSET_ROW = "comp_offset_sigma"
 OFFSET_SAMPLES = 40
 UNIT_ROW = "unit_current"
-UNITS = {OFFSET_ROW: "mV", UNIT_ROW: "mA"}
+# the vco_tune frequencies, bottom to top
+VCO_ROWS = ["vco_cell_fmin"] + [f"vco_f{index}" for index in range(2, 9)] + ["vco_cell_ftop"]
+UNITS = {OFFSET_ROW: "mV", UNIT_ROW: "mA", **{row: "MHz" for row in VCO_ROWS}}
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 OFFSET_BOUND = 0.30
 UNIT_BOUND = 0.10
+VCO_BOUND = 0.20
 SPREAD_BOUND_POINTS = 5.0
 
 
@@ -82,11 +85,11 @@ def read_values(path):
     return values
 
 
-def measured(values, row, corner, path):
+def measured(values, row, corner, path, netlists=("layout",)):
     if (row, corner) not in values:
         raise ProofError(f"{path}: no {row} at {corner}")
     value, where, netlist = values[row, corner]
-    if netlist != "layout":
+    if netlist not in netlists:
         raise ProofError(f"{path}: {row} at {corner} comes from the {netlist} netlist, not the "
                          "extracted layout")
     if row == OFFSET_ROW and f"sigma of {OFFSET_SAMPLES} samples" not in where:
@@ -103,7 +106,7 @@ KIT = "sky130_fd_pr__"
 PARAMETER = re.compile(r"\b(W|L)\s*=\s*(\S+)", re.I)
 
 
-def expected_devices(sizes, unit):
+def expected_devices(sizes, unit, vco_sizes=None):
     n, p = "nfet_01v8", "pfet_01v8"
     pair = sizes.pair_length_um
     comparator = (
@@ -118,7 +121,37 @@ def expected_devices(sizes, unit):
         + [(devices.RESISTOR, None, sizes.tail_segments * sizes.segment_length_um)]
         + [("cap_mim_m3_1", sizes.cap_side_um, sizes.cap_side_um)])
     unit_devices = [(p, unit["width_um"], unit["length_um"])] * int(unit["fingers"])
-    return {"comparator": comparator, "pass_unit": unit_devices}
+    result = {"comparator": comparator, "pass_unit": unit_devices}
+    if vco_sizes is not None:
+        result["vco"] = vco_devices(vco_sizes)
+    return result
+
+
+def vco_devices(sizes):
+    n, p = "nfet_01v8", "pfet_01v8"
+    logic = sizes.logic_length_um
+    stage = [(p, sizes.mirror_p_width_um, sizes.mirror_p_length_um),
+             (p, sizes.switch_p_width_um, sizes.switch_p_length_um),
+             (n, sizes.switch_n_width_um, sizes.switch_n_length_um),
+             (n, sizes.mirror_n_width_um, sizes.mirror_n_length_um),
+             ("cap_mim_m3_1", sizes.load_cap_side_um, sizes.load_cap_side_um)]
+    return (
+        [(p, sizes.logic_p_width_um, logic), (n, sizes.logic_n_width_um, logic)]
+        + [(n, sizes.vtoi_width_um, sizes.vtoi_length_um),
+           (devices.RESISTOR, None, sizes.vtoi_resistor_um),
+           (n, sizes.off_switch_width_um, logic),
+           (devices.RESISTOR, None, sizes.minimum_segments * sizes.segment_length_um),
+           (n, sizes.logic_n_width_um, logic),
+           (p, sizes.mirror_units * sizes.mirror_p_width_um, sizes.mirror_p_length_um),
+           (p, sizes.mirror_p_width_um, sizes.mirror_p_length_um),
+           (n, sizes.mirror_n_width_um, sizes.mirror_n_length_um),
+           (p, sizes.logic_p_width_um, logic), (n, sizes.logic_n_width_um, logic)]
+        + stage * vco.STAGES
+        + [(p, sizes.logic_p_width_um, logic)]
+        + [(p, sizes.buffer_p_width_um, sizes.buffer_length_um),
+           (n, sizes.buffer_n_width_um, sizes.buffer_length_um),
+           (p, sizes.logic_p_width_um, logic), (n, sizes.logic_n_width_um, logic),
+           (p, 2 * sizes.logic_p_width_um, logic), (n, 2 * sizes.logic_n_width_um, logic)])
 
 
 def drawn_devices(path):
@@ -150,8 +183,8 @@ def _key(device):
     return (name, -1.0 if width is None else round(width, 4), round(length, 4))
 
 
-def check_netlists(folder, sizes, unit):
-    for cell, expected in expected_devices(sizes, unit).items():
+def check_netlists(folder, sizes, unit, vco_sizes):
+    for cell, expected in expected_devices(sizes, unit, vco_sizes).items():
         drawn = sorted(map(_key, drawn_devices(Path(folder) / f"{cell}.spice")))
         if drawn != sorted(map(_key, expected)):
             raise ProofError(f"{folder}/{cell}.spice does not carry the sizes of the sizes file: "
@@ -163,8 +196,9 @@ def check_netlists(folder, sizes, unit):
 def lines(values_path, sizes_path=size.SIZES, corners=devices.CORNERS, netlists=None):
     values = read_values(values_path)
     comparator_sizes, unit, conditions = size.read_sizes(sizes_path)
+    vco_sizes, vco_range = size.read_vco(sizes_path)
     if netlists is not None:
-        check_netlists(netlists, comparator_sizes, unit)
+        check_netlists(netlists, comparator_sizes, unit, vco_sizes)
     rows = {row["corner"]: row for row in
             size.predict(comparator_sizes, unit, conditions["vin_v"],
                          conditions["vin_v"] - conditions["vout_v"], conditions["overdrive_v"],
@@ -189,6 +223,35 @@ def lines(values_path, sizes_path=size.SIZES, corners=devices.CORNERS, netlists=
             / measured(values, UNIT_ROW, typical, values_path)
         result.append(Line("unit current spread", f"{corner}/{typical}", predicted, value,
                            100 * (predicted - value), SPREAD_BOUND_POINTS, points=True))
+
+    # VCO: each point at each corner, predicted for the netlist that measured it. The VCO has no
+    # layout yet, so its figures come from the schematic and are predicted without the wiring.
+    points = vco.control_points(*vco_range)
+    frequencies = {}
+    for corner in corners:
+        kinds = {values.get((row, corner), (None, None, None))[2] for row in VCO_ROWS}
+        for row in VCO_ROWS:
+            measured(values, row, corner, values_path, ("layout", "schematic"))
+        if len(kinds) != 1:
+            raise ProofError(f"{values_path}: the VCO frequencies at {corner} come from "
+                             f"{' and '.join(sorted(kinds))} netlists")
+        kind = kinds.pop()
+        frequencies[corner] = [
+            (1e-6 * vco.frequency(vco_sizes, corner, point, wiring=kind == "layout"),
+             measured(values, row, corner, values_path, (kind,)), kind)
+            for point, row in zip(points, VCO_ROWS)]
+    for corner in corners:
+        for index, (predicted, value, kind) in enumerate(frequencies[corner], start=1):
+            result.append(Line(f"VCO f{index} {kind} (MHz)", corner, predicted, value,
+                               predicted / value - 1, VCO_BOUND))
+    for corner in corners:
+        if corner == typical:
+            continue
+        for index, ((predicted, value, kind), (base, measured_base, _)) in enumerate(
+                zip(frequencies[corner], frequencies[typical]), start=1):
+            result.append(Line(f"VCO f{index} spread", f"{corner}/{typical}", predicted / base,
+                               value / measured_base, 100 * (predicted / base - value / measured_base),
+                               SPREAD_BOUND_POINTS, points=True))
     return result
 
 

@@ -2,7 +2,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from measolve import comparator, devices, pass_unit
+from measolve import comparator, devices, error_amp, pass_unit, sample_hold, vco
 
 ROOT = Path(__file__).resolve().parents[1]
 INPUTS = ROOT / "design" / "dldo.toml"
@@ -15,6 +15,9 @@ COMPARATOR_KEYS = [field for field in comparator.Sizes.__dataclass_fields__
                    if field not in ("vin_v", "vcm_v")]
 UNIT_KEYS = ["width_um", "length_um", "fingers", "series_ohm_um"]
 PREDICTIONS = ["offset_sigma_mv", "preamp_gain", "decision_ns", "energy_pj", "unit_ma"]
+VCO_KEYS = [field for field in vco.Sizes.__dataclass_fields__ if field != "vin_v"]
+VCO_PICKED = ["vtoi_resistor_um", "minimum_segments", "mirror_units"]
+VCO_RANGE = ["control_bottom_v", "control_top_v"]
 
 
 class SizeError(ValueError):
@@ -149,6 +152,197 @@ def size_pass_unit(inputs):
             "series_ohm_um": series}
 
 
+# VCO
+# The V-to-I resistor gives the aimed current at the top of the control range at tt. The mirror
+# ratio is then the largest that still reaches the top frequency at ss, and the minimum-current
+# leg puts the bottom frequency at the geometric middle of its window at ss and ff. Each aim is
+# tightened by the proof's bound, and every frequency includes the layout's wiring.
+
+def _vco_sizes(inputs, resistor_um, segments, units):
+    devices_table = {key: _get(inputs, f"vco.devices.{key}") for key in VCO_KEYS
+                     if key not in VCO_PICKED and key != "wiring_ff"}
+    return vco.Sizes(vtoi_resistor_um=resistor_um, minimum_segments=segments, mirror_units=units,
+                     wiring_ff=_get(inputs, "vco.wiring_ff"), vin_v=_get(inputs, "vin_v"),
+                     **devices_table)
+
+
+def vco_range(inputs):
+    bottom, top = (_get(inputs, f"vco.{key}") for key in VCO_RANGE)
+    if not 0 < bottom < top < _get(inputs, "vin_v"):
+        raise SizeError(f"the VCO's control range {bottom:g} V to {top:g} V must lie inside 0 V to VIN")
+    return bottom, top
+
+
+def vtoi_resistor_um(inputs):
+    """Length of the V-to-I resistor for the aimed current at the top of the range, at tt."""
+    _, top = vco_range(inputs)
+    current = _get(inputs, "vco.aims.vtoi_top_ua") * 1e-6
+    width = _get(inputs, "vco.devices.vtoi_width_um")
+    length = _get(inputs, "vco.devices.vtoi_length_um")
+    step = _get(inputs, "vco.aims.resistor_step_um")
+    vin = _get(inputs, "vin_v")
+    if not current > 0 or not step > 0:
+        raise SizeError("the V-to-I's top current and the resistor step must be positive")
+    source = top / 2
+    for _ in range(100):
+        gate = devices.lookup(vco.N, "tt", length,
+                              id_w=current / width, vds=max(vin / 2 - source, devices.VDS_V[0]),
+                              vsb=source)["vgs_v"]
+        if abs(top - gate - source) < 1e-7:
+            break
+        source = top - gate
+    if source <= 0:
+        raise SizeError(f"the V-to-I cannot carry {current * 1e6:g} uA at {top:g} V")
+    # the resistance table is linear in length, so its inverse gives the length
+    end, per_um = devices.read_resistor("tt")
+    return round(step * max(1, round((source / current - end) / per_um / step)), 6)
+
+
+def size_vco(inputs):
+    bottom, top = vco_range(inputs)
+    bound = _get(inputs, "vco.aims.prediction_bound")
+    floor = _get(inputs, "vco.aims.fmin_ss_mhz") * 1e6 * (1 + bound)
+    ceiling = _get(inputs, "vco.aims.fmin_ff_mhz") * 1e6 / (1 + bound)
+    top_aim = _get(inputs, "vco.aims.ftop_ss_mhz") * 1e6 * (1 + bound)
+    if not 0 < floor < ceiling:
+        raise SizeError(f"no bottom frequency lies between {floor / 1e6:.3g} MHz at ss and "
+                        f"{ceiling / 1e6:.3g} MHz at ff once the proof's bound is taken")
+    resistor = vtoi_resistor_um(inputs)
+
+    # The ring runs at a fraction 1/units of the master current, so the first guess is the
+    # V-to-I's top current over the ring current that the top aim needs, I = f K C VIN. A
+    # mirror too small for the V-to-I's headroom falls outside the tables and counts as short.
+    start = 400
+    def top_frequency(units, segments=start):
+        try:
+            return vco.frequency(_vco_sizes(inputs, resistor, segments, units), "ss", top)
+        except devices.TableError:
+            return 0.0
+    charge = sum(vco.capacitances(_vco_sizes(inputs, resistor, start, 1), "ss")) \
+        * _get(inputs, "vin_v") * vco.K
+    units = max(1, math.floor(_get(inputs, "vco.aims.vtoi_top_ua") * 1e-6 / (top_aim * charge)))
+    while units > 1 and top_frequency(units) < top_aim:
+        units -= 1
+    while top_frequency(units + 1) >= top_aim:
+        units += 1
+    if top_frequency(units) < top_aim:
+        raise SizeError(f"the VCO reaches {top_frequency(units) / 1e6:.3g} MHz at ss with "
+                        f"{units} mirror units, under the aim of {top_aim / 1e6:.3g} MHz")
+
+    # The bottom frequency falls as the leg grows longer, toward the V-to-I's own floor.
+    middle = math.sqrt(floor * ceiling)
+    candidates = {}
+    def centre(segments):
+        if segments not in candidates:
+            sizes = _vco_sizes(inputs, resistor, segments, units)
+            candidates[segments] = [vco.frequency(sizes, corner, bottom) for corner in ("ss", "ff")]
+        return math.sqrt(math.prod(candidates[segments]))
+    low, high = 1, 2
+    while centre(high) > middle:
+        low, high = high, 2 * high
+        if high > 1024:
+            raise SizeError(f"no minimum-current leg brings the VCO's bottom frequency down to "
+                            f"{middle / 1e6:.3g} MHz")
+    while high - low > 1:
+        half = (low + high) // 2
+        low, high = (half, high) if centre(half) > middle else (low, half)
+    segments = min((low, high), key=lambda count: abs(math.log(centre(count) / middle)))
+    slow, fast = candidates[segments]
+    chosen = _vco_sizes(inputs, resistor, segments, units)
+    if slow < floor or fast > ceiling:
+        raise SizeError(f"the VCO's bottom frequency is {slow / 1e6:.3g} MHz at ss and "
+                        f"{fast / 1e6:.3g} MHz at ff, outside {floor / 1e6:.3g} to "
+                        f"{ceiling / 1e6:.3g} MHz")
+    reached = vco.frequency(chosen, "ss", top)
+    if reached < top_aim:
+        raise SizeError(f"the VCO reaches {reached / 1e6:.3g} MHz at ss, under the aim of "
+                        f"{top_aim / 1e6:.3g} MHz")
+    return chosen
+
+
+def predict_vco(sizes, bottom_v, top_v, corners=devices.CORNERS, wiring=True):
+    """{corner: [f (MHz) at each vco_tune point]}."""
+    points = vco.control_points(bottom_v, top_v)
+    return {corner: [1e-6 * float(vco.frequency(sizes, corner, point, wiring)) for point in points]
+            for corner in corners}
+
+
+# ERROR PATH
+# The turn-on is where the V-to-I carries a fraction of the minimum leg's current. The gain
+# and the offset depend on each other through the input segments, so they are solved in turn
+# until the gain settles on whole segments. VB follows the turn-on at each corner, since the
+# replica is a copy of the V-to-I device.
+
+def size_error_amp(inputs, vco_sizes):
+    bottom, top = vco_range(inputs)
+    vref = _get(inputs, "vref_v")
+    segment = _get(inputs, "error_amp.segment_length_um")
+    width = _get(inputs, "error_amp.pair_width_um")
+    length = _get(inputs, "error_amp.pair_length_um")
+    current = _get(inputs, "error_amp.vref_current_ua") * 1e-6
+    fraction = _get(inputs, "error_amp.turn_on_fraction")
+    error = _get(inputs, "error_amp.error_mv") * 1e-3
+    aim = _get(inputs, "error_amp.error_mhz") * 1e6
+    if not 0 < fraction < 1 or not error > 0:
+        raise SizeError("the turn-on fraction must lie between 0 and 1 and the error be positive")
+    try:
+        turn_on = {}
+        for corner in devices.CORNERS:
+            leg = vco.bias(vco_sizes, corner, bottom)["minimum_a"]
+            turn_on[corner] = error_amp.turn_on_v(vco_sizes, corner, fraction * leg, 0.0, top)
+        reach = error_amp.control_for(vco_sizes, "ss", aim, bottom, top)
+        gain, vb = 10.0, turn_on["tt"]
+        for _ in range(20):
+            inputs_ = error_amp.input_segments(vref, vb, gain, current, segment)
+            feedback = math.ceil(gain * inputs_ - 1e-9)
+            budget = error_amp.offset_budget(feedback / inputs_, width, length, vco_sizes.vtoi_width_um,
+                                             vco_sizes.vtoi_length_um, inputs_, feedback, segment,
+                                             vref, vb)
+            needed = error_amp.least_gain(reach, turn_on["ss"], error, budget["total_v"])
+            vb = turn_on["tt"] - 3 * needed * budget["total_v"]
+            if abs(needed - gain) < 1e-3:
+                break
+            gain = needed
+        else:
+            raise SizeError("the error amplifier's gain does not settle")
+    except devices.TableError as error_:
+        raise SizeError(f"error amplifier: {error_}") from error_
+    gain = feedback / inputs_
+    sigma_out = gain * budget["total_v"]
+    return {"gain": gain, "input_segments": inputs_, "feedback_segments": feedback,
+            "segment_length_um": segment, "pair_width_um": width, "pair_length_um": length,
+            "offset_sigma_mv": 1e3 * budget["total_v"],
+            "vb_v": {corner: turn_on[corner] - 3 * sigma_out for corner in devices.CORNERS},
+            "turn_on_v": turn_on, "budget": budget}
+
+
+def size_sample_hold(inputs):
+    """The capacitor that every term allows at every corner and at the bottom, middle and top of
+    the control range."""
+    vin = _get(inputs, "vin_v")
+    bottom, top = vco_range(inputs)
+    widths = (_get(inputs, "sample_hold.switch_n_width_um"), _get(inputs, "sample_hold.switch_p_width_um"))
+    length = _get(inputs, "sample_hold.switch_length_um")
+    hold = 1 / (2 * _get(inputs, "sample_hold.floor_mhz") * 1e6)
+    terms = {}
+    try:
+        for corner in devices.CORNERS:
+            for level in (bottom, (bottom + top) / 2, top):
+                found, _ = sample_hold.hold_capacitance(
+                    corner, *widths, length, hold, top - bottom, level,
+                    _get(inputs, "sample_hold.droop_mv") * 1e-3,
+                    _get(inputs, "sample_hold.pedestal_mv") * 1e-3,
+                    _get(inputs, "sample_hold.noise_mv") * 1e-3, vin_v=vin)
+                for key, value in found.items():
+                    terms[key] = max(terms.get(key, 0.0), value)
+        setting = max(terms, key=terms.get)
+        side = sample_hold.side_for(terms[setting], step_um=_get(inputs, "sample_hold.side_step_um"))
+    except devices.TableError as error:
+        raise SizeError(f"sample and hold: {error}") from error
+    return {"switch_n_width_um": widths[0], "switch_p_width_um": widths[1], "switch_length_um": length,
+            "cap_side_um": side, "terms": terms, "setting": setting}
+
+
 # PREDICTIONS
 
 def predict(sizes, unit, vin_v, dropout_v, overdrive_v, corners=devices.CORNERS):
@@ -176,7 +370,7 @@ def _value(value):
     return text if "." in text or "e" in text else f"{text}.0"
 
 
-def render(inputs, sizes, unit, rows):
+def render(inputs, sizes, unit, rows, vco_sizes=None, vco_rows=None, error=None, hold=None):
     vin = _get(inputs, "vin_v")
     lines = ["# Generated by measolve size from design/dldo.toml and the device tables. Do not edit:",
              "# change the inputs and run make size.", "",
@@ -189,9 +383,30 @@ def render(inputs, sizes, unit, rows):
     lines += ["", "[pass_unit]"]
     for key in UNIT_KEYS:
         lines.append(f"{key} = {_value(unit[key])}")
+    if vco_sizes is not None:
+        lines += ["", "[vco]"]
+        lines += [f"{key} = {_value(_get(inputs, f'vco.{key}'))}" for key in VCO_RANGE]
+        for key in VCO_KEYS:
+            value = getattr(vco_sizes, key)
+            lines.append(f"{key} = {_value(int(value) if key in ('minimum_segments', 'mirror_units') else float(value))}")
+    if error is not None:
+        lines += ["", "[error_amp]"]
+        for key in ("gain", "input_segments", "feedback_segments", "segment_length_um",
+                    "pair_width_um", "pair_length_um", "offset_sigma_mv"):
+            lines.append(f"{key} = {_value(error[key])}")
+    if hold is not None:
+        lines += ["", "[sample_hold]"]
+        for key in ("switch_n_width_um", "switch_p_width_um", "switch_length_um", "cap_side_um"):
+            lines.append(f"{key} = {_value(hold[key])}")
     for row in rows:
         lines += ["", "[[prediction]]", f'corner = "{row["corner"]}"']
         lines += [f"{key} = {row[key]:.4g}" for key in PREDICTIONS]
+    # the frequency at each vco_tune point, with the layout's wiring
+    for corner, frequencies in (vco_rows or {}).items():
+        lines += ["", "[[vco_prediction]]", f'corner = "{corner}"',
+                  "f_mhz = [" + ", ".join(f"{value:.4g}" for value in frequencies) + "]"]
+        if error is not None:
+            lines += [f"turn_on_v = {error['turn_on_v'][corner]:.4g}", f"vb_v = {error['vb_v'][corner]:.4g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -202,25 +417,44 @@ def size(inputs_path=INPUTS, out=SIZES):
     vin = _get(inputs, "vin_v")
     rows = predict(sizes, unit, vin, vin - _get(inputs, "vout_v"),
                    _get(inputs, "comparator.aims.overdrive_mv") * 1e-3)
-    Path(out).write_text(render(inputs, sizes, unit, rows))
-    return sizes, unit, rows
+    vco_sizes = size_vco(inputs)
+    vco_rows = predict_vco(vco_sizes, *vco_range(inputs))
+    error = size_error_amp(inputs, vco_sizes)
+    hold = size_sample_hold(inputs)
+    Path(out).write_text(render(inputs, sizes, unit, rows, vco_sizes, vco_rows, error, hold))
+    return sizes, unit, rows, vco_sizes, vco_rows
 
 
-def read_sizes(path=SIZES):
-    """The comparator sizes, the unit and the operating conditions from a sizes file."""
+def _sizes_table(path):
     path = Path(path)
     if not path.is_file():
         raise SizeError(f"no sizes {path}")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"cannot read {path}: {error}") from error
+
+
+def read_sizes(path=SIZES):
+    """The comparator sizes, the unit and the operating conditions from a sizes file."""
+    table = _sizes_table(path)
     comparator_sizes = comparator.Sizes(
         vin_v=_get(table, "vin_v"), vcm_v=_get(table, "vout_v"),
         **{key: _get(table, f"comparator.{key}") for key in COMPARATOR_KEYS})
     unit = {key: _get(table, f"pass_unit.{key}") for key in UNIT_KEYS}
     return comparator_sizes, unit, {"vin_v": _get(table, "vin_v"), "vout_v": _get(table, "vout_v"),
                                     "overdrive_v": _get(table, "overdrive_mv") * 1e-3}
+
+
+def read_vco(path=SIZES):
+    """The VCO's sizes and its control range (V) from a sizes file."""
+    table = _sizes_table(path)
+    try:
+        sizes = vco.Sizes(vin_v=_get(table, "vin_v"),
+                          **{key: _get(table, f"vco.{key}") for key in VCO_KEYS})
+    except devices.TableError as error:
+        raise SizeError(f"{path}: {error}") from error
+    return sizes, vco_range(table)
 
 
 def tcl(path=SIZES):
@@ -231,4 +465,7 @@ def tcl(path=SIZES):
         lines.append(f"set sizes(comparator.{key}) {_value(getattr(sizes, key))}")
     for key in UNIT_KEYS:
         lines.append(f"set sizes(pass_unit.{key}) {_value(unit[key])}")
+    vco_sizes, _ = read_vco(path)
+    for key in VCO_KEYS:
+        lines.append(f"set sizes(vco.{key}) {_value(getattr(vco_sizes, key))}")
     return "\n".join(lines) + "\n"

@@ -190,3 +190,53 @@ def test_kickback_garbled_comparator_fails(tmp_path):
     garbled = IDEAL.read_text().replace("CKICK CLK VREF {kick}", "CKICK CLK VREF {kick")
     figures, log = run_bench("kickback", tmp_path, dut=garbled, kick=1e-15)
     assert "kickback_mv" not in figures
+
+
+# VCO_TUNE
+# The ideal VCO runs at fzero + fslope VCTRL, so each step's frequency is known by hand. By
+# default it runs at 0.3 MHz at the bottom and 13.8 MHz at the top, like the drawn VCO.
+
+IDEAL_VCO = ROOT / "tests" / "cases" / "ideal_vco.spice"
+CONTROL_V = [0.5 + 0.1125 * index for index in range(9)]
+
+
+def run_tune(tmp_path, dut=None, fzero=-7.2e6, fslope=15e6, stopat=10.0, iconst=2e-6):
+    body = (ROOT / "benches" / "vco_tune.sp").read_text().splitlines()[1:]
+    deck = ["* vco_tune on the ideal VCO", f".param vdd={VDD}",
+            f".param fzero={fzero!r} fslope={fslope!r} stopat={stopat!r} iconst={iconst!r}"]
+    deck += (IDEAL_VCO.read_text() if dut is None else dut).splitlines() + body
+    (tmp_path / "vco_tune.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "vco_tune.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    log = result.stdout + result.stderr
+    return {name: float(number) for name, number in re.findall(r"^(\w+) = (\S+)$", log, re.M)}, log
+
+
+def test_tune_frequencies_by_hand(tmp_path):
+    figures, log = run_tune(tmp_path)
+    for index, control in enumerate(CONTROL_V, start=1):
+        assert figures[f"f{index}_mhz"] == pytest.approx(-7.2 + 15 * control, rel=0.005), log
+    assert figures["iq_bottom_ua"] == pytest.approx(2.0, rel=0.01)
+    assert figures["iq_top_ua"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_a_ring_that_stops_prints_no_value(tmp_path):
+    figures, log = run_tune(tmp_path, stopat=1.0)
+    assert figures["f5_mhz"] == pytest.approx(-7.2 + 15 * CONTROL_V[4], rel=0.005)
+    assert not any(f"f{index}_mhz" in figures for index in range(6, 10)), log
+    assert "failed" in log
+
+
+# 0.3 MHz at the first step and 0.15 MHz at the second, which takes longer than 17 periods of
+# the first plus 30 %
+
+def test_a_ring_that_slows_by_half_prints_no_value(tmp_path):
+    slope = -0.15e6 / 0.1125
+    figures, log = run_tune(tmp_path, fzero=0.3e6 - slope * 0.5, fslope=slope)
+    assert figures["f1_mhz"] == pytest.approx(0.3, rel=0.005)
+    assert "f2_mhz" not in figures, log
+
+
+def test_tune_missing_vco_fails(tmp_path):
+    figures, log = run_tune(tmp_path, dut="* no vco here\n")
+    assert not any(name.endswith("_mhz") for name in figures)

@@ -205,6 +205,41 @@ def test_local_coefficient_refuses_a_device_past_the_pairs(width, length):
         devices.local_coefficient("nfet_01v8", width, length)
 
 
+def test_mim_table_is_the_kit_figure_at_every_corner():
+    # 2.0 fF/um2 and 0.19 fF/um at the kit's typical passives, whatever the fet corner
+    area, perimeter, sides = devices.read_capacitor("tt")
+    assert area == pytest.approx(2.0e-15, rel=0.05)
+    assert perimeter == pytest.approx(0.19e-15, rel=0.3)
+    assert devices.mim_capacitance("ff", 5, 5) == devices.mim_capacitance("tt", 5, 5)
+    assert sides == (2.0, 30.0)
+
+
+@pytest.mark.parametrize("side", [1.9, 30.5])
+def test_mim_side_outside_the_table_is_refused(side):
+    with pytest.raises(devices.TableError):
+        devices.mim_capacitance("tt", side, 10)
+
+
+@pytest.mark.parametrize("damage", ["missing", "columns", "text", "short"])
+def test_garbled_mim_table_raises(tmp_path, damage):
+    text = (devices.TABLES / "cap_mim_m3_1.csv").read_text().splitlines()
+    if damage == "columns":
+        text[1] = text[1].replace("c_f", "farad")
+    elif damage == "text":
+        text[3] = text[3].rsplit(",", 1)[0] + ",many"
+    elif damage == "short":
+        text = [line for line in text if not line.startswith("tt,")]
+    if damage != "missing":
+        (tmp_path / "cap_mim_m3_1.csv").write_text("\n".join(text) + "\n")
+    with pytest.raises(devices.TableError):
+        devices.read_capacitor("tt", tmp_path)
+
+
+def test_mim_sweep_smoke(tmp_path):
+    table = devices.capacitor_sweep("tt", tmp_path / "mim", sides_um=(5.0,))
+    assert table["c_f"].item() == pytest.approx(devices.mim_capacitance("tt", 5, 5), rel=0.01)
+
+
 def test_resistor_mismatch_by_hand():
     # 6.50 % um for a pair, over sqrt(W L) of the 63.4 um load
     assert devices.resistor_mismatch(63.4) == pytest.approx(6.50274e-2 / math.sqrt(0.69 * 63.4),

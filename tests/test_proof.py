@@ -3,6 +3,9 @@ import pytest
 from measolve import devices, proof, size
 
 HEADER = "row,where,value,unit,netlist"
+# offset and unit current at three corners, two unit spreads, nine VCO points at three corners
+# and their spreads at two
+LINES = 3 + 3 + 2 + 27 + 18
 
 
 @pytest.fixture(scope="module")
@@ -10,13 +13,21 @@ def predicted():
     sizes, unit, conditions = size.read_sizes()
     rows = size.predict(sizes, unit, conditions["vin_v"], conditions["vin_v"] - conditions["vout_v"],
                         conditions["overdrive_v"])
-    return {row["corner"]: row for row in rows}
+    result = {row["corner"]: row for row in rows}
+    vco_sizes, vco_range = size.read_vco()
+    for wiring, kind in ((False, "schematic"), (True, "layout")):
+        for corner, frequencies in size.predict_vco(vco_sizes, *vco_range, wiring=wiring).items():
+            result[corner][f"vco_{kind}"] = frequencies
+    return result
 
 
-def values(predicted, offset=None, unit=None, netlist="layout", samples=40, drop=None, extra=()):
-    """A values file whose figures are the predictions divided by the given factors."""
+def values(predicted, offset=None, unit=None, netlist="layout", samples=40, drop=None, extra=(),
+           vco=None, vco_netlist="schematic", vco_point=None):
+    """A values file whose figures are the predictions divided by the given factors. The VCO
+    factors apply at every point, or at vco_point (1 to 9) alone."""
     offset = offset or {}
     unit = unit or {}
+    vco = vco or {}
     lines = [HEADER]
     for corner in ("tt", "ss", "ff"):
         value = predicted[corner]["offset_sigma_mv"] / offset.get(corner, 1.0)
@@ -25,6 +36,12 @@ def values(predicted, offset=None, unit=None, netlist="layout", samples=40, drop
     for corner in ("tt", "ss", "ff"):
         value = predicted[corner]["unit_ma"] / unit.get(corner, 1.0)
         lines.append(f"unit_current,{corner},{value!r},mA,{netlist}")
+    for corner in ("tt", "ss", "ff"):
+        kind = vco_netlist[corner] if isinstance(vco_netlist, dict) else vco_netlist
+        for index, (row, frequency) in enumerate(zip(proof.VCO_ROWS, predicted[corner][f"vco_{kind}"]),
+                                                 start=1):
+            factor = vco.get(corner, 1.0) if vco_point in (None, index) else 1.0
+            lines.append(f"{row},{corner},{frequency / factor!r},MHz,{kind}")
     lines += list(extra)
     return [line for line in lines if drop is None or drop not in line]
 
@@ -40,7 +57,7 @@ def prove(tmp_path, lines):
 def test_predictions_equal_to_the_figures_pass(tmp_path, predicted):
     code, text = prove(tmp_path, values(predicted))
     assert code == 0
-    assert "PASS, 8 lines" in text
+    assert f"PASS, {LINES} lines" in text
 
 
 def test_committed_values_file_passes():
@@ -62,7 +79,7 @@ def test_unit_bound(tmp_path, predicted, ratio, code):
     assert code_ == code
     assert "outside: unit current spread" not in text
     if code:
-        assert "3 of 8 lines" in text
+        assert f"3 of {LINES} lines" in text
 
 
 @pytest.mark.parametrize("shift, code", [(0.049, 0), (0.051, 1), (-0.049, 0), (-0.051, 1)])
@@ -80,7 +97,7 @@ def test_one_line_outside_among_many_within_fails(tmp_path, predicted):
     code, text = prove(tmp_path, values(predicted, offset={"ff": 1.5}))
     assert code == 1
     assert "outside: offset sigma (mV) ff" in text
-    assert "1 of 8 lines" in text
+    assert f"1 of {LINES} lines" in text
 
 
 # inputs that must fail
@@ -116,8 +133,9 @@ def test_schematic_figures_or_another_sample_count_fail(tmp_path, predicted):
 def netlists(folder, change=None):
     """Netlists of the committed sizes, one device line each, with one W changed if asked."""
     sizes, unit, _ = size.read_sizes()
+    vco_sizes, _ = size.read_vco()
     folder.mkdir(exist_ok=True)
-    for cell, devices_ in proof.expected_devices(sizes, unit).items():
+    for cell, devices_ in proof.expected_devices(sizes, unit, vco_sizes).items():
         lines = [f".subckt {cell} a b c"]
         for index, (device, width, length) in enumerate(devices_):
             if change and index == 0 and cell == change[0]:
@@ -142,7 +160,7 @@ def test_netlists_with_the_sizes_pass(tmp_path, predicted):
     assert "carry the sizes" in text
 
 
-@pytest.mark.parametrize("change", [("comparator", 2.2), ("pass_unit", 4.3)])
+@pytest.mark.parametrize("change", [("comparator", 2.2), ("pass_unit", 4.3), ("vco", 1.0)])
 def test_netlists_of_other_sizes_fail(tmp_path, predicted, change):
     code, text = prove_with_netlists(tmp_path, predicted, netlists(tmp_path / "netlists", change))
     assert code == 1
@@ -170,7 +188,6 @@ def test_the_aim_takes_the_proof_bound_and_sample_count():
 # only the pfet unit has a spread line and the offset barely moves with the corner. The VCO's
 # spread line (nfet V-to-I) is to catch it.
 
-@pytest.mark.xfail(strict=True, reason="listed miss: no nfet spread line until the VCO lines land")
 def test_nfet_ss_tables_as_tt_is_caught(monkeypatch):
     original = devices.table_path
 
@@ -178,10 +195,82 @@ def test_nfet_ss_tables_as_tt_is_caught(monkeypatch):
         return original(device, "ss" if device == "nfet_01v8" and corner == "tt" else corner, folder)
 
     monkeypatch.setattr(devices, "table_path", swapped)
-    assert proof.run(size.ROOT / "spec" / "values.csv", out=lambda line: None) == 1
+    printed = []
+    assert proof.run(size.ROOT / "spec" / "values.csv", out=printed.append) == 1
+    assert any(line.startswith("measolve proof: outside: VCO f") and "spread" in line
+               for line in printed), "\n".join(printed)
 
 
 def test_missing_sizes_fail(tmp_path, predicted):
     path = tmp_path / "values.csv"
     path.write_text("\n".join(values(predicted)) + "\n")
     assert proof.run(path, tmp_path / "sizes.toml", out=lambda line: None) == 1
+
+
+# VCO LINES
+
+@pytest.mark.parametrize("ratio, code", [(1.199, 0), (1.201, 1), (0.801, 0), (0.799, 1)])
+def test_vco_bound(tmp_path, predicted, ratio, code):
+    # every corner moves together, so the spread lines stay within
+    factors = {corner: ratio for corner in ("tt", "ss", "ff")}
+    code_, text = prove(tmp_path, values(predicted, vco=factors))
+    assert code_ == code
+    outside = [line for line in text.splitlines() if "outside:" in line]
+    assert not any("spread" in line for line in outside)
+    if code:
+        assert f"27 of {LINES} lines" in text
+
+
+@pytest.mark.parametrize("shift, code", [(0.049, 0), (0.051, 1), (-0.049, 0), (-0.051, 1)])
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_vco_spread_bound(tmp_path, predicted, corner, shift, code):
+    # the measured frequency at the fifth point moves so that its ratio to tt moves by the points
+    ratio = predicted[corner]["vco_schematic"][4] / predicted["tt"]["vco_schematic"][4]
+    factor = ratio / (ratio - shift)
+    code_, text = prove(tmp_path, values(predicted, vco={corner: factor}, vco_point=5))
+    assert code_ == code
+    if code:
+        assert f"outside: VCO f5 spread {corner}/tt" in text
+        assert f"1 of {LINES} lines" in text
+
+
+def test_vco_from_the_layout_is_predicted_with_wiring(tmp_path, predicted):
+    assert prove(tmp_path, values(predicted, vco_netlist="layout"))[0] == 0
+    # the schematic's figures held against the layout's prediction differ by the wiring alone
+    wiring = predicted["tt"]["vco_layout"][4] / predicted["tt"]["vco_schematic"][4]
+    assert 0.85 < wiring < 0.97
+
+
+@pytest.mark.parametrize("kind", ["schematic", "layout"])
+def test_vco_prediction_follows_the_netlist(tmp_path, predicted, kind):
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(values(predicted, vco_netlist=kind)) + "\n")
+    table = [line for line in proof.lines(path) if line.name.startswith("VCO f") and "spread" not in line.name]
+    for corner in ("tt", "ss", "ff"):
+        mine = [line.predicted for line in table if line.corner == corner]
+        assert mine == pytest.approx(predicted[corner][f"vco_{kind}"], rel=1e-9)
+        assert all(kind in line.name for line in table)
+
+
+def test_vco_from_mixed_netlists_at_one_corner_fails(tmp_path, predicted):
+    lines = values(predicted)
+    lines = [line.replace(",schematic", ",layout") if line.startswith("vco_f4,ss") else line
+             for line in lines]
+    code, text = prove(tmp_path, lines)
+    assert code == 1
+    assert "cannot run" in text
+
+
+@pytest.mark.parametrize("drop", ["vco_cell_fmin,ff", "vco_f7,tt", "vco_cell_ftop,ss"])
+def test_missing_vco_point_fails(tmp_path, predicted, drop):
+    code, text = prove(tmp_path, values(predicted, drop=drop))
+    assert code == 1
+    assert "cannot run" in text
+
+
+@pytest.mark.parametrize("bad", ["vco_f3,tt,abc,MHz,schematic", "vco_f3,tt,3e6,Hz,schematic",
+                                 "vco_f3,tt,2.0,MHz,schematic"])
+def test_garbled_or_repeated_vco_point_fails(tmp_path, predicted, bad):
+    code, text = prove(tmp_path, values(predicted, extra=[bad]))
+    assert code == 1
+    assert "cannot run" in text

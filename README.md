@@ -10,11 +10,13 @@ file that is never edited.
 
 | command | what it does |
 |---|---|
-| `make size` | the main job: `measolve size` sizes the comparator and the pass unit from design/dldo.toml and the device tables, writes design/sizes.toml and prints the predictions at tt, ss and ff (seconds) |
+| `make size` | the main job: `measolve size` sizes the comparator, the pass unit, the VCO and the error path from design/dldo.toml and the device tables, writes design/sizes.toml and prints the predictions at tt, ss and ff (seconds) |
 | `make test` | everything CI runs: netlists from xschem, layouts from the Magic generators, pytest, the layout check, `signoff run signoff/dldo.toml`, the open list and `measolve proof` |
 | `make signoff` | builds what exists from design/sizes.toml, signs it off and prints the open list |
 | `make proof` | `measolve proof` on the last sign-off run: the predictions against the measured figures, with a bound on each line |
 | `make spec` | copies the table and values of the last full sign-off run into spec/ |
+| `make loop-study` | the loop study: the cycle model's load steps over corners, step times and choices into doc/loop_study/ (outside CI, about 25 CPU-minutes, needs matplotlib) |
+| `make vco-plot` | the VCO's tuning curves, measured and predicted, from spec/values.csv into doc/vco/tuning.png (needs matplotlib) |
 | `make tables` | the device tables and Pelgrom coefficients in tables/ from ngspice, and their plots (outside CI, about 1.3 CPU-minutes; `JOBS=6` runs six ngspice runs at once) |
 
 `make signoff` prints signoff's check lines with their failures and notes, the figures line and

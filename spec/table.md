@@ -12,9 +12,19 @@
 | undershoot in the 1 mA to 10 mA step | at most 250 |  | mV |  |  |  | not measured (stretch) |
 | steady-state peak-to-peak ripple at 1 mA | at most 30 |  | mV |  |  |  | not measured (stretch) |
 | steady-state peak-to-peak ripple at 10 mA | at most 30 |  | mV |  |  |  | not measured (stretch) |
-| VCO frequency-to-control nonlinearity over the error amplifier's output range | at most 10 |  | % |  |  |  | not measured (stretch) |
+| VCO frequency-to-control nonlinearity over the error amplifier's output range | at most 10 | 7.114 | % | ss | 5.774 | 7.114 | met on the schematic (stretch) |
 | mean VOUT minus VREF, magnitude, at 1 mA | at most 15 |  | mV |  |  |  | not measured (stretch) |
 | mean VOUT minus VREF, magnitude, at 10 mA | at most 15 |  | mV |  |  |  | not measured (stretch) |
 | comparator kickback onto VREF, fed through 10 kohm | at most 2 | 1.02 | mV | ff | 0.956 | 1.02 | met (stretch) |
 | bounding box of the whole regulator | at most 60000 |  | um2 |  |  |  | not measured (stretch) |
 | pass unit current at VIN 1.8 V, drain 1.6 V, gate 0 V | at least 0.2083 | 0.20923 | mA | ss | 0.20923 | 0.25077 | met (stretch) |
+| VCO frequency with VCTRL at the bottom of its range (0.5 V) | at least 0.15, at most 0.5 | 0.26049 | MHz | ss | 0.26049 | 0.33843 | met on the schematic |
+| VCO frequency at the second of the nine vco_tune points | at least 0.15 | 0.84496 | MHz | ss | 0.84496 | 1.1985 | met on the schematic |
+| VCO frequency at the third of the nine vco_tune points | at least 0.15 | 2.3736 | MHz | ss | 2.3736 | 3.0106 | met on the schematic |
+| VCO frequency at the fourth of the nine vco_tune points | at least 0.15 | 4.3395 | MHz | ss | 4.3395 | 5.2008 | met on the schematic |
+| VCO frequency at the fifth of the nine vco_tune points | at least 0.15 | 6.4006 | MHz | ss | 6.4006 | 7.4697 | met on the schematic |
+| VCO frequency at the sixth of the nine vco_tune points | at least 0.15 | 8.4465 | MHz | ss | 8.4465 | 9.7058 | met on the schematic |
+| VCO frequency at the seventh of the nine vco_tune points | at least 0.15 | 10.452 | MHz | ss | 10.452 | 11.89 | met on the schematic |
+| VCO frequency at the eighth of the nine vco_tune points | at least 0.15 | 12.365 | MHz | ss | 12.365 | 13.997 | met on the schematic |
+| VCO frequency with VCTRL at the top of its range (1.4 V) | at least 10 | 14.087 | MHz | ss | 14.087 | 15.909 | met on the schematic |
+| VCO supply current with VCTRL at the bottom of its range | at most 10 | 1.3006 | uA | ff | 0.92166 | 1.3006 | met on the schematic |
