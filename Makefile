@@ -8,8 +8,8 @@ JOBS ?=
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = xschem/xschemrc
-# every cell has a schematic; the vco has no layout yet
-CELLS = comparator pass_unit vco
+# every cell has a schematic; the vco and the controller have no layout yet
+CELLS = comparator pass_unit vco ctrl_slice array
 LAYOUT_CELLS = comparator pass_unit
 
 SIZES = design/sizes.toml
@@ -56,6 +56,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC) build/sizes.tcl | k
 	    -o build/netlist -N $*.spice $< > build/xschem/$*.log 2>&1 && test -s $@ || \
 	    { tail -n 20 build/xschem/$*.log; echo "no netlist from $<, see build/xschem/$*.log"; exit 1; }
 	@! grep -n '=?\|tcleval' $@ || { rm -f $@; echo "$@: a size did not reach the netlist"; exit 1; }
+
+# xschem writes the subcircuits below a cell into its netlist
+build/netlist/ctrl_slice.spice: xschem/pass_unit.sch xschem/pass_unit.sym
+build/netlist/array.spice: xschem/ctrl_slice.sch xschem/ctrl_slice.sym xschem/pass_unit.sch xschem/pass_unit.sym
 
 # LAYOUT
 # Magic runs each cell's Tcl generator headless and writes the GDS

@@ -51,6 +51,11 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
      -
      - 11.0 (tt), 11.0 (ss), 13.4 (ff), and its post script 0.5
      - 0.6
+   * - array_code (schematic)
+     - 3
+     -
+     - 416 (tt), with its post script
+     - 21
    * - planted faults
      - 4 of 5
      - 20
@@ -66,10 +71,11 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
      -
      - 64
      -
-     - 34
+     - 55
 
 The planned total here leaves out load_step (45 CPU-minutes), which is not built yet. With it
-the plan's budget is 109 CPU-minutes.
+the plan's budget is 109 CPU-minutes. The plan had no line for array_code, whose cost is set
+against the load-step estimate below.
 
 A clean-clone ``bash .ci/run`` (CI=true, empty HOME, a copy of shared/ beside it) of commit
 87d52c5, pinned to 2 cores with ``taskset -c 0,1``, took 18 min 10 s of wall time and 32.4
@@ -80,11 +86,10 @@ The vco_tune line was measured the same way on the decks of the full sign-off ru
 that added the VCO. Each of its runs is nine transients, the longest the bottom step of about
 170 us.
 
-The clean-clone run of commit 3c8b9fe (the VCO, the loop model and the error-path sizing), pinned
-the same way on an otherwise quiet machine, took 26 min 22 s of wall time and 47.5 CPU-minutes
-of user time (0.6 of system time). signoff's spec check took 1049 s, its faults check 265 s, and
-pytest 3 min 58 s (377 tests). The spec check took 720 s in a run of commit b1f24ba the same
-day, and the cause of the difference was not looked into.
+The clean-clone run of commit 08fc22c (the VCO, the loop model and the error-path sizing), pinned
+the same way, took 18 min 27 s of wall time and 32.7 CPU-minutes of user time (0.6 of system
+time). Other simulations ran on the machine's other cores for part of it. signoff's spec check
+took 770 s, its faults check 163 s, and pytest 2 min 29 s (377 tests).
 
 comp_offset is a third of the plan's cost over its line. Each sample runs 18 transients of three
 clock edges on the extracted netlist, whose RC network has about 1,230 resistors. The two
@@ -96,6 +101,114 @@ takes about 31 CPU-s of its 45.
 Runs beside other simulations read slow. Eight comp_offset samples at once on the 8 cores took
 29 s a sample in an earlier record, three times the idle figure, so the idle runs above are the
 ones to plan with.
+
+Controller cost
+---------------
+
+The regulator's load_step bench is dominated by the 2,900 devices of the array, so the array's
+cost was measured before the top is assembled. Each figure below is one ngspice run at tt on one
+thread under signoff's .spiceinit, timed on the otherwise idle 8-core machine (runs of
+2026-12-23 on the array netlist of the commit that added the controller). The runs hold VOUT at
+1.6 V and DEC low, so the code climbs from all off, for 2.1 us. "8 MHz" clocks the array from
+100 ns, and "idle" holds CLK low. The analysis time is ngspice's own (``rusage``), less the
+operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - KLU
+     - default solver (SPARSE 1.3)
+   * - load and expand the netlist (CPU-s)
+     - 5.9
+     - 5.9
+   * - operating point (s)
+     - 0.95
+     - 3.1
+   * - 8 MHz, 10 ns largest step (s per simulated us)
+     - 13.1
+     - 22.0
+   * - idle, 10 ns largest step (s per simulated us)
+     - 1.8
+     - 2.2
+   * - idle, 50 ns largest step (s per simulated us)
+     - 0.51
+     -
+   * - one clock period, a rising and a falling edge (s)
+     - 1.48
+     - 2.60
+
+A clock period costs the 24 timepoints that the flip-flops add, at about 60 ms each, so a
+rising or a falling edge costs about 0.74 s with KLU. KLU gave the same samples as the default
+solver, and every array deck uses it. The array with the kit cells as Magic extracts them cost
+1.29 times the schematic at 8 MHz with capacitance only, and 3.8 times with resistance and
+capacitance (4.0 idle), before any wiring of our own. The array_code bench runs 25.2 us at
+8 MHz and 4.2 us at 0.5 MHz, 416 CPU-s at tt.
+
+Load-step estimate
+~~~~~~~~~~~~~~~~~~
+
+``measolve load-step-length`` runs the cycle model through the load_step bench as the
+architecture defines it: from EN with VOUT at 0 V, the 1 mA window once the code has not moved one
+way for 8 periods, the step, and the 10 mA window 8 periods after 8 periods inside the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - adaptive: simulated time, clock periods
+     - fixed 0.5 MHz: simulated time, clock periods
+   * - tt
+     - 98 us, 74
+     - 140 us, 70
+   * - ss
+     - 98 us, 78
+     - 148 us, 74
+   * - ff
+     - 92 us, 70
+     - 132 us, 66
+
+The step in this run comes at one phase of the 1 mA cycle. The loop study's worst phase settles
+up to 6 us later, at a clock of several MHz, so we take 250 us and 170 periods a corner.
+
+In the regulator a period costs the array's 1.48 s, the comparator's decision and precharge
+(about 33 timepoints on the extracted comparator) and the ring's edges (about 25 timepoints a
+period at the top frequency, none beyond the 50 ns step at fmin). Those timepoints cost between
+35 ms (twice an idle timepoint of the array) and 60 ms (a switching one), so a period costs 2.6
+to 5.0 s. Between edges the circuit costs 0.51 to 1.8 s per simulated us, for a largest step of
+50 to 10 ns, and loading takes 6 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - CPU-min a corner
+     - CPU-min, 3 corners
+   * - schematic array, extracted comparator
+     - 10 to 22
+     - 29 to 65
+   * - array extracted with capacitance only (x 1.29)
+     - 12 to 28
+     - 37 to 84
+   * - array extracted with RC (x 3.8)
+     - 36 to 83
+     - 109 to 248
+
+The rest of CI measured 33 CPU-minutes, and array_code adds 21 on the schematic (about 27 with
+capacitance only), against 110 CPU-minutes for the 60-minute CI on 2 cores.
+
+- On the schematic array the load_step bench fits unless it lands at the top of its range, where
+  CI would read 119 CPU-minutes.
+- With the array extracted with capacitance only it fits only at the low end of its range.
+- With RC it does not fit, since the bench alone would exceed the whole budget.
+
+The array and dldo are therefore extracted with "c" in CI, and RC on the array belongs to the
+full form. If the measured bench still reads over its share, the fixed-clock transient gives up
+what no row reads first. Only its t_settle enters a row (the speedup), so it can step as soon as
+the code stops moving one way and stop 8 periods after it enters the band, which saves 16
+periods and 32 us a corner (3 to 7 CPU-minutes over the corners). Beyond that, CI would run
+load_step on the schematic array and leave the extracted array to the full form, which changes
+the architecture and needs its review.
 
 Outside CI
 ----------

@@ -86,3 +86,40 @@ bottom frequency left the cell's window of 0.15 MHz to 0.5 MHz at both temperatu
 temperature. In the regulator VB comes from a replica of that device and follows it, so the case
 is listed in signoff/pending (measolve:crossings:vco_bottom) until clockgen's span bench runs at
 the crossings.
+
+.. list-table:: Array, array_code on the schematic, runs of 2026-12-23
+   :header-rows: 1
+
+   * - case
+     - 64 units at 1.6 V (mA)
+     - after EN falls (uA)
+     - clocking at 0.5 / 8 MHz (uA)
+     - slice 16's D after its clock (ns)
+   * - ss_high_cold
+     - 13.18
+     - 0.007
+     - 0.44 / 7.1
+     - 0.268
+   * - ff_low_hot
+     - 15.38
+     - 1.18
+     - 0.71 / 7.9
+     - 0.284
+   * - ss_low
+     - 13.03
+     - 0.007
+     - 0.44 / 6.8
+     - 0.611
+   * - ff_high
+     - 15.54
+     - 0.002
+     - 0.47 / 7.2
+     - -0.013
+
+The array stepped one unit at every edge in every case
+(``signoff sim signoff/crossings.toml array_code --schematic``). At ff and 125 C the 64 off units
+leak 1.18 uA into VOUT, over the array_enable_off row's 1 uA, which is our own figure and 0.12 %
+of the 1 mA load. The case is listed in signoff/pending (measolve:crossings:array_leak) rather
+than made a row, since the specification's rows hold at 27 C only. The passives do not enter the
+array, so ss_low and ff_high repeat ss and ff.
+

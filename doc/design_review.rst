@@ -538,3 +538,77 @@ study as first committed, which chose an S/H that tracks above 25 mV of error.
        load, and of the amplifier's time constant, and the tracking test's claim narrowed. The
        pedestal test stays loose.
      - tests/test_loop.py.
+
+Cases of the review of the controller bench
+-------------------------------------------
+
+One reviewer hunted failures in the ctrl_slice and array schematics, the array_code deck and its
+post script, with a netlist of the array, short decks and a behavioural array. The connections
+(mux inputs, the ends tied to VIN and VSS, EN on every set input, the clock inverted once before
+four clkbuf_4 branches of 16 slices) were right, and every sample fell on its intended VOUT
+level. The cases below were found in the bench as first written, whose code climbed to 64, fell
+to 0 and climbed to 4 before EN fell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - A1
+     - EN fell with only units 0 to 3 on, so a slice whose set input was tied to VIN instead of
+       EN passed whenever the operating point left it off.
+     - medium
+     - The code climbs to 64 a second time before EN falls, so EN must turn every unit off. EN
+       falls just after a falling edge and the current is sampled before the next, because a
+       shift would otherwise turn the stuck unit off in time.
+     - test_array_code_fault_prints_no_value (a flip-flop with its set input open) on an ideal
+       array in XSPICE, and test_the_sequence_climbs_falls_and_climbs_again.
+   * - A2
+     - ngspice averages a window that runs past the end of the data to 0 without a failure, so a
+       0.5 MHz transient that stopped early gave a clocking current of 0, which met its row. A
+       clocking current of the wrong sign passed as well.
+     - medium
+     - The deck prints each transient's last time and the post script refuses a window past it,
+       a clocking current of zero or less, and an 8 MHz current not above the 0.5 MHz one.
+     - test_a_clocking_current_that_was_not_measured_fails.
+   * - A3
+     - The 1.4 V and 1.7 V samples were printed as the unit curve but never checked.
+     - medium
+     - Each is checked against its count of units, in units of its own 64-unit sample.
+     - test_a_curve_sample_just_past_the_tolerance_fails.
+   * - A4
+     - The sample after EN fell came at 1.7 V, where the units' leakage is least.
+     - low
+     - VOUT stays at 1.6 V after the first climb, and the sample comes at 1.6 V.
+     - array_code.
+   * - A5
+     - A comment claimed every sample came 20 ns after the last event.
+     - low
+     - Reworded. The 1.6 V samples now follow a breakpoint, since the trapezoidal rule rang in
+       the sampled current by up to 10 % of a unit at ss after the units switched.
+     - array_code at ss (step spread 0.05 %).
+   * - A6
+     - Limit cases were tested only at one index, and a worst picked from unequal values only with
+       a symmetric pair.
+     - low
+     - Cases just inside and just past the tolerance at the saturated ends and on every sweep,
+       unequal step offsets in both orders, and missing, repeated or unknown lines.
+     - tests/test_measure.py, array stepping.
+   * - A7
+     - The clock tree's skew and the hold of the slices where the shift crosses a branch were not
+       measured. Hold there needs the skew below the flip-flop's clock-to-Q plus the mux delay.
+     - low
+     - The bench prints the skew of the four branches and the time from branch 1's clock to the
+       change of slice 16's D (from slice 15 on branch 0). A hold failure would also move the
+       code by two units at one edge, which the samples refuse.
+     - array_code (clock_skew_ns, hold_slack_ns).
+   * - A8
+     - Units that fill from slice 63 down give the same current at every edge, so the bench
+       cannot see a mirrored order.
+     - low
+     - Left to LVS against the schematic once the array is drawn. It does no harm to the loop.
+     - None.

@@ -95,6 +95,24 @@ def loop_study(args):
     return 0
 
 
+def load_step_length(args):
+    from measolve import loop, study
+    design = study.parts()
+    print(f"{'corner':7}{'clock':10}{'quiet_us':>10}{'step_us':>10}{'settle_us':>11}{'end_us':>9}"
+          f"{'periods':>9}{'vout_10us_v':>13}")
+    for corner in ("tt", "ss", "ff"):
+        for name, fixed in (("adaptive", None), ("fixed", study.FIXED_HZ)):
+            length = loop.bench_length(study.regulator(design, corner, fixed_hz=fixed), study.LOW_A,
+                                       study.HIGH_A)
+            if length is None:
+                print(f"{corner:7}{name:10}  not settled within 400 us")
+                continue
+            print(f"{corner:7}{name:10}{1e6 * length['quiet_s']:10.1f}{1e6 * length['step_s']:10.1f}"
+                  f"{1e6 * length['settle_s']:11.1f}{1e6 * length['end_s']:9.1f}{length['periods']:9d}"
+                  f"{length['vout_10us_v']:13.3f}")
+    return 0
+
+
 def sizing(args):
     sizes, unit, rows, vco_sizes, vco_rows = size.size(args.inputs, args.out)
     print(f"wrote {args.out}")
@@ -147,6 +165,9 @@ def main(argv=None):
     studied.add_argument("--jobs", type=int, default=4)
     studied.add_argument("--plots", action="store_true", help="also the PNG plots (needs matplotlib)")
     studied.set_defaults(action=loop_study)
+    lengths = commands.add_parser("load-step-length",
+                                  help="simulated time and clock periods of the load_step bench, from the cycle model")
+    lengths.set_defaults(action=load_step_length)
     proved = commands.add_parser("proof", help="predictions against a sign-off values file")
     proved.add_argument("values", help="values.csv of a sign-off run")
     proved.add_argument("--sizes", default=str(size.SIZES))

@@ -233,6 +233,55 @@ def step_figures(regulator, low_a, high_a, delay_s, before_s=60e-6, edge_s=1e-6,
     }
 
 
+# LENGTH OF THE LOAD_STEP BENCH
+# One transient of the bench from EN: the code climbs from 0 with VOUT at 0 V and the load at
+# low_a, the first window starts once the code has not moved one way for 8 periods, the load
+# steps after that window, and the run ends after 8 periods inside the band and the 8-period
+# window that follows. The simulated time and the clock's periods give the bench's cost.
+
+def bench_length(regulator, low_a, high_a, edge_s=1e-6, step_s=STEP_S, limit_s=400e-6):
+    """Times (s) of the bench's stages and the rising edges of CLK in one transient, or None
+    where the run has not ended by limit_s. quiet_s is the falling edge at which the code has
+    not moved one way for 8 periods, and the window starts at the next rising edge."""
+    if not 0 < low_a < high_a:
+        raise LoopError(f"a step from {low_a!r} A to {high_a!r} A")
+    load = Load(low_a, high_a, math.inf, edge_s)
+    state = {"quiet_edges": None, "step_s": None, "outside_s": None, "end_s": None,
+             "vout_10us_v": None}
+    falls = []
+
+    def done(trace, index):
+        time = trace.time_s[index]
+        if state["vout_10us_v"] is None and time >= 10e-6:
+            state["vout_10us_v"] = trace.vout_v[index]
+        if len(trace.falling_s) > len(falls):
+            falls.append(trace.code[index])
+        if state["quiet_edges"] is None:
+            moves = np.diff(falls[-WINDOW_PERIODS - 1:])
+            if len(moves) == WINDOW_PERIODS and not (np.all(moves >= 0) or np.all(moves <= 0)):
+                state["quiet_edges"] = len(trace.rising_s)
+                state["quiet_s"] = time
+        elif state["step_s"] is None:
+            if len(trace.rising_s) >= state["quiet_edges"] + WINDOW_PERIODS:
+                # the load of simulate() is read at every step, so the edge starts from here
+                load.start_s = state["step_s"] = state["outside_s"] = time
+        else:
+            if abs(trace.vout_v[index] - regulator.vref_v) > BAND_V:
+                state["outside_s"] = time
+            inside = sum(1 for edge in trace.rising_s[-2 * WINDOW_PERIODS - 2:] if edge > state["outside_s"])
+            if inside > 2 * WINDOW_PERIODS:
+                state["end_s"] = time
+                return True
+        return False
+
+    trace = simulate(regulator, load, limit_s, code=0, vout_v=0.0, step_s=step_s, stop_when=done)
+    if state["end_s"] is None:
+        return None
+    return {"quiet_s": state["quiet_s"], "step_s": state["step_s"],
+            "settle_s": state["outside_s"] - state["step_s"], "end_s": state["end_s"],
+            "periods": len(trace.rising_s), "vout_10us_v": state["vout_10us_v"]}
+
+
 def worst(results, figure="t_settle_us"):
     """The step delay whose run gives the largest figure, and that run. A run without figures
     is the worst of all."""

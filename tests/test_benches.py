@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from measolve import measure
+
 ROOT = Path(__file__).resolve().parents[1]
 IDEAL = ROOT / "tests" / "cases" / "ideal_comparator.spice"
 VDD = 1.8
@@ -240,3 +242,86 @@ def test_a_ring_that_slows_by_half_prints_no_value(tmp_path):
 def test_tune_missing_vco_fails(tmp_path):
     figures, log = run_tune(tmp_path, dut="* no vco here\n")
     assert not any(name.endswith("_mhz") for name in figures)
+
+
+# ARRAY_CODE
+# The ideal array is the shift register in XSPICE gates and flip-flops (0.1 ns clock to Q, 50 ps
+# a gate) with units of 1 mA/V below VIN (0.4, 0.2 and 0.1 mA at 1.4, 1.6 and 1.7 V). Clocking
+# charges 0.1 pF from VIN once a period, 0.18 pC, and 10 Mohm leaks 0.18 uA. The bench's XS[k]
+# instances carry no XSPICE device, because a bracket in a node name breaks XSPICE's ports.
+
+IDEAL_ARRAY_MODELS = """.model bridge_in adc_bridge(in_low=0.6 in_high=1.2)
+.model bridge_out dac_bridge(out_low=0 out_high=1.8 t_rise=0.2n t_fall=0.2n)
+.model gate_not d_inverter(rise_delay=50p fall_delay=50p)
+.model gate_and d_and(rise_delay=50p fall_delay=50p)
+.model gate_or d_or(rise_delay=50p fall_delay=50p)
+.model switch_high sw(vt=0.9 ron=1k roff=1e12)
+.model switch_low sw(vt=-0.9 ron=1k roff=1e12)
+.model flop d_dff(clk_delay=100p set_delay=100p rise_delay=100p fall_delay=100p ic=0)
+.model flop_off d_dff(clk_delay=100p set_delay=100p rise_delay=100p fall_delay=100p ic=1)
+.subckt ideal_unit DATA Q VIN VOUT unit=1
+R1 DATA d 1k
+C1 d 0 1f
+B1 VIN VOUT I = {unit} * 1m * (v(VIN) - v(VOUT)) * (1 - v(Q) / 1.8)
+.ends
+"""
+
+
+def ideal_array(sense=1, skip=None, unset=None):
+    """The ideal array; sense=-1 swaps DEC, skip drops one unit and unset leaves one flip-flop's
+    set input open, starting with its unit off."""
+    lines = [IDEAL_ARRAY_MODELS, ".subckt array CLK DEC EN VIN VOUT VSS",
+             "A1 [CLK DEC EN VIN VSS] [d_clk d_dec d_en d_one d_zero] bridge_in",
+             "A2 d_clk d_clkb gate_not", "A3 d_en d_set gate_not",
+             "A4 [d_clkb d_clkb d_clkb d_clkb] [ck0 ck1 ck2 ck3] bridge_out",
+             "A5 d_dec d_decb gate_not" if sense == 1 else "A5 d_dec d_up gate_not\nA6 d_up d_decb gate_not"]
+    up = "d_dec" if sense == 1 else "d_up"
+    for k in range(64):
+        above = "d_one" if k == 63 else f"d_q{k + 1}"
+        below = "d_zero" if k == 0 else f"d_q{k - 1}"
+        flop = f"d_data{k} d_clkb NULL NULL d_q{k} d_qb{k} flop_off" if k == unset else \
+            f"d_data{k} d_clkb d_set NULL d_q{k} d_qb{k} flop"
+        lines += [f"AU{k} [{up} {above}] d_up{k} gate_and", f"AL{k} [d_decb {below}] d_low{k} gate_and",
+                  f"AM{k} [d_up{k} d_low{k}] d_data{k} gate_or", f"AF{k} {flop}",
+                  f"AB{k} [d_data{k} d_q{k}] [data{k} q{k}] bridge_out",
+                  f"XS[{k}] data{k} q{k} VIN VOUT ideal_unit" + (" unit=0" if k == skip else "")]
+    lines += ["S1 VIN clock_load ck0 0 switch_high", "S2 clock_load VSS 0 ck0 switch_low",
+              "C1 clock_load VSS 0.1p", "R1 VIN VSS 10meg", ".ends"]
+    return "\n".join(lines)
+
+
+def run_array(tmp_path, dut):
+    body = (ROOT / "benches" / "array_code.sp").read_text().splitlines()[1:]
+    deck = ["* array_code on the ideal array", f".param vdd={VDD}"] + dut.splitlines() + body
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    return result.stdout + result.stderr
+
+
+def test_array_code_by_hand(tmp_path):
+    log = run_array(tmp_path, ideal_array())
+    figures = measure.array_figures(log)
+    assert figures["full_1v6_ma"] == pytest.approx(12.8, rel=1e-3)
+    assert figures["i1_1v4_ma"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["i48_1v7_ma"] == pytest.approx(4.8, rel=1e-3)
+    assert figures["en_off_ua"] == pytest.approx(0, abs=1e-3)
+    assert figures["iclk_0p5mhz_ua"] == pytest.approx(0.18 + 0.18e-12 * 0.5e6 * 1e6, rel=0.01)
+    assert figures["iclk_8mhz_ua"] == pytest.approx(0.18 + 0.18e-12 * 8e6 * 1e6, rel=0.01)
+    assert figures["clock_skew_ns"] == pytest.approx(0, abs=1e-3)
+    # clock to Q, an and gate and an or gate
+    assert figures["hold_slack_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("fault", [{"sense": -1}, {"skip": 20}, {"unset": 40}])
+def test_array_code_fault_prints_no_value(tmp_path, fault):
+    log = run_array(tmp_path, ideal_array(**fault))
+    assert "sample 198" in log
+    with pytest.raises(measure.MeasureError):
+        measure.array_figures(log)
+
+
+def test_array_code_missing_array_fails(tmp_path):
+    log = run_array(tmp_path, "* no array here\n")
+    with pytest.raises(measure.MeasureError):
+        measure.array_figures(log)

@@ -180,3 +180,29 @@ def test_step_outside_its_range_is_refused(arguments):
 def test_empty_results_are_refused():
     with pytest.raises(loop.LoopError):
         loop.worst({})
+
+
+# LENGTH OF THE LOAD_STEP BENCH
+
+def test_bench_length_on_a_fixed_clock():
+    # 1 MHz and a unit whose current falls to zero over the last 0.5 V to VIN, into 10 nF. The
+    # code stops moving one way at a falling edge, the window's 8 periods start at the next
+    # rising edge, and the run counts one rising edge a microsecond.
+    unit = loop.Curve([1.3, 1.8], [2.5 * UNIT_A, 0.0])
+    length = loop.bench_length(regulator(unit=unit, cap_f=10e-9), 1e-3, 2e-3, limit_s=300e-6)
+    assert length["step_s"] - length["quiet_s"] == pytest.approx(7.5e-6, abs=2e-9)
+    assert 0 < length["settle_s"] < length["end_s"] - length["step_s"]
+    assert length["periods"] == pytest.approx(length["end_s"] * 1e6, abs=1)
+    # the end comes with the 17th rising edge after the last time outside the band
+    assert 16e-6 < length["end_s"] - length["step_s"] - length["settle_s"] <= 17e-6 + 2e-9
+
+
+def test_bench_length_of_a_run_that_cannot_settle():
+    # 64 units of 0.2 mA cannot carry 20 mA
+    assert loop.bench_length(regulator(), 1e-3, 20e-3, limit_s=200e-6) is None
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 1e-3), (2e-3, 1e-3), (-1e-3, 1e-3)])
+def test_bench_length_refuses_a_wrong_step(low, high):
+    with pytest.raises(loop.LoopError):
+        loop.bench_length(regulator(), low, high)

@@ -16,6 +16,7 @@ file that is never edited.
 | `make proof` | `measolve proof` on the last sign-off run: the predictions against the measured figures, with a bound on each line |
 | `make spec` | copies the table and values of the last full sign-off run into spec/ |
 | `make loop-study` | the loop study: the cycle model's load steps over corners, step times and choices into doc/loop_study/ (outside CI, about 25 CPU-minutes, needs matplotlib) |
+| `measolve load-step-length` | the simulated time and clock periods of the load_step bench's two transients at tt, ss and ff, from the cycle model, for the CI budget (seconds) |
 | `make vco-plot` | the VCO's tuning curves, measured and predicted, from spec/values.csv into doc/vco/tuning.png (needs matplotlib) |
 | `make tables` | the device tables and Pelgrom coefficients in tables/ from ngspice, and their plots (outside CI, about 1.3 CPU-minutes; `JOBS=6` runs six ngspice runs at once) |
 

@@ -28,3 +28,7 @@
 | VCO frequency at the eighth of the nine vco_tune points | at least 0.15 | 12.365 | MHz | ss | 12.365 | 13.997 | met on the schematic |
 | VCO frequency with VCTRL at the top of its range (1.4 V) | at least 10 | 14.087 | MHz | ss | 14.087 | 15.909 | met on the schematic |
 | VCO supply current with VCTRL at the bottom of its range | at most 10 | 1.3006 | uA | ff | 0.92166 | 1.3006 | met on the schematic |
+| units stepped one at a time from all off to all on and back at 8 MHz | at least 64 | 64 |  | tt | 64 | 64 | met on the schematic |
+| array current with every unit on, VOUT at 1.6 V | at least 10 | 13.027 | mA | ss | 13.027 | 15.535 | met on the schematic |
+| magnitude of the current into VOUT 115 ns after EN falls, from the code at 64 units | at most 1 | 0.0071118 | uA | ss | 0.00067224 | 0.0071118 | met on the schematic |
+| array supply current from clocking at 0.5 MHz, every unit off | at most 5 | 0.47282 | uA | ff | 0.44117 | 0.47282 | met on the schematic |
