@@ -8,8 +8,8 @@ JOBS ?=
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = xschem/xschemrc
-# every cell has a schematic; the vco and the controller have no layout yet
-CELLS = comparator pass_unit vco ctrl_slice array
+# every cell has a schematic; the vco, the controller, the bias and the S/H have no layout yet
+CELLS = comparator pass_unit vco ctrl_slice array bias sample_hold
 LAYOUT_CELLS = comparator pass_unit
 
 SIZES = design/sizes.toml

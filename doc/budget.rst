@@ -56,6 +56,16 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
      -
      - 416 (tt), with its post script
      - 21
+   * - bias, bias_forced (schematic)
+     - 3 each
+     -
+     - 0.35 and 0.25 (tt), beside other simulations on other cores
+     - under 0.1
+   * - sample_hold (schematic)
+     - 3
+     -
+     - 0.4 (tt), two transients
+     - under 0.1
    * - planted faults
      - 4 of 5
      - 20
@@ -86,6 +96,12 @@ The vco_tune line was measured the same way on the decks of the full sign-off ru
 that added the VCO. Each of its runs is nine transients, the longest the bottom step of about
 170 us.
 
+The clean-clone run of commit 5424d54 (the controller and array_code), pinned the same way
+while other simulations ran on the other cores, took 32 min 48 s of wall time and 55.2
+CPU-minutes of user time (0.7 of system time). signoff's spec check took 1637 s, its faults
+check 155 s, and pytest 2 min 37 s (470 tests). The three array_code runs make most of the
+increase over the run below.
+
 The clean-clone run of commit 08fc22c (the VCO, the loop model and the error-path sizing), pinned
 the same way, took 18 min 27 s of wall time and 32.7 CPU-minutes of user time (0.6 of system
 time). Other simulations ran on the machine's other cores for part of it. signoff's spec check
@@ -101,6 +117,45 @@ takes about 31 CPU-s of its 45.
 Runs beside other simulations read slow. Eight comp_offset samples at once on the 8 cores took
 29 s a sample in an earlier record, three times the idle figure, so the idle runs above are the
 ones to plan with.
+
+Quiescent current
+-----------------
+
+The specification allows 120 uA from VIN at 10 mA, less the load. The plan splits it by block,
+and each block's bench measures its share at 27 C (tt, from the runs named in each block's
+notes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - plan (uA)
+     - measured (uA)
+     - bench
+   * - bias, with its 1 uA output
+     - 10
+     - 3.5
+     - bias (iq_ua plus iout_ua)
+   * - error amplifier
+     - 40
+     - not built yet
+     -
+   * - VCO at fmin
+     - 10
+     - 1.07
+     - vco_tune (iq_bottom_ua)
+   * - comparator and clocking
+     - 5
+     - not measured yet
+     -
+   * - clock buffers and flip-flops at 0.5 MHz
+     - 5
+     - 0.46
+     - array_code (iclk_0p5mhz_ua)
+   * - total
+     - 70
+     - 5.0 of the blocks measured so far
+     -
 
 Controller cost
 ---------------

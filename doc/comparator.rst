@@ -5,7 +5,7 @@ The comparator decides at each rising clock edge whether VOUT is above VREF. DEC
 when VOUT is above VREF and holds through the precharge phase. Its sizes come from the sizing tool
 (``make size``, design/sizes.toml), which picks the preamplifier's finger width for an offset
 sigma of 2.52 mV at every corner and checks a decision time of at most 20 ns at 2 mV, against
-the limits of 4 mV and 40 ns (doc/sizing.rst).
+the limits of 4 mV and 40 ns (*Sizing*).
 
 Ports
 -----
@@ -111,7 +111,7 @@ The sizing tool (``measolve.comparator.offset_sigma``) adds the preamplifier pai
 the StrongARM's, referred to the input through the preamplifier's gain. The StrongARM's
 cross-coupled pairs are referred to its own input through the integration gain
 (gm/ID)_in x |VTP|. Each device takes the mismatch coefficient of the measured pairs at its own
-length (doc/devices.rst, Mismatch).
+length (*Device tables*, Mismatch).
 
 .. list-table:: Offset sigma at tt, measolve size on the committed tables
    :header-rows: 1
@@ -295,7 +295,7 @@ the cell is 3,324 um2, and its wiring adds 187 fF (report.json). The comparator 
 off with 1.5 um fingers, the hand size, which gave an offset sigma of 2.25, 2.27 and 2.26 mV and a
 kickback of 1.02, 0.99 and 1.04 mV with the same decision times within 0.02 ns. The sizing tool
 took the fingers to 1.15 um once the mismatch of each device came from pairs of its own size and
-the load resistors were counted (doc/sizing.rst). Before that, with the dummies on pon and pop,
+the load resistors were counted (*Sizing*). Before that, with the dummies on pon and pop,
 the first layout gave 2.11, 2.09 and 2.10 mV and a kickback of 0.75, 0.74 and 0.76 mV.
 
 .. list-table:: Schematic, 1.15 um fingers, signoff sim --schematic, 2026-12-23

@@ -123,3 +123,37 @@ of the 1 mA load. The case is listed in signoff/pending (measolve:crossings:arra
 than made a row, since the specification's rows hold at 27 C only. The passives do not enter the
 array, so ss_low and ff_high repeat ss and ff.
 
+.. list-table:: Bias, bias and bias_forced on the schematic, runs of 2026-12-24
+   :header-rows: 1
+
+   * - case
+     - IOUT (uA)
+     - start from the ramp / after EN / forced (us)
+     - supply less IOUT (uA)
+   * - ss_high_cold
+     - 0.693
+     - 1.06 / 0.22 / 0.20
+     - 1.91
+   * - ff_low_hot
+     - 1.497
+     - 0.79 / 0.16 / 0.16
+     - 3.75
+   * - ss_low
+     - 1.209
+     - 0.96 / 0.18 / 0.17
+     - 2.89
+   * - ff_high
+     - 0.834
+     - 1.01 / 0.21 / 0.20
+     - 2.29
+
+The reference started in every case and from every state. Its current follows the resistor and
+temperature (a beta multiplier's current is near PTAT over R), so it leaves our own 0.7 to
+1.3 uA window at both temperature ends. The case is listed in signoff/pending
+(measolve:crossings:bias_current), and the error amplifier is to be sized for that spread.
+
+The S/H's shortest bench (sample_hold) ran at the crossings as well. Its figures are in
+*Sample and hold*. The pedestal and the droop stayed inside their 5 mV budgets in every case,
+the largest at ff, low passives and 125 C (2.71 mV and 0.050 mV). The tracking error at the top
+clock, which has no row yet, was worst at ss, high passives and -40 C (326 mV).
+

@@ -22,7 +22,7 @@ Findings of the plan's design review
      - high
      - Per-bench CPU budget, short-form benches, faults that fail fast, a proof that simulates
        nothing.
-     - doc/budget.rst, renewed from report.json whenever a bench changes.
+     - *CI budget*, renewed from report.json whenever a bench changes.
    * - 2
      - One load_step run with three transients needed about 150 us of simulated time, over the
        30-minute limit of a sign-off run.
@@ -53,14 +53,14 @@ Findings of the plan's design review
        front of the latch, so the latch kicks the preamplifier's equal load resistors in common
        mode, and a 30 um x 30 um cap_mim_m3_1 filters VREF. The offset and decision benches drive
        the inputs as in the regulator.
-     - comp_decision at both signs, kickback, comp_offset (doc/comparator.rst).
+     - comp_decision at both signs, kickback, comp_offset (*Comparator*).
    * - 6
      - With a swapped comparator sense the code sticks at an end and the flat VOUT measured as
        settled.
      - high
      - Settling into VREF +- 20 mV, a deck that stops itself, a folding load.
      - The loop model measures settling into the band and gives no figures for a run that has
-       not settled 200 us after its step (doc/loop_study.rst). The fault ``swapped_sense`` comes
+       not settled 200 us after its step (*Loop study*). The fault ``swapped_sense`` comes
        with the dldo (pending ``measolve:fault:swapped_sense``).
    * - 7
      - VB far below the V-to-I's turn-on leaves the clock at fmin for errors up to 40 to 55 mV.
@@ -69,7 +69,7 @@ Findings of the plan's design review
      - Answered by the sizing. The turn-on is where the V-to-I carries half the minimum leg's
        current (0.49 V at tt), VB sits 50 mV below it at VCTRL (three sigma of 1.0 mV at the
        input, times G = 16.6), and the loop study settles in 9.8 to 11.3 us with a speedup of at
-       least 6.0 over every step delay and corner (doc/loop_study.rst). The error_amp cell and its
+       least 6.0 over every step delay and corner (*Loop study*). The error_amp cell and its
        bench are pending.
    * - 8
      - At 1 mA the few units on cannot carry the 10 mA load, VOUT collapses before the first
@@ -81,7 +81,7 @@ Findings of the plan's design review
        high the worst settling is 9.8 to 11.3 us and the least speedup 6.0 over 26 step delays
        and three corners. Tracking while the error is large was faster without an error
        amplifier time constant but not robust, so the hold is kept. The undershoot comes out at
-       about 1.5 V, out of reach as expected (doc/loop_study.rst). load_step is pending.
+       about 1.5 V, out of reach as expected (*Loop study*). load_step is pending.
    * - 9
      - The loop-model proof and the five planted faults were missing, and the ss-as-tt fault
        would pass the unit-current proof.
@@ -89,7 +89,7 @@ Findings of the plan's design review
      - Proof table with the loop line and a corner-spread line, five fault entries each added
        with its part.
      - Closed in part. ``measolve proof`` runs in CI after ``signoff run`` with the offset,
-       unit-current and unit corner-spread lines (doc/proof.rst). Fault ``ss_tables_as_tt`` is
+       unit-current and unit corner-spread lines (*Proof*). Fault ``ss_tables_as_tt`` is
        caught by the spread lines at ss/tt (+8.6 points) and ff/tt (+10.3 points) while the tt
        unit line stays within 10 % (-8.5 %). Faults ``half_width_input``, ``no_guard_ring`` and
        ``no_vref_filter`` exist. The loop line, the VCO lines and the faults
@@ -104,7 +104,7 @@ Findings of the plan's design review
      - medium
      - The proof reads spec/values.csv and simulates nothing.
      - ``measolve proof`` takes 4.3 CPU-s, and the fault ``ss_tables_as_tt`` runs it once on the
-       committed values (doc/budget.rst).
+       committed values (*CI budget*).
    * - 12
      - One unit moves VOUT about 47 mV at 1 mA, so 30 mV of ripple at 1 mA cannot be met with
        64 equal units.
@@ -158,7 +158,7 @@ Findings of the project's own runs
      - high
      - The filter plate and the clock switch's source reach the VSS port on their own metal3
        and meet at the port label.
-     - comp_decision and kickback in every sign-off run (doc/comparator.rst).
+     - comp_decision and kickback in every sign-off run (*Comparator*).
    * - P2
      - The extracted comparator seemed to remember its previous decision: at tt the threshold
        was -0.65 mV after a high decision and +0.17 mV after a low one, and the offset bench's
@@ -179,7 +179,7 @@ Cases of the review of the comparator as built
 The signed-off comparator was probed in the regulator's conditions on the schematic and the
 RC-extracted netlist, and the repository was tried as a new user would. Every decision came out
 right. The cases below are ways that a later change or the loop could fail unseen. The figures
-of the fixes are from the sign-off runs of 2026-12-23 named in doc/comparator.rst.
+of the fixes are from the sign-off runs of 2026-12-23 named in *Comparator*.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,7 @@ of the fixes are from the sign-off runs of 2026-12-23 named in doc/comparator.rs
      - Without the VREF filter capacitor, VREF moves about 3.8 mV at the edge and the +2 mV
        decision goes wrong, because the latch pulls both preamplifier outputs down 0.3 V.
      - medium
-     - Kept as it is and written down in doc/comparator.rst (VREF filter). Without C1 the
+     - Kept as it is and written down in *Comparator* (VREF filter). Without C1 the
        extracted comparator now decides 2 mV wrongly at tt, ss and ff.
      - Fault ``no_vref_filter`` removes C1 from the schematic and the layout and must fail
        ``spec:comp_decision_2mv`` (3 of 3 runs gave no value).
@@ -254,12 +254,12 @@ of the fixes are from the sign-off runs of 2026-12-23 named in doc/comparator.rs
        signoff.
      - test_jobs_reach_signoff.
    * - C8
-     - doc/comparator.rst quoted a kickback under 0.5 mV (0.75 mV extracted), a resistor term of
+     - *Comparator* quoted a kickback under 0.5 mV (0.75 mV extracted), a resistor term of
        0.01 gm/I, 16 fF of wiring for a time constant of 9 ns, and nominal offsets that the bench
-       no longer gave. doc/budget.rst held costs measured under contention.
+       no longer gave. *CI budget* held costs measured under contention.
      - low
      - Each figure renewed from a named run.
-     - doc/comparator.rst, doc/budget.rst.
+     - *Comparator*, *CI budget*.
    * - C9
      - No test of a decision just inside and just past the 2 mV overdrive, of the kickback bench
        with a missing or garbled comparator, or of the layout check at exactly the centroid
@@ -303,13 +303,13 @@ were found and mended before the tool landed.
      - The local mismatch coefficient ignored width. Monte Carlo gave 8.3 and 9.2 mV for a
        2 x 0.3 um nfet pair against 10.6 mV predicted, and 2.1 to 2.3 mV for a 1.5 x 4 um finger
        against 1.9 mV. The kit models res_xhigh_po mismatch, which the model and
-       doc/comparator.rst said it did not (0.6 mV at the input). The 11 % agreement of the
+       *Comparator* said it did not (0.6 mV at the input). The 11 % agreement of the
        offset line came from errors that cancelled.
      - medium
      - Pairs of the StrongARM's size and of one preamplifier finger added to the tables, the
        nearest pair in log W and log L, fingers averaged, resistor pairs and a load term. The
        sizing then took the fingers from 1.5 to 1.15 um, and the prediction reads 3 to 7 % low
-       against the new sign-off run (doc/proof.rst).
+       against the new sign-off run (*Proof*).
      - test_pair_sigma_by_hand, test_load_mismatch_by_hand, test_local_coefficient_by_hand,
        test_resistor_mismatch_by_hand, test_a_device_past_the_measured_pairs_is_refused.
    * - S4
@@ -398,7 +398,7 @@ CLK's duty cycle was 46.8 % to 47.6 %. The cases below were found in the work as
      - medium
      - Listed in signoff/pending (measolve:crossings:vco_bottom). In the regulator VB follows a
        replica of the V-to-I device, so the case is judged again on clockgen's span bench.
-     - doc/crossings.rst.
+     - *Crossings*.
    * - V5
      - No bench holds the power-down state. Without the hold device r0 floats at 0.72 V and the
        powered-down cell draws 0.53 uA instead of 0.7 nA.
@@ -476,7 +476,7 @@ study as first committed, which chose an S/H that tracks above 25 mV of error.
      - The claim that tracking cut the undershoot from 1.5 V to 0.53 V held only in that slice.
      - medium
      - Dropped with L1.
-     - doc/loop_study.rst.
+     - *Loop study*.
    * - L3
      - The 25 mV threshold was not robust: the worst settling was not monotonic in it at any
        corner, and an offset of a few millivolts moves it.
@@ -501,7 +501,7 @@ study as first committed, which chose an S/H that tracks above 25 mV of error.
        absent and the floor was f(0.5 V).
      - medium
      - The model's control reaches down to 0.3 V, with the VCO's equation taken there.
-     - doc/loop_study.rst.
+     - *Loop study*.
    * - L7
      - 3 MHz at 20 mV holds at nominal offset only (2.26 MHz at -3 sigma at ss).
      - medium
@@ -612,3 +612,75 @@ to 0 and climbed to 4 before EN fell.
      - low
      - Left to LVS against the schematic once the array is drawn. It does no harm to the loop.
      - None.
+
+Cases of the review of the bias and the S/H
+-------------------------------------------
+
+One reviewer hunted failures in the bias and sample_hold cells, their benches and the bias
+equation, with the sized netlists on ngspice. Both cells were wired right (start-up, power-down,
+the switch's gate phases, the MIM's top plate on OUT), and the bias started from 125 forced
+states at tt, ss and ff, from supply ramps of 10 ns to 1 ms, after EN pulses and toggling, and
+after supply dips. The cases below were found in the cells and benches as first written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - B1
+     - The S/H's 0.5 um switches have about 0.14 Mohm near 1.1 V, so one 33 ns track phase at
+       15 MHz leaves 100 mV of a 1.1 V step at tt and 326 mV at ss and -40 C. No bench looked.
+     - high
+     - The bench prints the tracking error at 15 MHz. Shorter switches track, but the sizing
+       tool's droop term then grows the capacitor past tracking, so the switch waits for the
+       droop equation and is listed.
+     - sample_hold (track_error_mv); measolve:bench:sample_hold_track in signoff/pending.
+   * - B2
+     - The bias current leaves our own 0.7 to 1.3 uA rows at two crossings.
+     - medium
+     - Listed (measolve:crossings:bias_current). The error amplifier is to be sized for the spread.
+     - signoff sim signoff/crossings.toml bias.
+   * - B3
+     - The bias starts were the first rise through 90 %, during the kick's overshoot to twelve
+       times the current, and trapezoidal steps rang in the sampled current.
+     - medium
+     - A start runs to the last time IOUT is outside 10 % of its current, with gear
+       integration. The starts read 0.2 us after EN and 1.0 us from the ramp.
+     - bias, bias_forced.
+   * - B4
+     - The S/H's 13 uV droop was ngspice's default gmin, not leakage, so the notes explained it
+       wrongly.
+     - medium
+     - The bench sets gmin to 1e-18 S, and the droop reads 0.60 uV at tt against the tool's
+       0.56 uV. The notes and the pending row were corrected.
+     - sample_hold.
+   * - B5
+     - The S/H bench started at 0.5 V while the loop model clamps the control at 0.3 V, where
+       the pedestal is largest (-2.34 mV).
+     - low
+     - The bottom hold is at 0.3 V.
+     - sample_hold.
+   * - B6
+     - OUT printed to 1 uV only, so a sub-microvolt droop could not be resolved.
+     - low
+     - The droop is read from a difference vector.
+     - sample_hold.
+   * - B7
+     - The bias sizing took a ratio of 8.7 as 8, divided by a zero step, accepted negative
+       widths and a step that missed the aim by 9 %, and clamped M2's drain to the tables at
+       VIN 1.2 V, where it predicted 1.00 uA against 0.57 uA simulated.
+     - medium
+     - It refuses a ratio that is not a whole number from 2, any size or step that is not
+       positive, a rounded resistor more than 5 % from the aim, and a drain below the tables.
+     - tests/test_bias.py.
+   * - B8
+     - The start-up pull-up was described as a few tens of nA (it is 0.5 uA), and the bench's
+       0.9 V load forward-biased the output pfet's drain while VIN was still at 0 V.
+     - low
+     - The comment was corrected and the load ramps with VIN.
+     - bias.
+

@@ -49,7 +49,7 @@ Error path
   at tt, ss and ff.
 - The input-referred offset sigma is 1.00 mV: the op-amp's 8 x 4 um nfet pair 0.86 mV, the
   resistor ratio 0.50 mV, and the VB replica against the V-to-I device 0.07 mV. The pairs'
-  sigmas come from the Pelgrom tables (doc/devices.rst). For res_xhigh_po that is 6.50 % um for
+  sigmas come from the Pelgrom tables (*Device tables*). For res_xhigh_po that is 6.50 % um for
   dR/R of a pair, fitted to Monte Carlo on the kit's own mismatch model of the resistor's body.
 - VB sits three sigma of that offset at VCTRL below the turn-on, 0.443 V at tt.
 - G is the least for which 20 mV of error still gives 3 MHz at ss after that margin (design

@@ -95,7 +95,7 @@ Result
 The VCO lines of the full sign-off run of 2026-12-23 that added the VCO (schematic figures) all
 passed. The frequencies lay within -9.1 % (ss, 0.61 V) and +13.9 % (ss, 1.4 V) of the
 measured ones, and the spreads within -3.0 and +3.6 points (ss/tt) and -4.3 and +2.1 points
-(ff/tt). doc/vco.rst gives the table point by point. The comparator and unit lines of that run
+(ff/tt). *VCO* gives the table point by point. The comparator and unit lines of that run
 were equal to the ones above, since neither cell changed.
 
 The first offset model read 11 % high against the comparator with 1.5 um fingers (2.49 against
@@ -103,7 +103,7 @@ The first offset model read 11 % high against the comparator with 1.5 um fingers
 left out the load resistors. A review found that a 2 x 0.3 um pair matches better than a 1 x 0.3 um
 pair scaled by its area, that a 1.5 x 4 um finger matches worse than the 6 x 4 um pair, and that the
 kit models res_xhigh_po mismatch, and that the errors cancelled. The tables now hold pairs of the
-StrongARM's size and of one preamplifier finger, and resistor pairs (doc/devices.rst). With the
+StrongARM's size and of one preamplifier finger, and resistor pairs (*Device tables*). With the
 corrected model the sizing took the fingers to 1.15 um, and the prediction reads 3 to 7 % low.
 
 When make test runs the proof it passes ``--netlists build/netlist``, so the proof first checks
@@ -151,7 +151,7 @@ compared once with simulations.
      - 0.114 / 0.117 / 0.111
      - 0.121 / 0.113 / 0.135
 
-The decision times are those of doc/comparator.rst (Results). The model starts at the clock's
+The decision times are those of *Comparator* (Results). The model starts at the clock's
 mid-point with the switch fully on and counts no wiring on the latch nodes beyond a 3 fF
 allowance, so it reads short of the extracted figure by 0.4 to 0.6 ns. That leaves it far inside
 the 20 ns aim. The energy was simulated with two schematic comparators at 8 MHz, one

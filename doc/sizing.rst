@@ -2,7 +2,7 @@ Sizing
 ======
 
 ``make size`` runs ``measolve size``. It reads design/dldo.toml, sizes the comparator, the pass
-unit and the VCO from the device tables (doc/devices.rst), writes design/sizes.toml with a table
+unit and the VCO from the device tables (*Device tables*), writes design/sizes.toml with a table
 of predictions at tt, ss and ff, and prints that table. It takes about 8 s. The xschem schematics
 and the Magic generators read every size from design/sizes.toml through build/sizes.tcl, so a
 change of the inputs reaches both views, and LVS holds them together. Every sign-off run checks
@@ -111,12 +111,12 @@ Predictions
 The comparator comes out with 4 fingers of 1.15 um x 4 um a side, 4 load and 5 tail segments.
 It was first drawn by hand with 1.5 um fingers, which the first version of the offset model also
 chose. The unit comes out at 4.65 um x 0.15 um in one finger. ``measolve proof`` holds the offset
-and unit predictions against the sign-off run (doc/proof.rst).
+and unit predictions against the sign-off run (*Proof*).
 
 VCO
 ---
 
-The VCO's equation and its sizing are described with the cell in doc/vco.rst. From the device
+The VCO's equation and its sizing are described with the cell in *VCO*. From the device
 sizes and the control range in design/dldo.toml, the tool picks the V-to-I resistor for 40 uA at
 the top of the range, the largest mirror ratio that reaches 12 MHz at ss there, and the
 minimum-current leg that centres the bottom frequency between 0.18 MHz at ss and 0.42 MHz at ff.
@@ -129,7 +129,14 @@ Error path
 
 The error amplifier's network, VB and offset budget (measolve/error_amp.py) and the
 sample-and-hold's capacitor (measolve/sample_hold.py) are sized by ``measolve size`` from the
-[error_amp] and [sample_hold] inputs, after the VCO. doc/loop_study.rst gives the equations'
+[error_amp] and [sample_hold] inputs, after the VCO. The loop study gives the equations'
 results and the study that chose the inputs. design/sizes.toml holds G as 116 feedback over 7
 input segments, the input-referred offset sigma (1.00 mV), the turn-on and VB at each corner,
 and a 12 um cap_mim_m3_1 for the S/H, which holds while CLK is high.
+
+Bias
+----
+
+The beta multiplier's resistor (measolve/bias.py) is sized from the [bias] inputs for 1 uA at
+tt: 26 um of res_xhigh_po_0p69 with the eight-finger nfet, which the tool predicts gives 0.992,
+0.994 and 0.989 uA at tt, ss and ff. The bias notes hold the prediction against the bench.

@@ -212,7 +212,7 @@ frequencies in spec/values.csv.
 Crossings
 ---------
 
-vco_tune ran once at the four crossings on the schematic (doc/crossings.rst). The ring ran at
+vco_tune ran once at the four crossings on the schematic (*Crossings*). The ring ran at
 every step in every case. With VCTRL held at 0.5 V the bottom frequency leaves the cell window at
 both temperature ends, 0.129 MHz at ss, -40 C and 0.93 MHz at ff, 125 C, because the V-to-I's
 turn-on moves with temperature while the bench holds the control still. In the regulator VB comes

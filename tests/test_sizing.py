@@ -270,8 +270,11 @@ def test_tcl_sets_every_size():
     assert f"set sizes(comparator.vout_finger_width_um) {SIZES.vout_finger_width_um:g}" in lines
     assert "set sizes(pass_unit.width_um) 4.65" in lines
     assert "set sizes(vco.mirror_units) 4" in lines
+    assert "set sizes(bias.ratio) 8" in lines
+    assert "set sizes(sample_hold.cap_side_um) 12.0" in lines
     assert len([line for line in lines if line.startswith("set sizes(")]) \
-        == len(size.COMPARATOR_KEYS) + len(size.UNIT_KEYS) + len(size.VCO_KEYS)
+        == len(size.COMPARATOR_KEYS) + len(size.UNIT_KEYS) + len(size.VCO_KEYS) \
+        + len(size.BIAS_KEYS) + len(size.BIAS_DEVICE_KEYS) + len(size.HOLD_KEYS) + len(size.HOLD_LOGIC_KEYS)
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled"])

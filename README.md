@@ -10,7 +10,7 @@ file that is never edited.
 
 | command | what it does |
 |---|---|
-| `make size` | the main job: `measolve size` sizes the comparator, the pass unit, the VCO and the error path from design/dldo.toml and the device tables, writes design/sizes.toml and prints the predictions at tt, ss and ff (seconds) |
+| `make size` | the main job: `measolve size` sizes the comparator, the pass unit, the VCO, the error path and the bias from design/dldo.toml and the device tables, writes design/sizes.toml and prints the predictions at tt, ss and ff (seconds) |
 | `make test` | everything CI runs: netlists from xschem, layouts from the Magic generators, pytest, the layout check, `signoff run signoff/dldo.toml`, the open list and `measolve proof` |
 | `make signoff` | builds what exists from design/sizes.toml, signs it off and prints the open list |
 | `make proof` | `measolve proof` on the last sign-off run: the predictions against the measured figures, with a bound on each line |
@@ -38,8 +38,10 @@ run checks that a fresh `measolve size` gives the committed file.
 ## Run time
 
 We measured `make test` in clean-clone `bash .ci/run` runs (CI=true, empty HOME), runs of
-2026-12-23. At commit 87d52c5, pinned to 2 cores with taskset, it took 18 min 10 s with 32.4
-CPU-minutes of user time. At commit 43dd469 it took 6 min 56 s on 8 cores, with 29.0 CPU-minutes.
+2026-12-23 and 2026-12-24. At commit 5424d54 (the controller and its array bench), pinned to 2
+cores with taskset, it took 32 min 48 s with 55.2 CPU-minutes of user time. At commit 87d52c5
+it took 18 min 10 s with 32.4 CPU-minutes, and at commit 43dd469 6 min 56 s on 8 cores, with
+29.0 CPU-minutes.
 
 `signoff run` takes `-j N` to limit its cores, and `make test JOBS=2` passes it on. Its default
 is the number of CPUs that the process may run on, so `taskset -c 0,1 make test` limits signoff to

@@ -32,3 +32,12 @@
 | array current with every unit on, VOUT at 1.6 V | at least 10 | 13.027 | mA | ss | 13.027 | 15.535 | met on the schematic |
 | magnitude of the current into VOUT 115 ns after EN falls, from the code at 64 units | at most 1 | 0.0071118 | uA | ss | 0.00067224 | 0.0071118 | met on the schematic |
 | array supply current from clocking at 0.5 MHz, every unit off | at most 5 | 0.47282 | uA | ff | 0.44117 | 0.47282 | met on the schematic |
+| bias output current into 0.9 V, started from zero supply | at least 0.7, at most 1.3 | 0.97756 | uA | ff | 0.97756 | 1.0004 | met on the schematic |
+| bias output current after a start from the zero-current state | at least 0.7, at most 1.3 | 0.97756 | uA | ff | 0.97756 | 1.0004 | met on the schematic |
+| bias start, from the beginning of a 1 us supply ramp to the last time 10 % off its current | at most 2 | 1.0103 | us | tt | 1.0006 | 1.0103 | met on the schematic |
+| bias start, from EN rising to the last time 10 % off its current | at most 2 | 0.20079 | us | ss | 0.19189 | 0.20079 | met on the schematic |
+| bias start, from the zero-current state to the last time 10 % off its current | at most 2 | 0.18368 | us | ff | 0.17219 | 0.18368 | met on the schematic |
+| bias supply current, less its output current | at most 10 | 2.5796 | uA | ff | 2.4751 | 2.5796 | met on the schematic |
+| bias supply current with EN low | at most 0.1 | 1.3409e-05 | uA | ff | 1.1247e-05 | 1.3409e-05 | met on the schematic |
+| S/H droop over a 5 us hold, the full control range across the switch | at most 5 | 0.00066536 | mV | ff | 0.00059777 | 0.00066536 | met on the schematic |
+| S/H pedestal at the bottom, middle and top of the control range, magnitude | at most 5 | 2.3847 | mV | ff | 2.2912 | 2.3847 | met on the schematic |
