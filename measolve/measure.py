@@ -167,18 +167,19 @@ def array_figures(log):
 # signoff runs these after each run of the deck, in the project's root, with SIGNOFF_DIR set to
 # the run's folder. Nothing is printed for a run that cannot be measured, and the exit is 1.
 
-def vco_tune(folder):
+def _run_log(folder):
     path = Path(folder) / "run.log"
     if not path.is_file():
         raise MeasureError(f"no {path}")
-    print(f"nonlinearity_pct = {nonlinearity_pct(tune_frequencies(path.read_text())):.4g}")
+    return path.read_text()
+
+
+def vco_tune(folder):
+    print(f"nonlinearity_pct = {nonlinearity_pct(tune_frequencies(_run_log(folder))):.4g}")
 
 
 def array_code(folder):
-    path = Path(folder) / "run.log"
-    if not path.is_file():
-        raise MeasureError(f"no {path}")
-    for name, value in array_figures(path.read_text()).items():
+    for name, value in array_figures(_run_log(folder)).items():
         print(f"{name} = {value:.5g}")
 
 

@@ -363,9 +363,8 @@ def size_bias(inputs):
     if fixed["ratio"] != int(fixed["ratio"]) or fixed["ratio"] < 2:
         raise SizeError(f"bias: the ratio must be a whole number of fingers from 2, not {fixed['ratio']}")
     fixed["ratio"] = int(fixed["ratio"])
-    sizes_in = {**{key: value for key, value in fixed.items() if key != "ratio"}, **devices_,
-                "resistor_step_um": step, "current_ua": aim}
-    negative = [key for key, value in sizes_in.items() if not value > 0]
+    positive = {**fixed, **devices_, "resistor_step_um": step, "current_ua": aim}
+    negative = [key for key, value in positive.items() if not value > 0]
     if negative:
         raise SizeError(f"bias: {', '.join(negative)} must be positive")
     # below 10 um the current leaves the tables of the 4 um devices

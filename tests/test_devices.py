@@ -175,21 +175,6 @@ def test_resistor_sheet_is_near_the_kit_figure():
     assert devices.resistance("ss", 63.4) == devices.resistance("tt", 63.4)
 
 
-@pytest.mark.parametrize("damage", ["missing", "columns", "text", "short"])
-def test_garbled_resistor_table_raises(tmp_path, damage):
-    text = (devices.TABLES / "res_xhigh_po_0p69.csv").read_text().splitlines()
-    if damage == "columns":
-        text[1] = text[1].replace("r_ohm", "ohm")
-    elif damage == "text":
-        text[3] = text[3].rsplit(",", 1)[0] + ",many"
-    elif damage == "short":
-        text = [line for line in text if not line.startswith("tt,")]
-    if damage != "missing":
-        (tmp_path / "res_xhigh_po_0p69.csv").write_text("\n".join(text) + "\n")
-    with pytest.raises(devices.TableError):
-        devices.read_resistor("tt", tmp_path)
-
-
 def test_local_coefficient_by_hand():
     # nfet pairs of the committed run: 2 x 0.3 um gave 8.25 mV and 6 x 4 um 0.934 mV; a device
     # takes the nearest pair in log W and log L
@@ -221,18 +206,20 @@ def test_mim_side_outside_the_table_is_refused(side):
 
 
 @pytest.mark.parametrize("damage", ["missing", "columns", "text", "short"])
-def test_garbled_mim_table_raises(tmp_path, damage):
-    text = (devices.TABLES / "cap_mim_m3_1.csv").read_text().splitlines()
+@pytest.mark.parametrize("name, column, read", [("res_xhigh_po_0p69", "r_ohm", devices.read_resistor),
+                                                ("cap_mim_m3_1", "c_f", devices.read_capacitor)])
+def test_garbled_passive_table_raises(tmp_path, damage, name, column, read):
+    text = (devices.TABLES / f"{name}.csv").read_text().splitlines()
     if damage == "columns":
-        text[1] = text[1].replace("c_f", "farad")
+        text[1] = text[1].replace(column, "value")
     elif damage == "text":
         text[3] = text[3].rsplit(",", 1)[0] + ",many"
     elif damage == "short":
         text = [line for line in text if not line.startswith("tt,")]
     if damage != "missing":
-        (tmp_path / "cap_mim_m3_1.csv").write_text("\n".join(text) + "\n")
+        (tmp_path / f"{name}.csv").write_text("\n".join(text) + "\n")
     with pytest.raises(devices.TableError):
-        devices.read_capacitor("tt", tmp_path)
+        read("tt", tmp_path)
 
 
 def test_mim_sweep_smoke(tmp_path):
