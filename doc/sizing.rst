@@ -3,10 +3,11 @@ Sizing
 
 ``make size`` runs ``measolve size``. It reads design/dldo.toml, sizes the comparator, the pass
 unit and the VCO from the device tables (*Device tables*), writes design/sizes.toml with a table
-of predictions at tt, ss and ff, and prints that table. It takes about 8 s. The xschem schematics
-and the Magic generators read every size from design/sizes.toml through build/sizes.tcl, so a
-change of the inputs reaches both views, and LVS holds them together. Every sign-off run checks
-that a fresh ``measolve size`` gives the committed file.
+of predictions at tt, ss and ff, and prints that table. It takes about 20 s, of which the decision
+timing check takes 7 s. The xschem schematics and the Magic generators read every size from
+design/sizes.toml through build/sizes.tcl, so a change of the inputs reaches both views, and LVS
+holds them together. Every sign-off run checks that a fresh ``measolve size`` gives the committed
+file.
 
 Inputs
 ------
@@ -140,3 +141,73 @@ Bias
 The beta multiplier's resistor (measolve/bias.py) is sized from the [bias] inputs for 1 uA at
 tt: 26 um of res_xhigh_po_0p69 with the eight-finger nfet, which the tool predicts gives 0.992,
 0.994 and 0.989 uA at tt, ss and ff. The bias notes hold the prediction against the bench.
+
+Decision timing
+---------------
+
+The comparator evaluates at the rising edge of CLK, and every flip-flop takes its mux output at
+the falling edge (*measolve architecture*, One clock period). DEC must therefore be valid, pass
+the mux2_1 from S to X and meet the dfstp_1's setup time within half a period at the frequency
+that the error sets. ``measolve size`` checks this at tt, ss and ff for every error from 2 mV to
+full scale, prints the least slack at each corner, and refuses in one line, without writing
+design/sizes.toml, when any slack is negative.
+
+Full scale is the error at which VCTRL = VB + G e reaches the top of the control range (1.4 V).
+Above it the clock stays at its top frequency while the decision only gets faster, so the slack
+can only grow there.
+
+* t_decide is the comparator model's decision time with the error as overdrive (see Comparator).
+* The half period is taken from the VCO model without the layout's wiring, which runs faster than
+  with it.
+* The slack is evaluated at 22 errors, even on a log and on a linear scale, and refined between
+  the neighbours of the least one. A grid of about 400 errors gave the same figures.
+* t_mux and t_setup come from the kit's Liberty tables, read at the table point at or above the
+  operating point. S sees DEC's transition (buf_4 into 300 fF), X drives 9.3 fF (the D pin and
+  the slice's wiring), D sees the mux's output transition and CLK a 0.01 ns edge, where the setup
+  is longest. Each figure is the worst of the rising and falling arcs.
+* tt reads tt_025C_1v80. The kit has no 1.8 V, 27 C file at ss or ff, so each of those corners
+  takes the slower of its -40 C and 100 C files at 1.60 V (ss) and 1.65 V (ff), the highest
+  supply that both temperatures have at or below 1.8 V. These bound 27 C and 1.8 V from the slow
+  side, which is why ff's mux delay comes out above tt's. The ss setup time is read at 2.5 ns of
+  D transition, because the ss constraint tables step from 0.01 ns straight to 2.5 ns.
+
+.. list-table:: Least slack, ``make size`` on the working tree of 411744d
+   :header-rows: 1
+
+   * - corner
+     - error (mV)
+     - full scale (mV)
+     - t_decide (ns)
+     - t_mux (ns)
+     - t_setup (ns)
+     - half period (ns)
+     - slack (ns)
+   * - tt
+     - 57.77
+     - 57.77
+     - 0.967
+     - 0.822
+     - 0.241
+     - 30.30
+     - 28.27
+   * - ss
+     - 56.79
+     - 56.79
+     - 1.099
+     - 1.809
+     - 1.452
+     - 31.16
+     - 26.80
+   * - ff
+     - 58.64
+     - 58.64
+     - 0.817
+     - 0.828
+     - 0.267
+     - 29.24
+     - 27.33
+
+The least slack lies at full scale at every corner, where the clock runs at 16.5, 16.0 and
+17.1 MHz. The extracted comparator decided in 1.50 to 1.82 ns at 2 mV (*Comparator*, Results),
+somewhat slower than the model, and the margin covers that many times over. The figures are
+printed only and are not written to design/sizes.toml.

@@ -114,7 +114,7 @@ def load_step_length(args):
 
 
 def sizing(args):
-    sizes, unit, rows, vco_sizes, vco_rows = size.size(args.inputs, args.out)
+    sizes, unit, rows, vco_sizes, vco_rows, timing = size.size(args.inputs, args.out)
     print(f"wrote {args.out}")
     print(f"{'corner':8}" + "".join(f"{name:>17}" for name in size.PREDICTIONS))
     for row in rows:
@@ -124,6 +124,10 @@ def sizing(args):
     print(f"{'corner':8}VCO frequency (MHz) at the vco_tune points, with wiring")
     for corner, frequencies in vco_rows.items():
         print(f"{corner:8}" + "".join(f"{value:8.3g}" for value in frequencies))
+    print("decision timing at the least slack, errors from 2 mV to full scale")
+    print(f"{'corner':8}" + "".join(f"{name:>15}" for name in size.TIMING))
+    for row in size.timing_rows(timing):
+        print(f"{row['corner']:8}" + "".join(f"{row[name]:15.4g}" for name in size.TIMING))
     return 0
 
 

@@ -1,7 +1,9 @@
 import math
+import os
 import tomllib
 from pathlib import Path
 
+import numpy as np
 from scipy import optimize
 
 from measolve import bias, comparator, devices, error_amp, pass_unit, sample_hold, vco
@@ -387,6 +389,124 @@ def size_bias(inputs):
     return sizes, devices_, currents
 
 
+# DECISION TIMING
+# The comparator evaluates at the rising edge of CLK and every flip-flop takes its mux output at
+# the falling edge, so DEC must pass mux2_1 from S to X and meet the setup of dfstp_1 within half
+# a period. The clock is the VCO's at VCTRL = VB + G e without the layout's wiring, which runs
+# faster than with it. Full scale is the error at which VCTRL reaches the top of its range. Above
+# it the clock stays at its top frequency while the decision only gets faster.
+#
+# The kit's Liberty tables are read at the table point at or above the operating point, and each
+# figure is the worst of the rising and falling arcs. S takes DEC's transition from buf_4 into
+# 300 fF and X drives 9.3 fF (the D pin's 2.4 fF and the slice's wiring). D takes the mux's output
+# transition there, and CLK 0.01 ns, where the setup is longest. tt reads tt_025C_1v80. ss and ff
+# have no 1.8 V, 27 C file, so each takes the slower of its -40 C and 100 C files at the highest
+# supply that both have at or below 1.8 V (ss_n40C_1v60 against ss_100C_1v60, ff_n40C_1v65
+# against ff_100C_1v65). The two temperatures bracket 27 C, and the cells are faster at 1.8 V
+# than at either supply.
+MUX_NS = {"tt": 0.8220, "ss": 1.8090, "ff": 0.8282}
+SETUP_NS = {"tt": 0.2406, "ss": 1.4518, "ff": 0.2675}
+LEAST_ERROR_V = 2e-3
+TIMING_POINTS = 24
+TIMING = ["error_mv", "full_scale_mv", "t_decide_ns", "t_mux_ns", "t_setup_ns", "half_period_ns",
+          "slack_ns"]
+
+
+def timing_errors(full_scale_v, points=TIMING_POINTS):
+    """Errors (V) from 2 mV to full scale, half of them even on a log scale, half on a linear one."""
+    if not full_scale_v > LEAST_ERROR_V:
+        raise SizeError(f"decision timing: full scale {full_scale_v * 1e3:.3g} mV lies below "
+                        f"{LEAST_ERROR_V * 1e3:g} mV")
+    half = max(2, points // 2)
+    return np.unique(np.concatenate([np.geomspace(LEAST_ERROR_V, full_scale_v, half),
+                                     np.linspace(LEAST_ERROR_V, full_scale_v, half)]))
+
+
+def least_slack(errors_v, slack):
+    """(least slack, error) over rising errors, refined between the least point's neighbours."""
+    errors = [float(error) for error in errors_v]
+    if not errors or any(high <= low for low, high in zip(errors, errors[1:])):
+        raise SizeError("decision timing: the errors must rise")
+    values = [slack(error) for error in errors]
+    if not all(math.isfinite(value) for value in values):
+        raise SizeError("decision timing: a slack is not a number")
+    index = int(np.argmin(values))
+    least = (values[index], errors[index])
+    if len(errors) > 1:
+        low, high = errors[max(index - 1, 0)], errors[min(index + 1, len(errors) - 1)]
+        found = optimize.minimize_scalar(slack, bounds=(low, high), method="bounded",
+                                         options={"xatol": 1e-4})
+        if math.isfinite(found.fun) and found.fun < least[0]:
+            least = (float(found.fun), float(found.x))
+    return least
+
+
+def _timing_number(table, key, name):
+    value = table.get(key) if isinstance(table, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizeError(f"decision timing: no {name}")
+    return float(value)
+
+
+def decision_timing(comparator_sizes, vco_sizes, error, top_v, corners=devices.CORNERS,
+                    mux_ns=MUX_NS, setup_ns=SETUP_NS, points=TIMING_POINTS):
+    """{corner: the least slack (s) over the errors and its parts at that error}."""
+    gain = _timing_number(error, "gain", "gain of the error amplifier")
+    if not gain > 0:
+        raise SizeError(f"decision timing: the error amplifier's gain {gain:g} must be positive")
+    inputs = {corner: (_timing_number(error.get("vb_v"), corner, f"VB at {corner}"),
+                       1e-9 * _timing_number(mux_ns, corner, f"MUX_NS[{corner}], the mux2_1 S to X delay"),
+                       1e-9 * _timing_number(setup_ns, corner, f"SETUP_NS[{corner}], the dfstp_1 setup time"))
+              for corner in corners}
+
+    results = {}
+    for corner, (vb, mux, setup) in inputs.items():
+        known = {}
+
+        def parts(error_v):
+            if error_v not in known:
+                frequency = vco.frequency(vco_sizes, corner, vb + gain * error_v, wiring=False)
+                if not frequency > 0:
+                    raise SizeError(f"decision timing: the VCO gives {frequency:g} Hz at {corner}")
+                known[error_v] = (0.5 / frequency,
+                                  comparator.decision_time(comparator_sizes, corner, error_v)["time_s"])
+            return known[error_v]
+
+        def slack(error_v):
+            half, decide = parts(error_v)
+            return half - decide - mux - setup
+
+        full_scale = (top_v - vb) / gain
+        try:
+            least, at = least_slack(timing_errors(full_scale, points), slack)
+            half, decide = parts(at)
+        except devices.TableError as error_:
+            raise SizeError(f"decision timing at {corner}: {error_}") from error_
+        results[corner] = {"slack_s": least, "error_v": at, "full_scale_v": full_scale,
+                           "decide_s": decide, "mux_s": mux, "setup_s": setup, "half_period_s": half}
+    return results
+
+
+def check_timing(timing):
+    """Refuses a negative slack at any corner, naming the corner, the error and the parts."""
+    for corner, row in timing.items():
+        if row["slack_s"] < 0:
+            raise SizeError(
+                f"decision timing at {corner}: {row['slack_s'] * 1e9:.3g} ns of slack at "
+                f"{row['error_v'] * 1e3:.4g} mV of error, t_decide {row['decide_s'] * 1e9:.3g} + mux "
+                f"{row['mux_s'] * 1e9:.3g} + setup {row['setup_s'] * 1e9:.3g} ns against half a "
+                f"period of {row['half_period_s'] * 1e9:.3g} ns")
+
+
+def timing_rows(timing):
+    """The check's figures at each corner, named with their units."""
+    return [{"corner": corner, "error_mv": 1e3 * row["error_v"],
+             "full_scale_mv": 1e3 * row["full_scale_v"], "t_decide_ns": 1e9 * row["decide_s"],
+             "t_mux_ns": 1e9 * row["mux_s"], "t_setup_ns": 1e9 * row["setup_s"],
+             "half_period_ns": 1e9 * row["half_period_s"], "slack_ns": 1e9 * row["slack_s"]}
+            for corner, row in timing.items()]
+
+
 # PREDICTIONS
 
 def predict(sizes, unit, vin_v, dropout_v, overdrive_v, corners=devices.CORNERS):
@@ -476,8 +596,18 @@ def size(inputs_path=INPUTS, out=SIZES):
     error = size_error_amp(inputs, vco_sizes)
     hold = size_sample_hold(inputs)
     biasing = size_bias(inputs)
-    Path(out).write_text(render(inputs, sizes, unit, rows, vco_sizes, vco_rows, error, hold, biasing))
-    return sizes, unit, rows, vco_sizes, vco_rows
+    timing = decision_timing(sizes, vco_sizes, error, vco_range(inputs)[1])
+    check_timing(timing)
+
+    out = Path(out)
+    temporary = out.with_name(f".{out.name}.{os.getpid()}.tmp")
+    try:
+        temporary.write_text(render(inputs, sizes, unit, rows, vco_sizes, vco_rows, error, hold,
+                                    biasing))
+        os.replace(temporary, out)
+    finally:
+        temporary.unlink(missing_ok=True)
+    return sizes, unit, rows, vco_sizes, vco_rows, timing
 
 
 def _sizes_table(path):

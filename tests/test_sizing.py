@@ -6,20 +6,32 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pandas as pd
 import pytest
 
-from measolve import comparator, devices, pass_unit, size, spice
+from measolve import cli, comparator, devices, pass_unit, size, spice, vco
 
 needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
                                reason="ngspice or the kit is not installed")
 
 SIZES, UNIT, CONDITIONS = size.read_sizes()
+VCO_SIZES, (BOTTOM, TOP) = size.read_vco()
 
 
 @pytest.fixture(scope="module")
 def inputs():
     return size.read_inputs()
+
+
+@pytest.fixture(scope="module")
+def error_path(inputs):
+    return size.size_error_amp(inputs, VCO_SIZES)
+
+
+@pytest.fixture(scope="module")
+def timing(error_path):
+    return size.decision_timing(SIZES, VCO_SIZES, error_path, TOP)
 
 
 # PASS UNIT
@@ -292,3 +304,92 @@ def test_size_fails_on_a_missing_or_garbled_table(tmp_path, damage):
     assert made.returncode == 1
     assert "pfet_01v8_ss.csv" in made.stderr
     assert not (tmp_path / "sizes.toml").exists()
+
+
+# DECISION TIMING
+
+def test_liberty_figures_read_by_hand(timing):
+    # mux2_1, X from S, the worst of the four arcs (the positive-unate cell_fall each time) at
+    # input_net_transition 1.5 ns (tt_025C_1v80, ff_n40C_1v65) or 1.77477 ns (ss_n40C_1v60), the
+    # point above buf_4's transition into 300 fF (0.81, 0.82 and 1.73 ns), and at 9.30174 fF
+    # (tt, ff) or 11.8966 fF (ss). dfstp_1, D to CLK setup_rising fall_constraint at CLK 0.01 ns
+    # and D 0.5 ns (tt, ff) or 2.5 ns (ss), the point above the mux's output transition.
+    by_hand = {"tt": (0.8220282, 0.2406393), "ss": (1.8089976, 1.4517803), "ff": (0.8282250, 0.2674948)}
+    for corner, (mux_ns, setup_ns) in by_hand.items():
+        assert 1e9 * timing[corner]["mux_s"] == pytest.approx(mux_ns, abs=1e-4)
+        assert 1e9 * timing[corner]["setup_s"] == pytest.approx(setup_ns, abs=1e-4)
+
+
+def test_one_slack_by_hand(timing, error_path):
+    # the least slack at tt lies at full scale, where VCTRL reaches the top of its range
+    full_scale = (TOP - error_path["vb_v"]["tt"]) / error_path["gain"]
+    half = 0.5 / vco.frequency(VCO_SIZES, "tt", TOP, wiring=False)
+    decide = comparator.decision_time(SIZES, "tt", full_scale)["time_s"]
+    row = timing["tt"]
+    assert row["error_v"] == pytest.approx(full_scale, rel=1e-9)
+    assert row["half_period_s"] == pytest.approx(half, rel=1e-9)
+    assert row["slack_s"] == pytest.approx(half - decide - 0.8220e-9 - 0.2406e-9, rel=1e-9)
+    # 30.30 ns of half period at 16.5 MHz, 0.967 ns to decide
+    assert 1e9 * row["slack_s"] == pytest.approx(30.30 - 0.967 - 0.822 - 0.241, abs=0.01)
+    for part in timing.values():
+        assert part["slack_s"] == pytest.approx(
+            part["half_period_s"] - part["decide_s"] - part["mux_s"] - part["setup_s"], rel=1e-9)
+
+
+@pytest.mark.parametrize("slacks, least", [((1e-9, 3e-9), (1e-9, 0.01)), ((3e-9, 1e-9), (1e-9, 0.05))])
+def test_least_slack_is_picked_in_either_order(slacks, least):
+    errors = [0.01, 0.05]
+    found = size.least_slack(errors, lambda error: float(np.interp(error, errors, slacks)))
+    assert found == pytest.approx(least)
+
+
+def test_least_slack_between_grid_points_is_found():
+    found, at = size.least_slack(size.timing_errors(0.06), lambda error: 5e-9 + 1e-6 * abs(error - 0.0123))
+    assert at == pytest.approx(0.0123, abs=1e-4)
+    assert found == pytest.approx(5e-9, abs=1e-10)
+
+
+def test_timing_errors_run_from_2_mv_to_full_scale():
+    errors = size.timing_errors(0.0578)
+    assert errors[0] == 2e-3 and errors[-1] == 0.0578
+    assert np.all(np.diff(errors) > 0) and len(errors) >= 20
+
+
+@pytest.mark.parametrize("margin_ns, refused", [(0.001, True), (-0.001, False)])
+def test_a_slack_just_past_zero_is_refused(timing, error_path, margin_ns, refused):
+    setup = dict(size.SETUP_NS, ss=size.SETUP_NS["ss"] + 1e9 * timing["ss"]["slack_s"] + margin_ns)
+    tight = size.decision_timing(SIZES, VCO_SIZES, error_path, TOP, corners=("ss",), setup_ns=setup)
+    assert 1e9 * tight["ss"]["slack_s"] == pytest.approx(-margin_ns, abs=1e-6)
+    if refused:
+        with pytest.raises(size.SizeError, match="decision timing at ss"):
+            size.check_timing(tight)
+    else:
+        size.check_timing(tight)
+
+
+def test_size_refuses_a_negative_slack_and_keeps_the_sizes(tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(size.SETUP_NS, "ff", 40.0)
+    out = tmp_path / "sizes.toml"
+    out.write_text("kept\n")
+    assert cli.main(["size", "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("measolve size: decision timing at ff") and error.count("\n") == 1
+    assert out.read_text() == "kept\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["sizes.toml"]
+
+
+@pytest.mark.parametrize("damage, message", [
+    ({"mux_ns": {"tt": 0.822, "ff": 0.828}}, r"no MUX_NS\[ss\]"),
+    ({"setup_ns": {"tt": 0.24, "ss": math.nan, "ff": 0.27}}, r"no SETUP_NS\[ss\]"),
+    ({"vb_v": {"tt": 0.44, "ff": 0.43}}, "no VB at ss"),
+    ({"gain": None}, "no gain of the error amplifier"),
+    ({"top_v": 0.46}, "full scale")])
+def test_a_missing_timing_input_fails(error_path, damage, message):
+    error = dict(error_path)
+    options = {key: value for key, value in damage.items() if key in ("mux_ns", "setup_ns")}
+    for key in ("vb_v", "gain"):
+        if key in damage:
+            error[key] = damage[key]
+    with pytest.raises(size.SizeError, match=message) as refused:
+        size.decision_timing(SIZES, VCO_SIZES, error, damage.get("top_v", TOP), **options)
+    assert "\n" not in str(refused.value)
