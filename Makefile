@@ -17,7 +17,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(LAYOUT_CELLS:%=build/gds/%.gds)
 SPEC_RUN = build/signoff/dldo/spec
 
-.PHONY: all kit size proof netlists layout check-layout signoff pending test spec tables vco-plot loop-study clean
+.PHONY: all kit size proof netlists layout check-layout signoff pending test spec tables vco-plot loop-study loop-fixed fine-step clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -115,6 +115,25 @@ vco-plot:
 # the loop study of doc/loop_study.rst from the committed sizes
 loop-study:
 	$(PYTHON) -m measolve loop-study --plots $(if $(JOBS),--jobs $(JOBS))
+
+# FULL FORM AND FINER STEP
+# outside CI: the closed loop of comparator and array on a fixed clock (signoff/full.toml), and
+# every bench at tt once more with its largest time step ten times smaller, against the
+# committed step, with the rows' figures side by side
+FINE_BENCHES = comp_decision kickback unit vco_tune bias bias_forced sample_hold array_code
+FINE = build/finestep
+
+loop-fixed: netlists layout
+	$(SIGNOFF) sim signoff/full.toml loop_fixed --corner tt,ff $(if $(JOBS),-j $(JOBS)) --out build/signoff/loop_fixed
+
+fine-step: netlists layout
+	$(PYTHON) -m measolve.finestep write signoff/dldo.toml --out $(FINE)/decks
+	$(SIGNOFF) sim signoff/dldo.toml $(FINE_BENCHES) --corner tt --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(FINE)/base
+	$(SIGNOFF) sim $(FINE)/decks/dldo.toml $(FINE_BENCHES) --corner tt --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(FINE)/fine
+	$(SIGNOFF) sim signoff/dldo.toml comp_offset --corner tt --samples 3 $(if $(JOBS),-j $(JOBS)) --out $(FINE)/base_offset
+	$(SIGNOFF) sim $(FINE)/decks/dldo.toml comp_offset --corner tt --samples 3 $(if $(JOBS),-j $(JOBS)) --out $(FINE)/fine_offset
+	$(PYTHON) -m measolve.finestep compare signoff/dldo.toml $(FINE)/base $(FINE)/fine
+	$(PYTHON) -m measolve.finestep compare signoff/dldo.toml $(FINE)/base_offset $(FINE)/fine_offset
 
 # DEVICE TABLES
 # ngspice sweeps and Monte Carlo pairs into tables/, and their plots into doc/devices/; not in CI

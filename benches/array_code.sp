@@ -6,8 +6,10 @@
 * it is sampled at 1.4 V and 1.7 V 65 and 95 ns after the falling edge. The 1.6 V sample of every
 * period comes 120 ns after the falling edge, and one more comes before the first edge. EN falls
 * 5 ns after the 200th falling edge and the current is sampled again 115 ns later, before the next
-* edge, so that no shift can turn a unit off for EN. The post script checks the samples and prints
-* every figure. A second transient clocks the array at 0.5 MHz with DEC high, so every unit stays
+* edge, so that no shift can turn a unit off for EN. At the six edges where the shift crosses a
+* clock branch (slices 16, 32 and 48 climbing, 47, 31 and 15 falling) the receiving slice's D and
+* both branches' clocks are timed for hold. The post script checks the samples and prints every
+* figure. A second transient clocks the array at 0.5 MHz with DEC high, so every unit stays
 * off. The supply current of clocking is averaged over one period with every unit off in each
 * transient.
 
@@ -20,6 +22,20 @@ VLOW vout low pulse(0 {vout_low} 202.5n 5n 5n 25n 125n 66)
 VHIGH low high pulse(0 {vout_high} 232.5n 5n 5n 25n 125n 66)
 VOUT high 0 1.6
 XDUT clk dec en vin vout 0 array
+
+* BREAKPOINTS
+* The solver crosses a falling edge of CLK in steps of a few tenths of a nanosecond, which puts
+* the crossing times off by as much. The seven timed edges (1, 16, 32, 48, 82, 98 and 114)
+* therefore get a breakpoint every 20 ps for 2 ns. The sources drive nothing but their own
+* resistor.
+VMARK1 mark1 0 pulse(0 1m 162.9n 20p 20p 20p 80p 25)
+VMARK2 mark2 mark1 pulse(0 1m 2037.9n 20p 20p 20p 80p 25)
+VMARK3 mark3 mark2 pulse(0 1m 4037.9n 20p 20p 20p 80p 25)
+VMARK4 mark4 mark3 pulse(0 1m 6037.9n 20p 20p 20p 80p 25)
+VMARK5 mark5 mark4 pulse(0 1m 10287.9n 20p 20p 20p 80p 25)
+VMARK6 mark6 mark5 pulse(0 1m 12287.9n 20p 20p 20p 80p 25)
+VMARK7 mark7 mark6 pulse(0 1m 14287.9n 20p 20p 20p 80p 25)
+RMARK mark7 0 1k
 
 * KLU ran the array 1.6 times faster than the default solver, with the same samples.
 .option klu
@@ -39,12 +55,17 @@ let ck0 = 0
 let ck1 = 0
 let ck2 = 0
 let ck3 = 0
-let ck1_16 = 0
-let d16 = 0
-let hold = 0
+let early = 0
+let before = 0
+let ck_send = 0
+let ck_receive = 0
+let d_change = 0
 let supply = 0
 let leak = 0
 let end_time = 0
+* only what the measures read is kept, so the run stays near 1.9 GB instead of growing past 4 GB
+save vin clk vout#branch vsup#branch xdut.ck0 xdut.ck1 xdut.ck2 xdut.ck3
+save xdut.xs[16].d xdut.xs[32].d xdut.xs[48].d xdut.xs[47].d xdut.xs[31].d xdut.xs[15].d
 tran 0.5n 25160n 0 10n
 let end_time = time[length(time) - 1]
 let half = mean(v(vin)) / 2
@@ -72,16 +93,79 @@ end
 meas tran i_1v6 find i(vout) at=25157.5n
 echo "enable_low $&i_1v6"
 
-* The tree's four branches at the first falling edge of CLK, and at the 16th the D input of
-* slice 16 (branch 1) after slice 15 (branch 0) turns on, for its hold.
+* The tree's four branches at the first falling edge of CLK
 meas tran ck0 when v(xdut.ck0)=$&half rise=1
 meas tran ck1 when v(xdut.ck1)=$&half rise=1
 meas tran ck2 when v(xdut.ck2)=$&half rise=1
 meas tran ck3 when v(xdut.ck3)=$&half rise=1
-meas tran ck1_16 when v(xdut.ck1)=$&half rise=16
-meas tran d16 when v(xdut.xs[16].d)=$&half fall=1
-let hold = d16 - ck1_16
-echo "clock $&ck0 $&ck1 $&ck2 $&ck3 $&ck1_16 $&hold"
+echo "clock $&ck0 $&ck1 $&ck2 $&ck3"
+
+* HOLD WHERE THE SHIFT CROSSES A BRANCH
+* At each crossing, climbing and falling, the sending and receiving branches' clocks and the
+* receiving slice's D are timed from CLK at VIN/2 at that edge. A meas result keeps seven digits,
+* so only a trig-targ difference resolves picoseconds 10 us into the run. A search that started
+* at the edge itself missed the branch clocks of the falling code, so CLK and the clocks are
+* searched from a quarter period before the edge, and D from a quarter period before the edge
+* before, so that a change one edge early is seen. A failed search leaves -1.
+let early = first_fall + 15 * period - period / 4
+let before = early - period
+let ck_send = -1
+let ck_receive = -1
+let d_change = -1
+meas tran ck_send trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck0) val=$&half rise=1 td=$&early
+meas tran ck_receive trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck1) val=$&half rise=1 td=$&early
+meas tran d_change trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.xs[16].d) val=$&half fall=1 td=$&before
+echo "hold 16 16 $&ck_send $&ck_receive $&d_change"
+
+let early = first_fall + 31 * period - period / 4
+let before = early - period
+let ck_send = -1
+let ck_receive = -1
+let d_change = -1
+meas tran ck_send trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck1) val=$&half rise=1 td=$&early
+meas tran ck_receive trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck2) val=$&half rise=1 td=$&early
+meas tran d_change trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.xs[32].d) val=$&half fall=1 td=$&before
+echo "hold 32 32 $&ck_send $&ck_receive $&d_change"
+
+let early = first_fall + 47 * period - period / 4
+let before = early - period
+let ck_send = -1
+let ck_receive = -1
+let d_change = -1
+meas tran ck_send trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck2) val=$&half rise=1 td=$&early
+meas tran ck_receive trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck3) val=$&half rise=1 td=$&early
+meas tran d_change trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.xs[48].d) val=$&half fall=1 td=$&before
+echo "hold 48 48 $&ck_send $&ck_receive $&d_change"
+
+let early = first_fall + 81 * period - period / 4
+let before = early - period
+let ck_send = -1
+let ck_receive = -1
+let d_change = -1
+meas tran ck_send trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck3) val=$&half rise=1 td=$&early
+meas tran ck_receive trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck2) val=$&half rise=1 td=$&early
+meas tran d_change trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.xs[47].d) val=$&half rise=1 td=$&before
+echo "hold 47 82 $&ck_send $&ck_receive $&d_change"
+
+let early = first_fall + 97 * period - period / 4
+let before = early - period
+let ck_send = -1
+let ck_receive = -1
+let d_change = -1
+meas tran ck_send trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck2) val=$&half rise=1 td=$&early
+meas tran ck_receive trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck1) val=$&half rise=1 td=$&early
+meas tran d_change trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.xs[31].d) val=$&half rise=1 td=$&before
+echo "hold 31 98 $&ck_send $&ck_receive $&d_change"
+
+let early = first_fall + 113 * period - period / 4
+let before = early - period
+let ck_send = -1
+let ck_receive = -1
+let d_change = -1
+meas tran ck_send trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck1) val=$&half rise=1 td=$&early
+meas tran ck_receive trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.ck0) val=$&half rise=1 td=$&early
+meas tran d_change trig v(clk) val=$&half fall=1 td=$&early targ v(xdut.xs[15].d) val=$&half rise=1 td=$&before
+echo "hold 15 114 $&ck_send $&ck_receive $&d_change"
 
 meas tran supply avg i(vsup) from=16350n to=16475n
 meas tran leak avg i(vout) from=16350n to=16475n

@@ -2,11 +2,12 @@ CI budget
 =========
 
 CI must end within 60 minutes on a machine that may have only 2 cores, so the whole of CI gets
-110 CPU-minutes. The bench lines below are single ngspice runs timed one at a time on an
-otherwise idle 8-core machine (runs of 2026-12-23, commit "Comparator notes and review cases from
-the runs with the dummies on ptail"). Each run is the deck that signoff wrote for it, started
-with signoff's own .spiceinit (one thread), under /usr/bin/time. report.json records only the wall
-seconds of each check, so a bench's cost is its runs' CPU time times the number of runs.
+110 CPU-minutes. The bench lines below are single ngspice runs under ``trtol=1`` on the working
+tree of 411744d with this issue's decks, timed on the 8-core machine with at most three other
+simulations running, each on a core of its own (build/quiet). Each run is the deck that signoff
+wrote for it, started with signoff's own .spiceinit (one thread), under /usr/bin/time.
+report.json records only the wall seconds of each check, so a bench's cost is its runs' CPU time
+times the number of runs.
 
 .. list-table::
    :header-rows: 1
@@ -29,49 +30,50 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
    * - comp_offset (RC)
      - 40 x 3
      - 14
-     - 9.9 (tt sample 1), 11.2 (ss sample 7)
-     - 21
+     - 15.0 (tt sample 1); 9.9 before the conditioning edge was held and ``trtol=1`` was set
+     - 30
    * - comp_decision (RC)
      - 3
      - 5, with kickback, unit, vco_tune and span
-     - 44.5 (tt), 46.4 (ss), 42.8 (ff)
-     - 2.2
+     - 50.6 (tt)
+     - 2.5
    * - kickback (RC)
      - 3
      -
-     - 13.1 (tt), 13.2 (ss)
+     - 13.9 (tt)
      - 0.7
    * - unit (RC)
      - 3
      -
-     - 0.13 to 0.17 (ss, three runs)
+     - 0.18 (tt)
      - under 0.1
    * - vco_tune (schematic)
      - 3
      -
-     - 11.0 (tt), 11.0 (ss), 13.4 (ff), and its post script 0.5
-     - 0.6
+     - 20.8 (tt), and its post script 0.5
+     - 1.1
    * - array_code (schematic)
      - 3
      -
-     - 416 (tt), with its post script
-     - 21
+     - 1240 (tt): 416 with the default options and without the hold timing, 999 under
+       ``trtol=1`` without the hold timing's breakpoints
+     - 62
    * - bias, bias_forced (schematic)
      - 3 each
      -
-     - 0.35 and 0.25 (tt), beside other simulations on other cores
+     - 0.31 and 0.20 (tt)
      - under 0.1
    * - sample_hold (schematic)
      - 3
      -
-     - 0.4 (tt), two transients
+     - 0.42 (tt), two transients
      - under 0.1
    * - planted faults
      - 4 of 5
      - 20
      - half_width_input 120 short runs, no_vref_filter 3 comp_decision runs, no_guard_ring a
        layout and the check, ss_tables_as_tt one proof (4.3 CPU-s)
-     - about 5, estimated from the run counts
+     - about 7, estimated from the run counts
    * - proof
      - 1
      - 1
@@ -81,11 +83,18 @@ seconds of each check, so a bench's cost is its runs' CPU time times the number 
      -
      - 64
      -
-     - 55
+     - 108
 
 The planned total here leaves out load_step (45 CPU-minutes), which is not built yet. With it
 the plan's budget is 109 CPU-minutes. The plan had no line for array_code, whose cost is set
 against the load-step estimate below.
+
+``trtol=1`` (Simulator options) and the hold timing took array_code from 21 to 62 CPU-minutes,
+and the held conditioning edge and ``trtol=1`` took comp_offset from 21 to 30. The bench lines
+now fill the 110 CPU-minutes with nothing left for load_step, whose runs will cost more under
+``trtol=1`` as well. The regulator's issue must therefore win back array_code's share before its
+rows go into CI, for example by running array_code at one corner in CI and the others in the
+full form, which changes the architecture and needs its review.
 
 A clean-clone ``bash .ci/run`` (CI=true, empty HOME, a copy of shared/ beside it) of commit
 87d52c5, pinned to 2 cores with ``taskset -c 0,1``, took 18 min 10 s of wall time and 32.4
@@ -117,6 +126,234 @@ takes about 31 CPU-s of its 45.
 Runs beside other simulations read slow. Eight comp_offset samples at once on the 8 cores took
 29 s a sample in an earlier record, three times the idle figure, so the idle runs above are the
 ones to plan with.
+
+Simulator options
+-----------------
+
+ngspice's default truncation-error control does not see the latch's femtofarad nodes, because
+its charge tolerance (chgtol, 1e-14 C) exceeds their charge. The closed loop of comparator and
+array then decides wrongly without a warning. The loop_fixed bench (the full form, signoff/full.toml)
+runs the extracted comparator and the schematic array on a plain 0.5 MHz pulse with 1 ns edges
+and a 20 ns largest step, from EN at 1 mA and through a step to 10 mA at 30 us, for 70 us. Its
+post script judges each of the 34 decisions against the sign of VOUT - VREF at its edge (where
+that is 2 mV or more) and each move of the code against the falling edges.
+
+We ran it at tt and ff under each candidate in ``[spice] options``, on the working tree of
+411744d with ``signoff sim build/opt_NAME.toml loop_fixed --corner tt`` (and ff), where each
+build/opt_NAME.toml included signoff/dldo.toml and added the option.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - wrong decisions, tt / ff
+     - code moves against DEC or off an edge, tt / ff
+   * - none (default)
+     - 1 (27.4 mV the wrong way) / 5 (7.8 mV)
+     - 1 / 0
+   * - ``trtol=1``
+     - 0 / 0
+     - 0 / 0
+   * - ``chgtol=1e-16``
+     - 0 / 0
+     - 0 / 0
+   * - ``method=gear``
+     - 0 / 5 (7.8 mV)
+     - 0 / 1
+
+With the default options at tt, DEC went high at 30 us with VOUT 27 mV below VREF, and at the
+same falling edge the code fell from 4 to 0: the shifted 1 ran through every flip-flop of the
+register, which no physical register does at this clock. At ff the comparator said "above" at
+-7.8 mV at every other edge of the 1 mA cycle. The review's longer run of the same loop (195 us,
+the step at 55 us) left one wrong decision and 8 code moves off the edges with ``chgtol=1e-16``
+and none with ``trtol=1`` (*Architecture*, Verification), so we chose ``trtol=1``.
+
+The comparator benches and array_code give the same verdicts under every option. At tt the four
+decision times moved by 0.01 ns at most, the lag by one step of its search (5.27 to 5.16 ns), the
+kickback by 0.003 mV, and sample 1 of comp_offset gave 4.374 mV under each. array_code's samples
+moved by 0.014 of a unit at most (its tolerance is 0.25), its hold times not at all, and its
+clocking current by 3 % (12 % with ``chgtol=1e-16``). ``trtol=1`` nearly doubles array_code's
+cost, which the bench lines above carry.
+
+The cost of each option was measured on copies of the same run folders, with only the option
+changed on the deck's ``.option`` line. Each was run with ngspice alone under signoff's
+.spiceinit and /usr/bin/time, four at a time on cores of their own while four other
+simulations ran on the remaining cores, so the figures compare the options with each other and
+read up to a third above an idle run.
+
+.. list-table:: CPU-s of one run at tt
+   :header-rows: 1
+
+   * - bench
+     - default
+     - ``trtol=1``
+     - ``chgtol=1e-16``
+     - ``method=gear``
+   * - comp_offset, one sample
+     - 14.5
+     - 19.4
+     - 24.5
+     - 17.3
+   * - comp_decision
+     - 51.0
+     - 59.0
+     - 73.6
+     - 53.6
+   * - kickback
+     - 15.5
+     - 15.9
+     - 14.7
+     - 13.8
+   * - loop_fixed (70 us, 35 clock periods)
+     - 243
+     - 325
+     - 325
+     - 267
+   * - array_code
+     - 650
+     - 1201
+     - 1178
+     - 935
+
+The comp_offset line was measured with a fine step held after all three edges of each trial.
+Six samples were then run four ways to find the least that keeps every offset. Each offset is
+compared with the run that holds both rising edges under ``trtol=1``, whose offsets a largest
+step of 0.02 ns everywhere with ``trtol=1`` gave to the last digit (samples 1, 4 and 5, 240 CPU-s
+each). The runs were made in build/guards from the run folder of sample 1 with the seed changed,
+on the working tree of 411744d.
+
+.. list-table:: comp_offset at tt, samples 1 to 6, mean CPU-s of a sample
+   :header-rows: 1
+
+   * - fine step held after
+     - default options
+     - ``trtol=1``
+   * - no edge
+     - 10.8, offsets up to 0.25 mV off
+     - 15.7, up to 4 uV off
+   * - both rising edges (committed)
+     - 12.9, up to 15 uV off
+     - 16.3 (the comparison)
+   * - all three edges
+     - 16.1, up to 15 uV off
+     - 19.8, equal
+   * - every step at 0.1 ns
+     - 51.3, up to 0.41 mV off
+     -
+
+A 0.1 ns step alone is not a reference. With the default trtol it put sample 4 at -5.722 mV,
+where every run with ``trtol=1``, the 0.1 ns and 0.02 ns steps among them, gave -5.312 to
+-5.316 mV. The deck therefore holds a 0.1 ns step for 1.5 ns after the conditioning edge and the
+trial edge, and none after the falling edge, whose peak on the preamplifier's outputs moved by
+3 uV without it.
+
+Finer time step
+---------------
+
+Every bench was run once more at tt with the largest time step of each transient ten times
+smaller, and its rows' figures set beside those of the committed decks (``make fine-step`` on the
+working tree of 411744d, under ``trtol=1``). ``python3 -m measolve.finestep`` writes the finer
+decks and compares the run logs. A move of more than a figure's proof bound, or of more than 5 %
+of its row's limit, would be a bench defect.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - committed step
+     - largest step / 10
+     - change in % of the row's limit
+   * - comp_offset, samples 1 to 3
+     - offset_mv
+     - 4.37439, 1.57654, 0.15564
+     - equal
+     - 0
+   * - comp_decision
+     - t_decide_ns, 8 MHz +2 / -2 mV
+     - 1.5029 / 1.2617
+     - 1.5063 / 1.2642
+     - 0.01
+   * - 
+     - t_decide_ns, 0.5 MHz +2 / -2 mV
+     - 1.5029 / 1.2626
+     - 1.5032 / 1.2626
+     - 0.00
+   * - kickback
+     - kickback_mv
+     - 0.984
+     - 0.991
+     - 0.35
+   * - unit
+     - unit_ma (an operating point)
+     - 0.228905
+     - 0.228905
+     - 0
+   * - vco_tune
+     - f1_mhz to f9_mhz
+     - 0.2935 to 14.981
+     - 0.2939 to 14.982
+     - 2.79 (f3)
+   * - 
+     - iq_bottom_ua
+     - 1.1210
+     - 1.0845
+     - 0.37
+   * - 
+     - nonlinearity_pct
+     - 6.385
+     - 6.371
+     - 0.14
+   * - bias
+     - startup_us / restart_us
+     - 1.0159 / 0.2091
+     - 1.0201 / 0.2149
+     - 0.29
+   * - 
+     - iout_ua, iq_ua, off_ua
+     - 0.98924, 2.5265, 1.2029e-05
+     - equal
+     - 0
+   * - bias_forced
+     - forced_us
+     - 0.1908
+     - 0.1996
+     - 0.44
+   * - 
+     - forced_iout_ua
+     - 0.98924
+     - equal
+     - 0
+   * - sample_hold
+     - droop_mv / pedestal_mv
+     - 6.359e-4 / 2.3369
+     - 6.268e-4 / 2.3369
+     - 0.00
+   * - array_code
+     - units, full_1v6_ma
+     - 64, 14.218
+     - equal
+     - 0
+   * - 
+     - en_off_ua
+     - 0.0128
+     - 0.0550
+     - 4.22
+   * - 
+     - iclk_0p5mhz_ua
+     - 0.4567
+     - 0.4504
+     - 0.13
+   * - 
+     - hold_margin_ns, six crossings
+     - 0.2625 to 0.3968
+     - 0.2625 to 0.3963
+     - 6 ps at most
+
+No figure moved by more than 5 % of its row's limit. The largest moves are the current into VOUT
+after EN falls, a few nanoamperes of either sign at the 1 uA row, and the third vco_tune point,
+4 kHz against the 0.15 MHz floor of its own row, well inside the proof's 20 %. array_hold_margin
+has a limit of 0 ns, so its moves are given in picoseconds.
 
 Quiescent current
 -----------------

@@ -127,9 +127,46 @@ length (*Device tables*, Mismatch).
    * - total
      - 2.48 mV
 
+Each trial of the offset bench checks its own conditions. The conditioning decision must have
+the sign that its input asks for, and the preamplifier's outputs must stay within 0.1 V of the
+rails, or the sample prints no value. The margin beyond the rails is there because the precharge
+couples about 0.2 V into the outputs at each falling edge, which took one honest sample to
+1.8003 V in the draw below. A sample of an earlier draw that a 1 ns step had broken reached
+-1.7 V.
+
 The signed-off figure is 2.59 mV at tt (Results), 4 % above the prediction. The kit models the
 mismatch of res_xhigh_po (a Pelgrom term on the body resistance), so the offset bench's Monte
 Carlo holds the load resistors as well as the transistors.
+
+Draw with a new seed
+~~~~~~~~~~~~~~~~~~~~
+
+The offset bench was run outside CI on 300 samples of the extracted comparator at tt, with a
+seed of 2027 that no other run uses, on the working tree of 411744d with ``trtol=1`` and the
+bench's checks above (``signoff sim signoff/dldo.toml comp_offset --corner tt --samples 300
+--seed 2027``). It is a score, not a gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - samples with a value
+     - 300 of 300
+   * - offset sigma (mV)
+     - 2.602
+   * - mean offset (mV)
+     - +0.169
+   * - worst sample (mV)
+     - +7.234 (sample 187), and -6.736 at the other end
+   * - samples within 5 mV of a range end
+     - none
+   * - highest and lowest preamplifier output (V)
+     - 1.8003 and 1.2174
+
+The 40-sample figure of the sign-off run was 2.59 mV at tt. A draw of 100 samples with another
+seed had given 3.88 mV before the bench held its step after the conditioning edge, because one
+sample read -29.998 mV.
 
 Decision time
 -------------

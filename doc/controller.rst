@@ -81,8 +81,8 @@ and 1.7 V within each period. The post script (``measolve.measure``) checks that
 the current into VOUT is the expected number of units within a quarter of a unit, where a unit
 is the current with all 64 on divided by 64 at the same VOUT. A skipped unit, a wrong shift, a
 step the wrong way, an end that does not saturate or a unit that EN leaves on prints no figure
-for the run. The bench also prints the skew of the clock tree's four branches and the time from
-a branch's clock to the change of the D input that another branch feeds. A second transient
+for the run. The bench also prints the skew of the clock tree's four branches and the hold
+margin of each slice that takes its D from another branch (see below). A second transient
 clocks the array with every unit off at 0.5 MHz for its supply current.
 
 Figures
@@ -135,11 +135,6 @@ edges, and both ends saturated.
      - 0
      - 0
      -
-   * - slice 16's D after branch 1's clock, at VIN/2 (ns)
-     - 0.113
-     - 0.611
-     - -0.013
-     -
 
 The current is linear in the number of units to the step spread above, so the loop model's unit
 curve needs no term for the array. Its curve from the pfet tables is held to the array's once
@@ -171,14 +166,159 @@ gives the clock buffers.
 Hold where the shift crosses a branch
 -------------------------------------
 
-Slice 16 on branch 1 takes slice 15's Q on branch 0 while DEC is low. With the four branches
-loaded alike the schematic has no skew, and slice 16's D changed 0.113 ns (tt), 0.611 ns (ss)
-and -0.013 ns (ff) after branch 1's clock reached VIN/2. The last is negative because the flip-flops
-switch before their clock edge reaches VIN/2. Every edge still moved the code by exactly one
-unit, so hold is met on the schematic, but the margin at ff is small. The layout must keep the
-four branches' skew within tens of picoseconds at the slices where the shift crosses a branch
-(15/16, 31/32 and 47/48), or short the branch outputs into one clock net. The same bench on the
-extracted array will show it, since a hold failure moves the code by two units at one edge.
+Six slices take their D from a flip-flop on another clock branch. At the edge that moves the
+code through such a pair, the sending flip-flop's Q changes and the receiving flip-flop must
+still take the old D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - receiving slice
+     - sending slice
+     - DEC
+     - falling edge of CLK
+     - D of the receiving slice
+   * - 16 (CK1)
+     - 15 (CK0)
+     - low
+     - 16
+     - falls
+   * - 32 (CK2)
+     - 31 (CK1)
+     - low
+     - 32
+     - falls
+   * - 48 (CK3)
+     - 47 (CK2)
+     - low
+     - 48
+     - falls
+   * - 47 (CK2)
+     - 48 (CK3)
+     - high
+     - 82
+     - rises
+   * - 31 (CK1)
+     - 32 (CK2)
+     - high
+     - 98
+     - rises
+   * - 15 (CK0)
+     - 16 (CK1)
+     - high
+     - 114
+     - rises
+
+The bench prints one ``hold_margin_ns`` for each of them, in the order of the table: the time
+from the receiving branch crossing VIN/2 to the receiving slice's D crossing VIN/2, less the
+kit's hold time for that direction of D. A receiving branch that is late takes its skew off the
+margin, and one that is early adds it. The array_hold_margin row requires every margin to be
+at least 0 at every corner, and the schematic is held to it until the array has a layout.
+
+Both branches and D are timed from CLK crossing VIN/2 at the edge. The post script prints no
+value for a run in which a branch clock is not within half a period of that crossing, or in
+which D did not change between the edge and the next one. D is searched from a quarter period
+before the previous edge, so a D that moved one edge early is refused as well.
+
+Note that the transient crosses a falling edge of CLK in steps of a few tenths of a nanosecond.
+The deck therefore places a breakpoint every 20 ps for 2 ns at each timed edge, and uses
+trig-targ measures, because a plain measure result 10 us into the run resolves only 10 ps.
+With the default trtol and no breakpoints, slice 16's D read 0.03 ns after its clock at ff,
+where the resolved edge gives 0.34 ns, so the earlier figure of -0.013 ns at ff was most likely
+an artefact of the time step. Under the default trtol, a run with the breakpoints also missed
+one step of the code at edge 184 at ff, far from any breakpoint, which no run under ``trtol=1``
+has done. With a breakpoint every 100 ps for 1.2 ns at every other falling edge as well, the
+margins below moved by 3 ps at most, and the run took about a fifth longer.
+
+Kit hold time
+~~~~~~~~~~~~~
+
+The hold time is the ``hold_rising`` constraint of sky130_fd_sc_hd__dfstp_1, pin D against CLK,
+from the kit's Liberty for the process of the corner (SIGNOFF_PROCESS). ``fall_constraint``
+applies where D falls (the climbing code) and ``rise_constraint`` where it rises (the falling
+code). The kit has a Liberty at 1.8 V and 27 C for none of the processes, so we use a
+conservative rule:
+
+- We read the files of the process at the nearest voltage at or below 1.8 V and at or above it,
+  and at the nearest temperature at or below 27 C and at or above it. Where the kit has nothing
+  beyond the point on one side, the other side is used alone.
+- The hold time is the largest entry of the table, over both slews and every file read.
+- The ``_ccsnoise`` files repeat the tables of their base files and are not read.
+
+A missing Liberty, cell, pin or arc, a table that cannot be read, a time unit other than 1 ns or
+an unknown process prints no value.
+
+.. list-table:: Hold times used (ns)
+   :header-rows: 1
+
+   * - process
+     - files read
+     - D falling
+     - D rising
+   * - tt
+     - tt_025C_1v80, tt_100C_1v80
+     - 0.1690
+     - 0.0506
+   * - ss
+     - ss_n40C_1v76
+     - 0.3509
+     - 0.2191
+   * - ff
+     - ff_n40C_1v76, ff_n40C_1v95, ff_100C_1v95
+     - 0.0665
+     - 0.0099
+
+The kit has no ss file above 1.76 V. Hold grows as the supply falls (1.19 ns at 1.60 V and
+0.35 ns at 1.76 V, both at -40 C), and -40 C is the worse temperature at 1.60 V (1.19 against
+0.90 ns at 100 C), so the ss value overstates the hold at 1.8 V and 27 C. Every largest entry
+sits at the fastest D edge (0.01 ns) and a clock slew of 0.5 or 1.5 ns, far slower than the
+branches' edges, so the rule is pessimistic. The tt table for D falling, for instance, runs from
+-0.335 to 0.169 ns.
+
+Margins
+~~~~~~~
+
+On the working tree of 411744d, ``signoff sim signoff/dldo.toml array_code --corner tt --out
+build/hold_tt`` and the same at ss and ff, schematic netlist, 27 C, VIN 1.8 V, with
+``trtol=1`` in the simulator options. Every run stepped the code one unit at each edge.
+
+.. list-table:: hold_margin_ns (D after its branch clock, ns)
+   :header-rows: 1
+
+   * - receiving slice, edge
+     - tt
+     - ss
+     - ff
+   * - 16, edge 16
+     - 0.263 (0.432)
+     - 0.208 (0.559)
+     - 0.276 (0.343)
+   * - 32, edge 32
+     - 0.262 (0.432)
+     - 0.208 (0.559)
+     - 0.276 (0.343)
+   * - 48, edge 48
+     - 0.263 (0.432)
+     - 0.208 (0.559)
+     - 0.276 (0.343)
+   * - 47, edge 82
+     - 0.397 (0.447)
+     - 0.367 (0.586)
+     - 0.348 (0.357)
+   * - 31, edge 98
+     - 0.397 (0.447)
+     - 0.367 (0.586)
+     - 0.348 (0.357)
+   * - 15, edge 114
+     - 0.397 (0.447)
+     - 0.367 (0.586)
+     - 0.350 (0.360)
+
+The four branches are loaded alike, so they cross VIN/2 within 0.02 ps of each other and every
+margin is the flip-flop's clock-to-Q plus the mux, less the hold time. The least margin is
+0.208 ns at ss. The layout must keep the skew between the branches at 15/16, 31/32 and 47/48
+below that margin with the receiving branch late, or short the branch outputs into one clock
+net. The same bench on the extracted array will measure it.
 
 Not covered
 -----------

@@ -605,7 +605,7 @@ to 0 and climbed to 4 before EN fell.
      - The bench prints the skew of the four branches and the time from branch 1's clock to the
        change of slice 16's D (from slice 15 on branch 0). A hold failure would also move the
        code by two units at one edge, which the samples refuse.
-     - array_code (clock_skew_ns, hold_slack_ns).
+     - array_code (clock_skew_ns, and hold_margin_ns since case E4).
    * - A8
      - Units that fill from slice 63 down give the same current at every edge, so the bench
        cannot see a mirrored order.
@@ -684,3 +684,53 @@ after supply dips. The cases below were found in the cells and benches as first 
      - The comment was corrected and the load ramps with VIN.
      - bias.
 
+
+Cases of the review of the clock-path blocks and the error-path change
+----------------------------------------------------------------------
+
+After the VCO, bias, S/H, controller and array had landed, a review worked cases through those
+cells and the loop model, tried the sizing tool as a new user would, ran a held-out Monte Carlo
+draw with a new seed on the extracted comparator, and simulated a closed loop of the schematic
+comparator, array and VCO against the cycle model. The abs stage's steering was then changed from
+DEC to a continuous sign (SGN), and a fresh review hunted failures of that change with the cycle
+model. Each case is added here with the issue that answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - E3
+     - A held-out draw of 100 extracted samples at tt gave one sample at -29.998 mV. At the 1 ns
+       step of its conditioning edge the preamplifier's outputs went to -1.0 V and -1.7 V and
+       DEC latched high, and the 2 mV check passed because it conditions the same way.
+     - high
+     - comp_offset holds a 0.1 ns step after both rising edges of every trial, checks that each
+       conditioning decision had the intended sign and that the preamplifier's outputs stayed
+       within 0.1 V of the rails, and prints no value otherwise. ``trtol=1`` for every run.
+     - test_offset_wrong_conditioning_prints_no_value and
+       test_offset_preamplifier_out_of_range_prints_no_value on the ideal comparator. The
+       300-sample draw in *Comparator* (Draw with a new seed), as a score.
+   * - E4
+     - array_code's hold_slack_ns read -0.013 ns at ff while the register worked, and the post
+       script took any negative value, so the figure could not tell a race from a good register.
+     - low
+     - hold_margin_ns: at each of the six crossings between clock branches, both shift
+       directions, D's change after the receiving flip-flop's own clock less the kit's dfstp_1
+       hold time, with its own row (min 0) held to the schematic. Breakpoints every 20 ps at the
+       timed edges, because the solver stepped over them by tenths of a nanosecond. The least
+       margin is 0.208 ns at ss (*Controller*).
+     - array_hold_margin in every sign-off run; the ideal array in tests/test_benches.py and the
+       margin cases in tests/test_measure.py.
+   * - E9
+     - A closed loop of comparator and array on a plain 0.5 MHz pulse decided 3 of 98 edges
+       wrongly at tt and 26 at ff without a warning, and the code moved at rising edges.
+     - high
+     - ``[spice] options = "trtol=1"``, chosen against the default, ``chgtol=1e-16`` and Gear on
+       the loop_fixed bench and the comparator benches, with the cost of each.
+     - loop_fixed (signoff/full.toml, outside CI) and *CI budget* (Simulator options, Finer
+       time step).

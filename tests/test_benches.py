@@ -20,7 +20,7 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 def run_bench(bench, tmp_path, dut=None, **params):
     """Run a bench deck on the ideal comparator and return the printed figures and the log."""
     values = {"offset": 0, "sense": 1, "rdec": 10e3, "kick": 0, "cvref": 1e-12, "leak": 0, "tau": 1e-12,
-              "droop": 0}
+              "droop": 0, "wrong_until": 0, "excursion": 0}
     values.update(params)
     body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
     dut_text = IDEAL.read_text() if dut is None else dut
@@ -77,6 +77,26 @@ def test_offset_needs_right_decisions_at_2mv(tmp_path, tau_ns, passes):
     figures, log = run_bench("comp_offset", tmp_path, offset=1e-3, tau=tau_ns * 1e-9)
     assert ("offset_mv" in figures) is passes, log
     assert ("2 mV from the offset" in log) is not passes
+
+
+# A sense that is wrong until 100 ns of every transient turns each conditioning decision the
+# wrong way and leaves every trial right, so only the conditioning check can refuse the sample.
+
+@pytest.mark.parametrize("wrong_until, passes", [(0, True), (100e-9, False)])
+def test_offset_wrong_conditioning_prints_no_value(tmp_path, wrong_until, passes):
+    figures, log = run_bench("comp_offset", tmp_path, offset=4e-3, wrong_until=wrong_until)
+    assert ("offset_mv" in figures) is passes, log
+    assert ("was conditioned" in log) is not passes
+
+
+# The ideal preamplifier's outputs sit at 0.9 V plus the excursion, and the range ends 0.1 V
+# beyond each rail, at -0.1 V and 1.9 V.
+
+@pytest.mark.parametrize("excursion, passes", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_offset_preamplifier_out_of_range_prints_no_value(tmp_path, excursion, passes):
+    figures, log = run_bench("comp_offset", tmp_path, offset=-2e-3, excursion=excursion)
+    assert ("offset_mv" in figures) is passes, log
+    assert ("left the range" in log) is not passes
 
 
 def test_offset_missing_comparator_fails(tmp_path):
@@ -251,7 +271,7 @@ def test_tune_missing_vco_fails(tmp_path):
 # instances carry no XSPICE device, because a bracket in a node name breaks XSPICE's ports.
 
 IDEAL_ARRAY_MODELS = """.model bridge_in adc_bridge(in_low=0.6 in_high=1.2)
-.model bridge_out dac_bridge(out_low=0 out_high=1.8 t_rise=0.2n t_fall=0.2n)
+.model bridge_out dac_bridge(out_low=0 out_high=1.8 out_undef=0 t_rise=0.2n t_fall=0.2n)
 .model gate_not d_inverter(rise_delay=50p fall_delay=50p)
 .model gate_and d_and(rise_delay=50p fall_delay=50p)
 .model gate_or d_or(rise_delay=50p fall_delay=50p)
@@ -299,9 +319,12 @@ def run_array(tmp_path, dut):
     return result.stdout + result.stderr
 
 
+NO_HOLD = {"rise": 0.0, "fall": 0.0}
+
+
 def test_array_code_by_hand(tmp_path):
     log = run_array(tmp_path, ideal_array())
-    figures = measure.array_figures(log)
+    figures = measure.array_figures(log, NO_HOLD)
     assert figures["full_1v6_ma"] == pytest.approx(12.8, rel=1e-3)
     assert figures["i1_1v4_ma"] == pytest.approx(0.4, rel=1e-3)
     assert figures["i48_1v7_ma"] == pytest.approx(4.8, rel=1e-3)
@@ -309,8 +332,11 @@ def test_array_code_by_hand(tmp_path):
     assert figures["iclk_0p5mhz_ua"] == pytest.approx(0.18 + 0.18e-12 * 0.5e6 * 1e6, rel=0.01)
     assert figures["iclk_8mhz_ua"] == pytest.approx(0.18 + 0.18e-12 * 8e6 * 1e6, rel=0.01)
     assert figures["clock_skew_ns"] == pytest.approx(0, abs=1e-3)
-    # clock to Q, an and gate and an or gate
-    assert figures["hold_slack_ns"] == pytest.approx(0.3, abs=0.01)
+    # clock to Q, an and gate and an or gate, at each of the six crossings
+    assert figures["hold_margin_ns"] == [pytest.approx(0.3, abs=0.01)] * 6
+    # D falls where the code climbs (the first three crossings) and rises where it falls
+    held = measure.array_figures(log, {"rise": 0.1, "fall": 0.05})
+    assert held["hold_margin_ns"] == [pytest.approx(0.25, abs=0.01)] * 3 + [pytest.approx(0.2, abs=0.01)] * 3
 
 
 @pytest.mark.parametrize("fault", [{"sense": -1}, {"skip": 20}, {"unset": 40}])
@@ -318,10 +344,10 @@ def test_array_code_fault_prints_no_value(tmp_path, fault):
     log = run_array(tmp_path, ideal_array(**fault))
     assert "sample 198" in log
     with pytest.raises(measure.MeasureError):
-        measure.array_figures(log)
+        measure.array_figures(log, NO_HOLD)
 
 
 def test_array_code_missing_array_fails(tmp_path):
     log = run_array(tmp_path, "* no array here\n")
     with pytest.raises(measure.MeasureError):
-        measure.array_figures(log)
+        measure.array_figures(log, NO_HOLD)

@@ -3,10 +3,14 @@
 * into VREF through a capacitor, and cvref filters VREF, so the kickback is known by hand.
 * leak is a current into VREF, which shifts it from 1.6 V through the bench's 10 kohm. tau is
 * the settling time constant of the input, like the preamplifier's, and droop is a current out of
-* the held decision. The test sets the parameters offset, sense (1 or -1), rdec, kick, cvref,
-* leak, tau and droop.
+* the held decision. The sense is inverted before the time wrong_until, so that a conditioning
+* decision can go the wrong way, and the preamplifier's outputs (pon and pop) sit at 0.9 V plus
+* excursion. The test sets the parameters offset, sense (1 or -1), rdec, kick, cvref, leak, tau,
+* droop, wrong_until and excursion.
 .subckt comparator CLK VOUT VREF DEC VIN VSS
-BERR err VSS V = {sense} * (V(VOUT) - V(VREF) - {offset})
+BERR err VSS V = {sense} * (time < {wrong_until} ? -1 : 1) * (V(VOUT) - V(VREF) - {offset})
+BPON pon VSS V = 0.9 + {excursion}
+BPOP pop VSS V = 0.9
 RSETTLE err settled 1k
 CSETTLE settled VSS {tau / 1k}
 BSETTLED tracked VSS V = V(settled)

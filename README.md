@@ -18,6 +18,8 @@ file that is never edited.
 | `make loop-study` | the loop study: the cycle model's load steps over corners, step times and choices into doc/loop_study/ (outside CI, about 25 CPU-minutes, needs matplotlib) |
 | `measolve load-step-length` | the simulated time and clock periods of the load_step bench's two transients at tt, ss and ff, from the cycle model, for the CI budget (seconds) |
 | `make vco-plot` | the VCO's tuning curves, measured and predicted, from spec/values.csv into doc/vco/tuning.png (needs matplotlib) |
+| `make loop-fixed` | the comparator and the array in a closed loop on a fixed 0.5 MHz clock at tt and ff, with every decision and code move checked (signoff/full.toml, outside CI, about 6 CPU-minutes a corner) |
+| `make fine-step` | every bench at tt once more with its largest time step ten times smaller, and the rows' figures of both runs side by side (outside CI) |
 | `make tables` | the device tables and Pelgrom coefficients in tables/ from ngspice, and their plots (outside CI, about 1.3 CPU-minutes; `JOBS=6` runs six ngspice runs at once) |
 
 `make signoff` prints signoff's check lines with their failures and notes, the figures line and
