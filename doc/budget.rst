@@ -96,6 +96,12 @@ now fill the 110 CPU-minutes with nothing left for load_step, whose runs will co
 rows go into CI, for example by running array_code at one corner in CI and the others in the
 full form, which changes the architecture and needs its review.
 
+A clean-clone ``bash .ci/run`` of commit 63595de (CI=true, empty HOME, a copy of shared/ beside
+it) on the 8-core machine, not pinned, took 35 min 51 s of wall time and 123.6 CPU-minutes of user
+time, of which signoff's spec check took 1739 s and its faults check 166 s of wall time. That is
+over the 110 CPU-minutes of a 60-minute CI on 2 cores, and above the sum of the bench lines, so
+the 2-core limit is not met at this commit. It was not measured pinned to 2 cores.
+
 A clean-clone ``bash .ci/run`` (CI=true, empty HOME, a copy of shared/ beside it) of commit
 87d52c5, pinned to 2 cores with ``taskset -c 0,1``, took 18 min 10 s of wall time and 32.4
 CPU-minutes of user time (0.5 of system time). signoff's spec check took 740 s and its faults

@@ -40,7 +40,9 @@ run checks that a fresh `measolve size` gives the committed file.
 ## Run time
 
 We measured `make test` in clean-clone `bash .ci/run` runs (CI=true, empty HOME), runs of
-2026-12-23 and 2026-12-24. At commit 5424d54 (the controller and its array bench), pinned to 2
+2026-12-23 and 2026-12-24. At commit 63595de (trtol=1 for every run), on 8 cores and not pinned, it took
+35 min 51 s with 123.6 CPU-minutes of user time, over the 110 CPU-minutes that 60 minutes on 2 cores
+allow (*CI budget*). At commit 5424d54 (the controller and its array bench), pinned to 2
 cores with taskset, it took 32 min 48 s with 55.2 CPU-minutes of user time. At commit 87d52c5
 it took 18 min 10 s with 32.4 CPU-minutes, and at commit 43dd469 6 min 56 s on 8 cores, with
 29.0 CPU-minutes.
