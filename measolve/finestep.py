@@ -112,8 +112,11 @@ def run_figures(folder):
         figures = runs.setdefault((log.parent.parent.name, log.parent.name), {})
         for line in log.read_text(errors="replace").splitlines():
             match = spice.FIGURE.match(line)
-            if match and spice.NUMBER.match(match.group(2)):
-                figures.setdefault(match.group(1), []).append(float(match.group(2)))
+            if not match:
+                continue
+            if not spice.NUMBER.match(match.group(2)):
+                raise FineStepError(f"{log}: cannot read the figure line '{line.strip()}'")
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
     if not runs:
         raise FineStepError(f"{folder}: no run logs under spec/")
     return runs

@@ -116,7 +116,7 @@ def test_compare_pairs_every_printed_value(tmp_path):
                     ("comp_decision", "tt", "t_decide_ns", 1.8, 1.7, 40.0)]
 
 
-@pytest.mark.parametrize("fine_log", ["", "t_decide_ns = 1.6\n", "t_decide_ns = garbled\nt_decide_ns = 1\n"])
+@pytest.mark.parametrize("fine_log", ["", "t_decide_ns = 1.6\n"])
 def test_compare_refuses_a_missing_figure(tmp_path, fine_log):
     _runs(tmp_path / "base", {("comp_decision", "tt"): "t_decide_ns = 1.5\nt_decide_ns = 1.8\n"})
     _runs(tmp_path / "fine", {("comp_decision", "tt"): fine_log})
@@ -135,3 +135,10 @@ def test_compare_refuses_an_empty_folder(tmp_path):
     (tmp_path / "base").mkdir()
     with pytest.raises(FineStepError, match="no run logs"):
         finestep.compare(tmp_path / "base", tmp_path / "base", {})
+
+
+def test_compare_refuses_a_garbled_figure_line(tmp_path):
+    _runs(tmp_path / "base", {("comp_decision", "tt"): "t_decide_ns = 1.5\n"})
+    _runs(tmp_path / "fine", {("comp_decision", "tt"): "t_decide_ns = 1.5x\n"})
+    with pytest.raises(FineStepError, match="cannot read the figure line 't_decide_ns = 1.5x'"):
+        finestep.compare(tmp_path / "base", tmp_path / "fine", {"comp_decision": {"t_decide_ns": 40.0}})
