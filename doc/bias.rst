@@ -85,8 +85,8 @@ either bench.
 Figures
 -------
 
-From ``signoff sim signoff/crossings.toml bias --schematic`` and the same for bias_forced (runs
-of 2026-12-24), at 27 C and VIN 1.8 V for tt, ss and ff.
+From ``signoff sim signoff/crossings.toml bias --schematic`` and the same for bias_forced, in
+runs recorded in commit 0d67e1b, at 27 C and VIN 1.8 V for tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -138,11 +138,11 @@ core's two branches and the start-up pull-up (about 0.5 uA), which MN1's gate ke
 while the core runs.
 
 With the start-up's kick device removed from the netlist, both benches printed no figure: the
-core stayed at 0.9 pA from the supply ramp and from the forced state (runs of 2026-12-24 on the
-tt netlist). So the zero-current state is a true operating point of the core, and the start-up
-leg is what leaves it. A review of the cell forced 125 other states of the mirror's gate, MN1's
-gate and SU at tt, ss and ff, and tried slow and fast supply ramps, EN pulses and supply dips,
-and the core started every time.
+core stayed at 0.9 pA from the supply ramp and from the forced state (runs on the tt netlist,
+recorded in commit 0d67e1b). So the zero-current state is a true operating point of the core,
+and the start-up leg is what leaves it. A review of the cell forced 125 other states of the
+mirror's gate, MN1's gate and SU at tt, ss and ff, and tried slow and fast supply ramps, EN
+pulses and supply dips, and the core started every time.
 
 At the crossings the current follows the resistor and temperature, from 0.69 uA (ss, high
 passives, -40 C) to 1.50 uA (ff, low passives, 125 C), while every start stays under 1.1 us.

@@ -245,7 +245,7 @@ The capacitor is needed for correct decisions as well. At each rising edge the l
 preamplifier outputs down by about 0.3 V through the 200 kohm loads (design review of the plan, review of the comparator as built, case C2), and the
 preamplifier pair couples part of that step back onto its gates. VOUT is stiff, so VREF alone
 moves. Without C1 the extracted comparator decided 2 mV the wrong way at tt, ss and ff (comp_decision
-on the extracted netlist with C1 removed, runs of 2026-12-23). We keep the latch on the
+on the extracted netlist with C1 removed, runs recorded in commit 9d3d7da). We keep the latch on the
 preamplifier's outputs, and the planted fault no_vref_filter, which draws the comparator without
 C1, must fail comp_decision_2mv in every sign-off run.
 
@@ -267,9 +267,9 @@ stretch of li where the clock switch returned its current, so VREF followed the 
 at every decision while VOUT stayed stiff. The bottom plate and the clock switch's source now
 reach the VSS port on their own metal3 and meet at the port label (a star point). The nominal
 extracted offset is then +0.29 mV at tt, +0.24 mV at ss and +0.39 mV at ff
-(``signoff sim signoff/dldo.toml comp_offset --samples 0``, 2026-12-23, with the dummies on
-ptail). The regulator's VSS wire must therefore land on the comparator's VSS label, not further
-along its metal3.
+(``signoff sim signoff/dldo.toml comp_offset --samples 0``, recorded in commit 9d3d7da, with the
+dummies on ptail). The regulator's VSS wire must therefore land on the comparator's VSS label,
+not further along its metal3.
 
 The kit cells sit in a mirrored row (buf_1, nand2_1, tap, buf_4, nand2_1, buf_1), so each
 latch output reaches its own buffer and NAND over a short link and no state net crosses a
@@ -287,8 +287,8 @@ falling edge, 62 ns before the next decision, which leaves under 0.2 uV of a 30 
 Results
 -------
 
-.. list-table:: Extracted (RC), 1.15 um fingers, full signoff run signoff/dldo.toml of 2026-12-23
-   (spec/table.md)
+.. list-table:: Extracted (RC), 1.15 um fingers, the full sign-off run (``make signoff``) whose
+   spec/table.md was committed in 87d52c5
    :header-rows: 1
 
    * - figure
@@ -335,7 +335,8 @@ took the fingers to 1.15 um once the mismatch of each device came from pairs of 
 the load resistors were counted (*Sizing*). Before that, with the dummies on pon and pop,
 the first layout gave 2.11, 2.09 and 2.10 mV and a kickback of 0.75, 0.74 and 0.76 mV.
 
-.. list-table:: Schematic, 1.15 um fingers, signoff sim --schematic, 2026-12-23
+.. list-table:: Schematic, 1.15 um fingers, runs recorded in commit 87d52c5
+   (``signoff sim signoff/dldo.toml comp_offset comp_decision kickback --schematic``)
    :header-rows: 1
 
    * - figure

@@ -88,9 +88,9 @@ clocks the array with every unit off at 0.5 MHz for its supply current.
 Figures
 -------
 
-From the full sign-off run of 2026-12-23 that added the controller (spec/values.csv), on the
-schematic netlist, 27 C and VIN 1.8 V. Every run stepped the code one unit at each of the 198
-edges, and both ends saturated.
+From the full sign-off run (``make signoff``) whose spec/values.csv was committed in 5424d54, the
+commit that added the controller, on the schematic netlist, 27 C and VIN 1.8 V. Every run stepped
+the code one unit at each of the 198 edges, and both ends saturated.
 
 .. list-table::
    :header-rows: 1

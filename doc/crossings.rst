@@ -7,7 +7,7 @@ gives. The cases are the extra corners of signoff/crossings.toml, which includes
 configuration, and each run is ``signoff sim signoff/crossings.toml BENCH --corner CASE`` on the
 extracted netlist.
 
-.. list-table:: Comparator, extracted (RC), runs of 2026-12-23
+.. list-table:: Comparator with 1.5 um fingers, extracted (RC), runs recorded in commit 5aae1e9
    :header-rows: 1
 
    * - case
@@ -44,7 +44,7 @@ extracted netlist.
 The comparator decided correctly at both signs of 2 mV in every case, so no case was added as a
 row. The offset bench was not run at the crossings.
 
-.. list-table:: VCO, vco_tune on the schematic, runs of 2026-12-23
+.. list-table:: VCO, vco_tune on the schematic, runs recorded in commit 08fc22c
    :header-rows: 1
 
    * - case
@@ -87,7 +87,7 @@ temperature. In the regulator VB comes from a replica of that device and follows
 is listed in signoff/pending (measolve:crossings:vco_bottom) until clockgen's span bench runs at
 the crossings.
 
-.. list-table:: Array, array_code on the schematic, runs of 2026-12-23
+.. list-table:: Array, array_code on the schematic, runs recorded in commit 5424d54
    :header-rows: 1
 
    * - case
@@ -123,7 +123,7 @@ of the 1 mA load. The case is listed in signoff/pending (measolve:crossings:arra
 than made a row, since the specification's rows hold at 27 C only. The passives do not enter the
 array, so ss_low and ff_high repeat ss and ff.
 
-.. list-table:: Bias, bias and bias_forced on the schematic, runs of 2026-12-24
+.. list-table:: Bias, bias and bias_forced on the schematic, runs recorded in commit 0d67e1b
    :header-rows: 1
 
    * - case

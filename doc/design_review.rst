@@ -179,7 +179,7 @@ Cases of the review of the comparator as built
 The signed-off comparator was probed in the regulator's conditions on the schematic and the
 RC-extracted netlist, and the repository was tried as a new user would. Every decision came out
 right. The cases below are ways that a later change or the loop could fail unseen. The figures
-of the fixes are from the sign-off runs of 2026-12-23 named in *Comparator*.
+of the fixes are from the runs that *Comparator* names by commit and command.
 
 .. list-table::
    :header-rows: 1
@@ -726,6 +726,21 @@ model. Each case is added here with the issue that answers it.
        margin is 0.208 ns at ss (*Controller*).
      - array_hold_margin in every sign-off run; the ideal array in tests/test_benches.py and the
        margin cases in tests/test_measure.py.
+   * - E5
+     - design/dldo.toml with a misspelt key or section was sized as if the key were absent,
+       1,000,000 units gave a 0.05 um pass device that passed netlists and layout, a full disk
+       left design/sizes.toml half-written, and ``--out`` could overwrite the inputs.
+     - medium
+     - The inputs are read against one schema of every key that the sizing reads, with the load
+       range, the array's 64 units and the kit's least and greatest drawn sizes as bounds, for
+       the inputs and for every computed size. Outputs go through a temporary file in the same
+       folder, and an output onto an input, into a missing folder or among the tables is refused
+       before sizing. Every refusal is one line naming the file and key.
+     - tests/test_size_inputs.py (test_a_key_or_section_the_sizing_does_not_read_is_refused,
+       test_a_unit_count_other_than_the_arrays_is_refused,
+       test_a_computed_size_past_the_kit_is_refused, test_a_full_disk_leaves_the_old_sizes,
+       test_an_output_that_is_the_inputs_is_refused_before_sizing) and
+       tests/test_tool_errors.py for the tables, plots and proof.
    * - E9
      - A closed loop of comparator and array on a plain 0.5 MHz pulse decided 3 of 98 edges
        wrongly at tt and 26 at ff without a warning, and the code moved at rising edges.

@@ -107,7 +107,7 @@ with its relative error, and the 95 % interval of A comes from the residuals wit
 the areas' degrees of freedom. The fit refuses fewer than five areas, fewer than 200 pairs in an area,
 and a sigma that is not a positive number.
 
-.. list-table:: tables/pelgrom.csv, ``measolve tables --jobs 6``, run of 2026-12-23
+.. list-table:: tables/pelgrom.csv, ``measolve tables --jobs 3``, run recorded in commit 08fc22c
    :header-rows: 1
 
    * - device
@@ -232,14 +232,16 @@ Plots
 -----
 
 doc/devices/nfet_01v8.png and doc/devices/pfet_01v8.png show gm/ID against ID/W and ft against
-gm/ID at L = 0.15, 0.5 and 4 um, |VDS| = 0.9 V, for tt, ss and ff (``measolve plots`` from the
-tables of the run above).
+gm/ID at L = 0.15, 0.5 and 4 um, |VDS| = 0.9 V, for tt, ss and ff (``measolve plots``, recorded in
+commit 2f47acf, whose transistor tables the later runs gave again unchanged).
 
 Cost
 ----
 
 ``measolve tables --jobs 6`` took 28.3 s of wall time and 122 CPU-s of user time on the
-8-core machine (run of 2026-12-23, with the VSB sweeps, the resistor table and the resistor
-pairs), and gave the transistor tables and pairs of the run before it again byte for byte. CI
+8-core machine in the run recorded in commit 87d52c5 (with the VSB sweeps, the resistor table and
+the resistor pairs), and gave the transistor tables and pairs of the run before it again byte for
+byte. The committed tables come from the ``--jobs 3`` run recorded in commit 08fc22c, which added
+the MIM capacitor table and left every other figure as it was. Its run time is not recorded. CI
 runs only the one-point sweeps and four-pair runs of the same code (tests/test_devices.py), a few
 seconds each.

@@ -72,8 +72,9 @@ Results
 .. image:: loop_study/settling.png
 
 The left plot is the settling against the step's delay, and the right the step at ss at 60 us.
-doc/loop_study/runs.csv holds every run (``measolve loop-study --plots``, 1014 runs, about 25 CPU-minutes,
-run of 2026-12-23 on the committed design). The table gives the worst over the 26 delays.
+doc/loop_study/runs.csv holds every run (``measolve loop-study --plots``, 1014 runs, about 25
+CPU-minutes, recorded in commit 08fc22c). The sizes and the model that the study reads have not
+changed since. The table gives the worst over the 26 delays.
 
 .. list-table:: Committed design, S/H holding while CLK is high
    :header-rows: 1

@@ -41,9 +41,8 @@ Result
 ------
 
 .. list-table:: ``measolve proof spec/values.csv --netlists build/netlist``, values of the full
-   sign-off run of 2026-12-23 with 1.15 um preamplifier fingers (commit "Mismatch of each device
-   from pairs of its own size and of the load resistors, and the proof tied to the drawn sizes"),
-   extracted (RC) netlists
+   sign-off run (``make signoff``) whose spec/values.csv was committed in 87d52c5, with 1.15 um
+   preamplifier fingers, extracted (RC) netlists
    :header-rows: 1
 
    * - line
@@ -92,11 +91,11 @@ Result
      - 1.096
      - +0.0 points
 
-The VCO lines of the full sign-off run of 2026-12-23 that added the VCO (schematic figures) all
-passed. The frequencies lay within -9.1 % (ss, 0.61 V) and +13.9 % (ss, 1.4 V) of the
-measured ones, and the spreads within -3.0 and +3.6 points (ss/tt) and -4.3 and +2.1 points
-(ff/tt). *VCO* gives the table point by point. The comparator and unit lines of that run
-were equal to the ones above, since neither cell changed.
+The VCO lines of the full sign-off run whose spec/values.csv was committed in 08fc22c, the commit
+that added the VCO (schematic figures), all passed. The frequencies lay within -9.1 % (ss,
+0.61 V) and +13.9 % (ss, 1.4 V) of the measured ones, and the spreads within -3.0 and +3.6
+points (ss/tt) and -4.3 and +2.1 points (ff/tt). *VCO* gives the table point by point. The
+comparator and unit lines of that run were equal to the ones above, since neither cell changed.
 
 The first offset model read 11 % high against the comparator with 1.5 um fingers (2.49 against
 2.25 mV at tt). It took each device's mismatch from the measured pair nearest in length only and
@@ -114,10 +113,11 @@ Planted fault
 
 The fault ss_tables_as_tt (tests/faults/ss_tables_as_tt.patch) makes the tool read the ss tables
 for tt. Its command runs the proof on the committed spec/values.csv, since the fault's copy has no
-fresh run. In the full sign-off run of 2026-12-23 the
-tt unit-current line stayed within its bound (-8.5 %), and the spread lines caught it at both
-corners: ss/tt predicted 1.000 against 0.914 (+8.6 points) and ff/tt 1.198 against 1.096
-(+10.3 points).
+fresh run. In the faults check of the full sign-off run recorded in commit 87d52c5
+(``make signoff``), as in the ``signoff run signoff/dldo.toml --only faults`` run recorded in
+commit 43dd469, the tt unit-current line stayed within its bound (-8.5 %), and the spread lines
+caught it at both corners: ss/tt predicted 1.000 against 0.914 (+8.6 points) and ff/tt 1.198
+against 1.096 (+10.3 points).
 
 With the VCO lines the same fault also fails the VCO's tt frequency at 0.61 V and every VCO
 spread line at ss/tt. A tool that read only the nfet ss tables as tt passed the proof before the

@@ -55,7 +55,8 @@ the default 1e-12 S alone drooped the node by about 13 uV a hold, twenty times t
 leakage. A second transient clocks the cell at 15 MHz, the VCO's top, with IN stepping by
 1.1 V during a hold, and prints the tracking error at the end of the following track phase.
 
-.. list-table:: Runs of 2026-12-24 (``signoff sim signoff/crossings.toml sample_hold --schematic``)
+.. list-table:: Runs recorded in commit 0d67e1b
+   (``signoff sim signoff/crossings.toml sample_hold --schematic``)
    :header-rows: 1
 
    * - case

@@ -1,9 +1,12 @@
 Sizing
 ======
 
-``make size`` runs ``measolve size``. It reads design/dldo.toml, sizes the comparator, the pass
-unit and the VCO from the device tables (*Device tables*), writes design/sizes.toml with a table
-of predictions at tt, ss and ff, and prints that table. It takes about 20 s, of which the decision
+``make size`` runs ``measolve size``. It reads design/dldo.toml and sizes six blocks from the
+device tables (*Device tables*): the comparator, the pass unit, the VCO, the error path (the error
+amplifier's G and VB), the sample and hold, and the bias. It writes design/sizes.toml with the
+predictions at tt, ss and ff, and prints whether the file changed, the sizes that it chose, and
+each figure at the three corners beside its aim, its margin and the conditions that it holds at
+(such as 2 mV of overdrive or 200 mV of dropout). It takes about 20 s, of which the decision
 timing check takes 7 s. The xschem schematics and the Magic generators read every size from
 design/sizes.toml through build/sizes.tcl, so a change of the inputs reaches both views, and LVS
 holds them together. Every sign-off run checks that a fresh ``measolve size`` gives the committed
@@ -32,6 +35,58 @@ tail current and load drop, the StrongARM's devices, the VREF filter and the uni
    * - unit current at ss
      - 0.2083 mA
      - 10 mA from three quarters of the 64 units, so a quarter stays in reserve at ss
+
+Checks on the inputs and outputs
+--------------------------------
+
+The tool refuses an input that it would otherwise have to guess at. A refusal is one line on
+stderr that names the file and the key (for example ``measolve size: design/dldo.toml: units = 65
+differs from the 64 slices of the array``). The tool then exits with status 1 and leaves every
+file as it was.
+
+* design/dldo.toml holds exactly the keys and sections that the tool reads. An unknown or
+  misspelt key or section is refused, with the nearest known name where there is one. Every key
+  must be present and must be a number of its kind: positive, not negative, or a whole number
+  from 1.
+* vout_v must lie below vin_v, and vref_v must equal vout_v.
+* load_min_ma must lie below load_max_ma. The loop study and ``measolve load-step-length`` take
+  the same range from the inputs.
+* load_max_ma must give a pass unit that the kit can draw in one finger. A load that needs a
+  wider unit is refused with the width that it would need. load_min_ma must be at least one
+  unit's current at its strongest corner, or the loop would cycle through code 0 with every unit
+  off.
+* units must equal the 64 slices of the array, and pass_unit.fingers must be 1, the only finger
+  count that the pass_unit layout draws.
+* Every drawn size, both those of the inputs and those that the tool computes, must lie within
+  the kit's limits below.
+* tables/pelgrom.csv must hold every pair that ``measolve tables`` measures. A device whose size
+  has no pair of its own takes its mismatch from the nearest pair, and ``measolve size`` prints a
+  note naming both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawn size
+     - least (um)
+     - greatest (um)
+   * - nfet_01v8 and pfet_01v8 width
+     - 0.42
+     - 100
+   * - nfet_01v8 and pfet_01v8 length
+     - 0.15
+     - 100
+   * - res_xhigh_po_0p69 segment length
+     - 0.5
+     -
+   * - cap_mim_m3_1 side
+     - 2
+     - 30
+
+design/sizes.toml is written to a temporary file in the same folder and renamed over the old
+file only when it is complete, so a full disk or a refusal leaves the committed file as it was.
+``--out`` is refused before any sizing when it names the inputs file, a file among the device
+tables, a folder, or a file in a folder that does not exist. ``measolve tables`` writes its set
+into a temporary folder beside tables/ and moves it in once every table is done.
 
 Comparator
 ----------
@@ -69,14 +124,15 @@ measolve/pass_unit.py takes ID/W of pfet_01v8 at |VGS| = VIN, |VDS| = VIN - VOUT
 VSB = 0 from the tables, with a series resistance of 172 ohm um / W in the source and in the
 drain, and gives the least width on a 0.05 um step for the unit current at ss. It also predicts
 the current of a given width at each corner. The resistance is an input of design/dldo.toml: Magic
-extracted 39.9 ohm a side from the first drawn unit of 4.3 um (signoff pex, 2026-12-23), and it
+extracted 39.9 ohm a side from the first drawn unit of 4.3 um (signoff pex on a unit that was
+never committed, first recorded in commit 43dd469), and it
 scales as 1/W because it is the spreading resistance of the contacted strips. Without it the
 tables predicted 9 to 11 % more current than the extracted unit gave.
 
 The stretch row unit_current is judged on the extracted unit. On the schematic, where the kit's
 nrd and nrs (0.29 um / W squares of diffusion) stand in for the drawn strips, the unit gives
 0.222, 0.204 and 0.243 mA at tt, ss and ff (``signoff sim signoff/dldo.toml unit --schematic``,
-2026-12-23), under the 0.2083 mA of the row at ss.
+recorded in commit 42d43ec), under the 0.2083 mA of the row at ss.
 
 Predictions
 -----------
@@ -171,7 +227,7 @@ can only grow there.
   side, which is why ff's mux delay comes out above tt's. The ss setup time is read at 2.5 ns of
   D transition, because the ss constraint tables step from 0.01 ns straight to 2.5 ns.
 
-.. list-table:: Least slack, ``make size`` on the working tree of 411744d
+.. list-table:: Least slack, ``make size`` at commit b68b259
    :header-rows: 1
 
    * - corner

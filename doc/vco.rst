@@ -125,8 +125,9 @@ The figure is made by ``measolve vco-plot spec/values.csv`` from the committed f
 Measured against predicted
 --------------------------
 
-The figures come from the full sign-off run of 2026-12-23 on the schematic, with the sizes above
-(spec/values.csv). The prediction is the one for the schematic, without wiring.
+The figures come from the full sign-off run (``make signoff``) whose spec/values.csv was committed
+in 08fc22c, on the schematic with the sizes above. Later runs committed the same VCO figures.
+The prediction is the one for the schematic, without wiring.
 
 .. list-table:: Frequency (MHz), vco_tune on the schematic against measolve
    :header-rows: 1

@@ -1,11 +1,59 @@
 import argparse
+import os
 import sys
+import tempfile
 from pathlib import Path
 
-from measolve import devices, proof, size, spice
+from measolve import devices, loop, proof, size, spice
 
 PLOT_LENGTHS_UM = (0.15, 0.5, 4.0)
 PLOT_VDS_V = 0.9
+
+
+class UsageError(ValueError):
+    pass
+
+
+def positive_int(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} must be 1 or more")
+    return value
+
+
+def pyplot_or_refuse(option=None):
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        from matplotlib import pyplot
+    except ImportError as error:
+        needed = f"{option} needs matplotlib, which" if option else "matplotlib"
+        raise UsageError(f"{needed} does not import ({error})") from None
+    return pyplot
+
+
+def save_figure(pyplot, figure, path):
+    """savefig into a temporary file beside path, renamed over path once complete."""
+    path = Path(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=path.suffix,
+                                             dir=path.parent)
+        os.close(handle)
+        try:
+            figure.savefig(temporary)
+            os.replace(temporary, path)
+        except OSError as error:
+            # name the output, not the temporary file
+            raise OSError(error.errno, error.strerror, str(path)) from None
+        finally:
+            if os.path.exists(temporary):
+                os.unlink(temporary)
+    finally:
+        pyplot.close(figure)
 
 
 def tables(args):
@@ -21,19 +69,23 @@ def tables(args):
 
 
 def plots(args):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
+    pyplot = pyplot_or_refuse()
     out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+    if out.exists() and not out.is_dir():
+        raise UsageError(f"--out {out} is not a folder")
+
+    # every curve is read before the first plot is written, so a bad table leaves no plots
+    curves = {(device, corner, length): devices.curve(table, length, PLOT_VDS_V)
+              for device in devices.POLARITY for corner in devices.CORNERS
+              for table in [devices.read_table(device, corner, args.tables)]
+              for length in PLOT_LENGTHS_UM}
+
     styles = {"tt": "-", "ss": "--", "ff": ":"}
     for device in devices.POLARITY:
         figure, (left, right) = pyplot.subplots(1, 2, figsize=(8, 3.4), dpi=80)
         for corner in devices.CORNERS:
-            table = devices.read_table(device, corner, args.tables)
             for length in PLOT_LENGTHS_UM:
-                points = devices.curve(table, length, PLOT_VDS_V)
+                points = curves[device, corner, length]
                 points = points[points["vgs_v"] >= 0.2]
                 label = f"{corner}, L = {length:g} um"
                 left.semilogx(points["id_w_a_per_um"], points["gm_id_per_v"], styles[corner], label=label)
@@ -46,16 +98,15 @@ def plots(args):
         figure.suptitle(f"{device}, W = {devices.WIDTH_UM:g} um, |VDS| = {PLOT_VDS_V:g} V", fontsize=9)
         figure.tight_layout()
         path = out / f"{device}.png"
-        figure.savefig(path)
-        pyplot.close(figure)
+        save_figure(pyplot, figure, path)
         print(f"wrote {path}")
     return 0
 
 
 def vco_plot(args):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    if Path(args.out).suffix != ".png":
+        raise UsageError(f"--out {args.out} must name a .png file")
+    pyplot = pyplot_or_refuse()
 
     from measolve import vco
     values = proof.read_values(args.values)
@@ -75,15 +126,20 @@ def vco_plot(args):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.out)
-    pyplot.close(figure)
+    save_figure(pyplot, figure, args.out)
     print(f"wrote {args.out}")
     return 0
 
 
 def loop_study(args):
     from measolve import study
+
+    # the study takes about 25 CPU-minutes, so what would stop it at the end is checked first
+    if args.plots:
+        pyplot_or_refuse("--plots")
+    out = Path(args.out)
+    if out.exists() and not out.is_dir():
+        raise UsageError(f"--out {out} is not a folder")
     design, results, path = study.run(args.out, args.jobs)
     print(f"wrote {path}")
     for row in study.summary(results):
@@ -98,12 +154,12 @@ def loop_study(args):
 def load_step_length(args):
     from measolve import loop, study
     design = study.parts()
+    low, high = design["loads"]
     print(f"{'corner':7}{'clock':10}{'quiet_us':>10}{'step_us':>10}{'settle_us':>11}{'end_us':>9}"
           f"{'periods':>9}{'vout_10us_v':>13}")
     for corner in ("tt", "ss", "ff"):
         for name, fixed in (("adaptive", None), ("fixed", study.FIXED_HZ)):
-            length = loop.bench_length(study.regulator(design, corner, fixed_hz=fixed), study.LOW_A,
-                                       study.HIGH_A)
+            length = loop.bench_length(study.regulator(design, corner, fixed_hz=fixed), low, high)
             if length is None:
                 print(f"{corner:7}{name:10}  not settled within 400 us")
                 continue
@@ -113,20 +169,52 @@ def load_step_length(args):
     return 0
 
 
+def _aim(row):
+    if row["relation"] is None:
+        return ""
+    if row["relation"] == "+-":
+        text = f"{row['aim'][0]:.4g} +- {row['aim'][1]:.3g}"
+    else:
+        text = f"{row['relation']} {row['aim']:.4g}"
+    return text + (f" at {row['corner']}" if row["corner"] else "")
+
+
 def sizing(args):
-    sizes, unit, rows, vco_sizes, vco_rows, timing = size.size(args.inputs, args.out)
-    print(f"wrote {args.out}")
-    print(f"{'corner':8}" + "".join(f"{name:>17}" for name in size.PREDICTIONS))
+    result = size.size(args.inputs, args.out)
+    previous, text = result["previous"], result["text"]
+    if previous is None:
+        state = "written, no file before"
+    elif previous == text:
+        state = "unchanged"
+    else:
+        keys = size.changed_keys(previous, text)
+        state = "changed: " + (", ".join(keys[:6]) + (f" and {len(keys) - 6} more" if len(keys) > 6 else "")
+                               if keys else "comments only")
+    print(f"{size.shown(args.out)} {state}")
+    for note in result["notes"]:
+        print(f"note: {note}")
+
+    print()
+    for key, value in size.chosen(result):
+        print(f"{key} = {size._value(value)}")
+
+    print()
+    rows = size.figures(result)
+    corners = list(rows[0]["values"])
+    print(f"{'figure':16}" + "".join(f"{corner:>10}" for corner in corners)
+          + f"  {'aim':18}{'margin':>9}  conditions")
     for row in rows:
-        print(f"{row['corner']:8}" + "".join(f"{row[name]:17.4g}" for name in size.PREDICTIONS))
-    print(f"VCO: V-to-I resistor {vco_sizes.vtoi_resistor_um:g} um, minimum-current leg "
-          f"{vco_sizes.minimum_segments} segments, mirror 1/{vco_sizes.mirror_units}")
+        margin = f"{row['margin']:9.3g}" if row["margin"] is not None else " " * 9
+        print(f"{row['figure']:16}" + "".join(f"{row['values'][corner]:10.4g}" for corner in corners)
+              + f"  {_aim(row):18}{margin}  {row['condition']}")
+
+    print()
     print(f"{'corner':8}VCO frequency (MHz) at the vco_tune points, with wiring")
-    for corner, frequencies in vco_rows.items():
+    for corner, frequencies in result["vco_rows"].items():
         print(f"{corner:8}" + "".join(f"{value:8.3g}" for value in frequencies))
     print("decision timing at the least slack, errors from 2 mV to full scale")
     print(f"{'corner':8}" + "".join(f"{name:>15}" for name in size.TIMING))
-    for row in size.timing_rows(timing):
+    for row in size.timing_rows(result["timing"]):
         print(f"{row['corner']:8}" + "".join(f"{row[name]:15.4g}" for name in size.TIMING))
     return 0
 
@@ -146,7 +234,7 @@ def main(argv=None):
     made = commands.add_parser("tables", help="device tables and Pelgrom coefficients from ngspice")
     made.add_argument("--out", default=str(devices.TABLES))
     made.add_argument("--work", default="build/tables", help="one run folder for each ngspice run")
-    made.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
+    made.add_argument("--jobs", type=positive_int, default=1, help="ngspice runs at once, one thread each")
     made.set_defaults(action=tables)
     drawn = commands.add_parser("plots", help="PNG plots of the device tables")
     drawn.add_argument("--tables", default=str(devices.TABLES))
@@ -166,7 +254,7 @@ def main(argv=None):
     tuned.set_defaults(action=vco_plot)
     studied = commands.add_parser("loop-study", help="load steps of the cycle model over corners, phases and choices")
     studied.add_argument("--out", default="doc/loop_study")
-    studied.add_argument("--jobs", type=int, default=4)
+    studied.add_argument("--jobs", type=positive_int, default=4)
     studied.add_argument("--plots", action="store_true", help="also the PNG plots (needs matplotlib)")
     studied.set_defaults(action=loop_study)
     lengths = commands.add_parser("load-step-length",
@@ -180,8 +268,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.action(args)
-    except (spice.SpiceError, devices.TableError, size.SizeError, proof.ProofError) as error:
+    except (spice.SpiceError, devices.TableError, size.SizeError, proof.ProofError, loop.LoopError,
+            UsageError) as error:
         print(f"measolve {args.command}: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        # os.replace names its source first, but the reader knows the destination
+        where = error.filename2 or error.filename
+        print(f"measolve {args.command}: " + (f"{where}: " if where else "") + f"{error.strerror or error}",
+              file=sys.stderr)
         return 1
 
 

@@ -22,8 +22,11 @@ class Curve:
     y: np.ndarray
 
     def __post_init__(self):
-        self.x = np.asarray(self.x, dtype=float)
-        self.y = np.asarray(self.y, dtype=float)
+        try:
+            self.x = np.asarray(self.x, dtype=float)
+            self.y = np.asarray(self.y, dtype=float)
+        except (TypeError, ValueError):
+            raise LoopError("a curve holds a value that is not a number") from None
         if self.x.ndim != 1 or self.x.shape != self.y.shape or len(self.x) < 2:
             raise LoopError("a curve needs two points or more, as many y as x")
         if not np.all(np.isfinite(self.x)) or not np.all(np.isfinite(self.y)):
@@ -68,9 +71,12 @@ class Regulator:
             raise LoopError("the capacitor must be positive, and the gain, lag and decision time not negative")
         if not self.control_low_v < self.control_high_v:
             raise LoopError("the control range must rise")
-        if int(self.units) != self.units or self.units < 1:
+        if isinstance(self.units, bool) or not isinstance(self.units, (int, float)) \
+                or not math.isfinite(self.units) or int(self.units) != self.units or self.units < 1:
             raise LoopError(f"units = {self.units!r} must be a positive whole number")
-        if self.fixed_hz is not None and not self.fixed_hz > 0:
+        if self.fixed_hz is not None and (isinstance(self.fixed_hz, bool)
+                                          or not isinstance(self.fixed_hz, (int, float))
+                                          or not 0 < self.fixed_hz < math.inf):
             raise LoopError(f"a fixed clock of {self.fixed_hz!r} Hz")
 
     def control(self, error_v):

@@ -58,13 +58,25 @@ def read_values(path):
     path = Path(path)
     if not path.is_file():
         raise ProofError(f"no values file {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.reader(lines)
-    header = next(reader, None)
-    if header != COLUMNS:
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ProofError(f"cannot read {path}: {error}") from None
+
+    # numbered as in the file, comment and blank lines counted
+    records = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        try:
+            records.append((number, next(csv.reader([line], strict=True))))
+        except csv.Error as error:
+            raise ProofError(f"{path}: cannot read line {number} ({error})") from None
+    if not records or records[0][1] != COLUMNS:
+        header = ",".join(records[0][1]) if records else "nothing"
         raise ProofError(f"{path}: header {header}, expected {','.join(COLUMNS)}")
     values = {}
-    for number, record in enumerate(reader, start=2):
+    for number, record in records[1:]:
         if len(record) != len(COLUMNS):
             raise ProofError(f"{path}: cannot read line {number} {record}")
         row, where, value, unit, netlist = record
@@ -80,7 +92,7 @@ def read_values(path):
         if not math.isfinite(number_value) or number_value <= 0:
             raise ProofError(f"{path}: line {number} gives {row} at {corner} as {value}")
         if (row, corner) in values:
-            raise ProofError(f"{path}: {row} at {corner} is given twice")
+            raise ProofError(f"{path}: line {number} gives {row} at {corner} a second time")
         values[row, corner] = (number_value, where, netlist)
     return values
 
@@ -159,7 +171,10 @@ def drawn_devices(path):
     path = Path(path)
     if not path.is_file():
         raise ProofError(f"no netlist {path}")
-    text = re.sub(r"\n\+", " ", path.read_text())
+    try:
+        text = re.sub(r"\n\+", " ", path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise ProofError(f"cannot read {path}: {error}") from None
     found = []
     for line in text.splitlines():
         words = line.split()

@@ -1,3 +1,5 @@
+import contextlib
+import difflib
 import math
 import os
 import tomllib
@@ -14,6 +16,9 @@ SIZES = ROOT / "design" / "sizes.toml"
 
 # two-sided 95 % point of the normal distribution, for the spread of a sample sigma
 Z95 = 1.96
+
+# ctrl_slice instances in the array's schematic
+ARRAY_UNITS = 64
 
 COMPARATOR_KEYS = [field for field in comparator.Sizes.__dataclass_fields__
                    if field not in ("vin_v", "vcm_v")]
@@ -32,28 +37,237 @@ VCO_RANGE = ["control_bottom_v", "control_top_v"]
 
 
 class SizeError(ValueError):
-    pass
+    """A refusal, and the file that it concerns once that is known."""
+
+    def __init__(self, message, path=None):
+        super().__init__(message)
+        self.message = message
+        self.path = path
+
+    def __str__(self):
+        return self.message if self.path is None else f"{shown(self.path)}: {self.message}"
+
+
+def shown(path):
+    """A path as the user would type it from the current folder."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
+@contextlib.contextmanager
+def in_file(path):
+    try:
+        yield
+    except SizeError as error:
+        if error.path is None:
+            error.path = path
+        raise
+
+
+# KIT LIMITS
+# Least and greatest drawn sizes (um). The least width and length of nfet_01v8 and pfet_01v8 are
+# the kit's Magic device defaults, the same as its DRC rules difftap.2 and poly.1a, and the
+# greatest are the widest and longest bins of the kit's models (wmax and lmax of 100 um), past
+# which ngspice finds no model. The res_xhigh_po_0p69 segment and the cap_mim_m3_1 side come
+# from the Magic device defaults too.
+WIDTH, LENGTH, RESISTOR, SIDE = "width", "length", "resistor", "side"
+POSITIVE, NON_NEGATIVE, WHOLE = "positive", "non-negative", "whole"
+DRAWN = {WIDTH: (comparator.MIN_WIDTH_UM, 100.0, "nfet_01v8 and pfet_01v8 width"),
+         LENGTH: (0.15, 100.0, "nfet_01v8 and pfet_01v8 length"),
+         RESISTOR: (0.5, math.inf, "res_xhigh_po_0p69 segment length"),
+         SIDE: (2.0, 30.0, "cap_mim_m3_1 side")}
+
+
+# INPUTS
+# Every key of the inputs by section, and the kind of value that it takes. The sizing reads the
+# inputs only through _get, which takes no key from outside this table.
+
+def _fets(*names):
+    return {name: WIDTH if name.endswith("width_um") else LENGTH for name in names}
+
+
+SCHEMA = {
+    "": {"vin_v": POSITIVE, "vout_v": POSITIVE, "vref_v": POSITIVE, "load_min_ma": POSITIVE,
+         "load_max_ma": POSITIVE, "units": WHOLE},
+    "comparator.aims": {"offset_sigma_mv": POSITIVE, "offset_samples": WHOLE,
+                        "prediction_bound": NON_NEGATIVE, "decision_ns": POSITIVE,
+                        "overdrive_mv": POSITIVE},
+    "comparator.preamp": {"pair_length_um": LENGTH, "pair_fingers": WHOLE,
+                          "finger_step_um": POSITIVE, "tail_ua": POSITIVE,
+                          "load_drop_v": POSITIVE, "segment_length_um": RESISTOR},
+    "comparator.latch": {**_fets("input_width_um", "input_length_um", "nlatch_width_um",
+                                 "nlatch_length_um", "platch_width_um", "platch_length_um",
+                                 "tail_width_um", "tail_length_um", "reset_width_um",
+                                 "reset_length_um"),
+                         "wiring_ff": POSITIVE},
+    "comparator.filter": {"cap_side_um": SIDE},
+    "pass_unit": {"length_um": LENGTH, "fingers": WHOLE, "reserve": NON_NEGATIVE,
+                  "width_step_um": POSITIVE, "series_ohm_um": NON_NEGATIVE},
+    "vco": {"control_bottom_v": POSITIVE, "control_top_v": POSITIVE, "wiring_ff": NON_NEGATIVE},
+    "vco.aims": {"fmin_ss_mhz": POSITIVE, "fmin_ff_mhz": POSITIVE, "ftop_ss_mhz": POSITIVE,
+                 "prediction_bound": NON_NEGATIVE, "vtoi_top_ua": POSITIVE,
+                 "resistor_step_um": POSITIVE},
+    "vco.devices": {**_fets("vtoi_width_um", "vtoi_length_um", "mirror_p_width_um",
+                            "mirror_p_length_um", "mirror_n_width_um", "mirror_n_length_um",
+                            "switch_n_width_um", "switch_n_length_um", "switch_p_width_um",
+                            "switch_p_length_um", "buffer_n_width_um", "buffer_p_width_um",
+                            "buffer_length_um", "off_switch_width_um", "logic_n_width_um",
+                            "logic_p_width_um", "logic_length_um"),
+                    "segment_length_um": RESISTOR, "load_cap_side_um": SIDE},
+    "error_amp": {**_fets("pair_width_um", "pair_length_um"), "segment_length_um": RESISTOR,
+                  "vref_current_ua": POSITIVE, "turn_on_fraction": POSITIVE,
+                  "error_mv": POSITIVE, "error_mhz": POSITIVE},
+    "sample_hold": {**_fets("switch_n_width_um", "switch_p_width_um", "switch_length_um",
+                            "logic_n_width_um", "logic_p_width_um", "logic_length_um"),
+                    "floor_mhz": POSITIVE, "droop_mv": POSITIVE, "pedestal_mv": POSITIVE,
+                    "noise_mv": POSITIVE, "side_step_um": POSITIVE},
+    "bias": {**_fets("n_width_um", "n_length_um", "p_width_um", "p_length_um",
+                     "startup_p_width_um", "startup_p_length_um", "startup_sense_width_um",
+                     "startup_sense_length_um", "startup_kick_width_um", "startup_kick_length_um",
+                     "logic_n_width_um", "logic_p_width_um", "logic_length_um"),
+             "current_ua": POSITIVE, "ratio": WHOLE, "resistor_step_um": POSITIVE},
+}
+INPUT_KEYS = {f"{section}.{key}".lstrip("."): kind for section, keys in SCHEMA.items()
+              for key, kind in keys.items()}
+SECTIONS = {".".join(section.split(".")[:end]) for section in SCHEMA if section
+            for end in range(1, section.count(".") + 2)}
+
+# sizes that the sizing computes, each held to the kit's limits before it is written
+COMPUTED = {"comparator.vout_finger_width_um": WIDTH, "comparator.vref_finger_width_um": WIDTH,
+            "pass_unit.width_um": WIDTH, "vco.vtoi_resistor_um": RESISTOR,
+            "sample_hold.cap_side_um": SIDE, "bias.resistor_um": RESISTOR}
+
+
+class Inputs(dict):
+    """The parsed inputs with their file, and every key that the sizing has read since."""
+
+    def __init__(self, table, path):
+        super().__init__(table)
+        self.path = Path(path)
+        self.read = set()
+
+
+def _checked(path, value, kind, where=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizeError(f"{path} = {value!r} is not a number", where)
+    if kind == WHOLE and value != int(value):
+        raise SizeError(f"{path} = {value:g} is not a whole number", where)
+    if kind in DRAWN:
+        least, greatest, what = DRAWN[kind]
+        if value < least - 1e-9:
+            raise SizeError(f"{path} = {value:g} um is below the kit's least {what} of {least:g} um",
+                            where)
+        if value > greatest + 1e-9:
+            raise SizeError(f"{path} = {value:g} um is above the kit's greatest {what} of "
+                            f"{greatest:g} um", where)
+    elif kind == NON_NEGATIVE:
+        if value < 0:
+            raise SizeError(f"{path} = {value:g} must not be negative", where)
+    elif not value > 0:
+        raise SizeError(f"{path} = {value:g} must be positive", where)
+    return int(value) if kind == WHOLE else value
 
 
 def _get(table, path):
+    where = getattr(table, "path", None)
+    if isinstance(table, Inputs):
+        if path not in INPUT_KEYS:
+            raise KeyError(f"{path} is read but has no place in SCHEMA")
+        table.read.add(path)
     value = table
     for key in path.split("."):
         if not isinstance(value, dict) or key not in value:
-            raise SizeError(f"no {path} in the inputs")
+            raise SizeError(f"no {path}", where)
         value = value[key]
+    if isinstance(table, Inputs):
+        return _checked(path, value, INPUT_KEYS[path], where)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizeError(f"{path} = {value!r} is not a number")
+        raise SizeError(f"{path} = {value!r} is not a number", where)
     return value
 
 
+def _unknown(table, prefix=""):
+    """The first key or section of a parsed file that SCHEMA does not hold."""
+    for key, value in table.items():
+        path = f"{prefix}{key}"
+        if path in SECTIONS:
+            if not isinstance(value, dict):
+                return f"{path} must be a section"
+            found = _unknown(value, f"{path}.")
+            if found:
+                return found
+        elif path not in INPUT_KEYS:
+            known, what = (SECTIONS, "section") if isinstance(value, dict) else (INPUT_KEYS, "key")
+            # a misspelt [a.b] header is a table that holds only the next one down
+            while isinstance(value, dict) and len(value) == 1 \
+                    and isinstance(next(iter(value.values())), dict):
+                key, value = next(iter(value.items()))
+                path = f"{path}.{key}"
+            name = f"[{path}]" if what == "section" else path
+            close = difflib.get_close_matches(path, known, n=1)
+            hint = f" (did you mean {close[0]}?)" if close else ""
+            return f"unknown {what} {name}{hint}"
+    return None
+
+
 def read_inputs(path=INPUTS):
+    """The inputs, refused unless every key is known, present and in its range."""
     path = Path(path)
     if not path.is_file():
-        raise SizeError(f"no inputs {path}")
+        raise SizeError(f"no inputs {shown(path)}")
     try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"cannot read {path}: {error}") from error
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizeError(f"cannot read {shown(path)}: {error}") from error
+    unknown = _unknown(table)
+    if unknown:
+        raise SizeError(unknown, path)
+    inputs = Inputs(table, path)
+    for key in INPUT_KEYS:
+        _get(inputs, key)
+    with in_file(path):
+        vin, vout, vref = (_get(inputs, key) for key in ("vin_v", "vout_v", "vref_v"))
+        if not vout < vin:
+            raise SizeError(f"vout_v = {vout:g} V must lie below vin_v = {vin:g} V")
+        # the preamplifier is biased at VREF and proved at VOUT, which the loop makes equal
+        if abs(vref - vout) > 1e-9:
+            raise SizeError(f"vref_v = {vref:g} V and vout_v = {vout:g} V must be equal")
+        load_range(inputs)
+        array_units(inputs)
+        unit_fingers(inputs)
+    inputs.read.clear()
+    return inputs
+
+
+def load_range(inputs):
+    """The least and the greatest load (A)."""
+    low, high = (_get(inputs, key) for key in ("load_min_ma", "load_max_ma"))
+    if not low < high:
+        raise SizeError(f"load_min_ma = {low:g} must lie below load_max_ma = {high:g}")
+    return low / 1e3, high / 1e3
+
+
+def array_units(inputs):
+    units = _get(inputs, "units")
+    if units != ARRAY_UNITS:
+        raise SizeError(f"units = {units:g} differs from the {ARRAY_UNITS} slices of the array")
+    return int(units)
+
+
+def unit_fingers(inputs):
+    fingers = _get(inputs, "pass_unit.fingers")
+    if fingers != 1:
+        raise SizeError(f"pass_unit.fingers = {fingers:g}, and the pass_unit layout draws one finger")
+    return int(fingers)
+
+
+def check_drawn(values, where=None):
+    """Refuses a computed size ({path: um}) outside the kit's limits for its kind."""
+    for path, value in values.items():
+        _checked(path, value, COMPUTED[path], where)
 
 
 # COMPARATOR
@@ -73,7 +287,6 @@ def offset_aim_v(inputs):
 def size_comparator(inputs, corners=devices.CORNERS):
     vin = _get(inputs, "vin_v")
     vref = _get(inputs, "vref_v")
-    # the preamplifier is biased at VREF and proved at VOUT, which the loop makes equal
     if abs(vref - _get(inputs, "vout_v")) > 1e-9:
         raise SizeError(f"vref_v = {vref:g} V and vout_v = {_get(inputs, 'vout_v'):g} V must be equal")
     preamp = "comparator.preamp"
@@ -142,13 +355,17 @@ def size_comparator(inputs, corners=devices.CORNERS):
 
 
 # PASS UNIT
+# The unit is the narrowest on its step that carries its share of the greatest load at ss. It
+# must fit the kit (one pfet_01v8 finger of 0.42 to 100 um, the only finger that the pass_unit
+# layout draws). The least load must need at least one unit at every corner, or the loop would
+# cycle through code 0 with every unit off.
 
 def unit_target_a(inputs):
-    load = _get(inputs, "load_max_ma") * 1e-3
-    units = _get(inputs, "units")
+    _, load = load_range(inputs)
+    units = array_units(inputs)
     reserve = _get(inputs, "pass_unit.reserve")
-    if not 0 <= reserve < 1 or units < 1:
-        raise SizeError(f"a reserve of {reserve:g} of {units:g} units leaves none for the load")
+    if not reserve < 1:
+        raise SizeError(f"pass_unit.reserve = {reserve:g} leaves none of the {units} units for the load")
     return load / (units * (1 - reserve))
 
 
@@ -159,8 +376,37 @@ def size_pass_unit(inputs):
     series = _get(inputs, "pass_unit.series_ohm_um")
     width = pass_unit.width_for(unit_target_a(inputs), "ss", length, vin, dropout,
                                 _get(inputs, "pass_unit.width_step_um"), series)
-    return {"width_um": width, "length_um": length, "fingers": int(_get(inputs, "pass_unit.fingers")),
+    least, greatest, _ = DRAWN[WIDTH]
+    load = _get(inputs, "load_max_ma")
+    if width > greatest + 1e-9:
+        raise SizeError(f"load_max_ma = {load:g} needs a pass unit {width:g} um wide, past the "
+                        f"kit's widest pfet_01v8 finger of {greatest:g} um")
+    if width < least - 1e-9:
+        raise SizeError(f"load_max_ma = {load:g} gives a pass unit {width:g} um wide, under the "
+                        f"kit's least pfet_01v8 width of {least:g} um")
+    unit = {"width_um": width, "length_um": length, "fingers": unit_fingers(inputs),
             "series_ohm_um": series}
+    check_least_load(inputs, unit)
+    return unit
+
+
+def strongest_unit(inputs, unit, corners=devices.CORNERS):
+    """(current (A), corner) of one unit where it carries the most."""
+    vin = _get(inputs, "vin_v")
+    dropout = vin - _get(inputs, "vout_v")
+    currents = {corner: pass_unit.unit_current(unit["width_um"], corner, unit["length_um"], vin,
+                                               dropout, unit["series_ohm_um"])
+                for corner in corners}
+    corner = max(currents, key=currents.get)
+    return currents[corner], corner
+
+
+def check_least_load(inputs, unit):
+    low, _ = load_range(inputs)
+    current, corner = strongest_unit(inputs, unit)
+    if low < current:
+        raise SizeError(f"load_min_ma = {1e3 * low:g} is under one pass unit's {1e3 * current:.4g} mA "
+                        f"at {corner}, so the loop would cycle through code 0")
 
 
 # VCO
@@ -209,12 +455,18 @@ def vtoi_resistor_um(inputs):
     return round(step * max(1, round((source / current - end) / per_um / step)), 6)
 
 
+def vco_aims(inputs):
+    """The bottom frequency's floor at ss and ceiling at ff and the top's floor at ss (Hz),
+    each tightened by the proof's bound."""
+    bound = _get(inputs, "vco.aims.prediction_bound")
+    return (_get(inputs, "vco.aims.fmin_ss_mhz") * 1e6 * (1 + bound),
+            _get(inputs, "vco.aims.fmin_ff_mhz") * 1e6 / (1 + bound),
+            _get(inputs, "vco.aims.ftop_ss_mhz") * 1e6 * (1 + bound))
+
+
 def size_vco(inputs):
     bottom, top = vco_range(inputs)
-    bound = _get(inputs, "vco.aims.prediction_bound")
-    floor = _get(inputs, "vco.aims.fmin_ss_mhz") * 1e6 * (1 + bound)
-    ceiling = _get(inputs, "vco.aims.fmin_ff_mhz") * 1e6 / (1 + bound)
-    top_aim = _get(inputs, "vco.aims.ftop_ss_mhz") * 1e6 * (1 + bound)
+    floor, ceiling, top_aim = vco_aims(inputs)
     if not 0 < floor < ceiling:
         raise SizeError(f"no bottom frequency lies between {floor / 1e6:.3g} MHz at ss and "
                         f"{ceiling / 1e6:.3g} MHz at ff once the proof's bound is taken")
@@ -584,62 +836,281 @@ def render(inputs, sizes, unit, rows, vco_sizes=None, vco_rows=None, error=None,
     return "\n".join(lines) + "\n"
 
 
-def size(inputs_path=INPUTS, out=SIZES):
-    inputs = read_inputs(inputs_path)
+def size_blocks(inputs):
+    """Every block's sizes and predictions from the inputs, checked against the kit."""
     sizes = size_comparator(inputs)
     unit = size_pass_unit(inputs)
     vin = _get(inputs, "vin_v")
     rows = predict(sizes, unit, vin, vin - _get(inputs, "vout_v"),
                    _get(inputs, "comparator.aims.overdrive_mv") * 1e-3)
     vco_sizes = size_vco(inputs)
-    vco_rows = predict_vco(vco_sizes, *vco_range(inputs))
+    bottom, top = vco_range(inputs)
+    vco_rows = predict_vco(vco_sizes, bottom, top)
     error = size_error_amp(inputs, vco_sizes)
     hold = size_sample_hold(inputs)
     biasing = size_bias(inputs)
-    timing = decision_timing(sizes, vco_sizes, error, vco_range(inputs)[1])
+    timing = decision_timing(sizes, vco_sizes, error, top)
     check_timing(timing)
+    result = {"inputs": inputs, "comparator": sizes, "unit": unit, "rows": rows, "vco": vco_sizes,
+              "vco_rows": vco_rows, "error": error, "hold": hold, "bias": biasing, "timing": timing}
+    check_drawn({key: value for key, value in chosen(result) if key in COMPUTED})
+    result["notes"] = mismatch_notes(sizes, vco_sizes, error)
+    return result
 
-    out = Path(out)
+
+def check_output(inputs_path, out):
+    """Refuses an output that would overwrite an input or that has no folder to go into."""
+    out, inputs_path = Path(out), Path(inputs_path)
+    if out.resolve() == inputs_path.resolve() or (out.exists() and inputs_path.exists()
+                                                  and os.path.samefile(out, inputs_path)):
+        raise SizeError("the output is the inputs file", out)
+    if out.resolve().parent == devices.TABLES.resolve():
+        raise SizeError("the output lies among the device tables, which the sizing reads", out)
+    if out.is_dir():
+        raise SizeError("the output is a folder", out)
+    if not out.parent.is_dir():
+        raise SizeError(f"no folder {shown(out.parent)} for the output", out)
+
+
+def _write(out, text):
     temporary = out.with_name(f".{out.name}.{os.getpid()}.tmp")
     try:
-        temporary.write_text(render(inputs, sizes, unit, rows, vco_sizes, vco_rows, error, hold,
-                                    biasing))
+        temporary.write_text(text)
         os.replace(temporary, out)
+    except OSError as error:
+        raise SizeError(f"cannot write it ({error.strerror or error}), so it is left as it was",
+                        out) from error
     finally:
         temporary.unlink(missing_ok=True)
-    return sizes, unit, rows, vco_sizes, vco_rows, timing
+
+
+def size(inputs_path=INPUTS, out=SIZES):
+    """Sizes every block and writes the sizes file. The result holds what was sized and
+    predicted, the file's text and its text before (None if there was no file)."""
+    out = Path(out)
+    check_output(inputs_path, out)
+    inputs = read_inputs(inputs_path)
+    with in_file(inputs.path):
+        result = size_blocks(inputs)
+    text = render(inputs, result["comparator"], result["unit"], result["rows"], result["vco"],
+                  result["vco_rows"], result["error"], result["hold"], result["bias"])
+    try:
+        previous = out.read_text() if out.is_file() else None
+    except (OSError, UnicodeDecodeError):
+        previous = ""
+    _write(out, text)
+    result.update(text=text, previous=previous)
+    return result
+
+
+def _flat(table, prefix=""):
+    flat = {}
+    for key, value in table.items():
+        if isinstance(value, dict):
+            flat.update(_flat(value, f"{prefix}{key}."))
+        elif isinstance(value, list) and value and all(isinstance(item, dict) for item in value):
+            for index, item in enumerate(value):
+                flat.update(_flat(item, f"{prefix}{key}.{item.get('corner', index)}."))
+        else:
+            flat[f"{prefix}{key}"] = value
+    return flat
+
+
+def changed_keys(old_text, new_text):
+    """Keys of a sizes file whose values differ between two versions of it. An old text that
+    does not parse counts as empty, so every key has changed."""
+    try:
+        old = _flat(tomllib.loads(old_text))
+    except tomllib.TOMLDecodeError:
+        old = {}
+    new = _flat(tomllib.loads(new_text))
+    return [key for key in list(new) + [key for key in old if key not in new]
+            if old.get(key) != new.get(key)]
+
+
+# REPORT
+
+def chosen(result):
+    """The sizes that the sizing picks, as (sizes file key, value)."""
+    sizes, unit, vco_sizes, error = (result[key] for key in ("comparator", "unit", "vco", "error"))
+    return [("comparator.vout_finger_width_um", sizes.vout_finger_width_um),
+            ("comparator.vref_finger_width_um", sizes.vref_finger_width_um),
+            ("comparator.pair_fingers", sizes.pair_fingers),
+            ("comparator.load_segments", sizes.load_segments),
+            ("comparator.tail_segments", sizes.tail_segments),
+            ("pass_unit.width_um", unit["width_um"]),
+            ("vco.vtoi_resistor_um", vco_sizes.vtoi_resistor_um),
+            ("vco.minimum_segments", vco_sizes.minimum_segments),
+            ("vco.mirror_units", vco_sizes.mirror_units),
+            ("error_amp.gain", error["gain"]),
+            ("error_amp.input_segments", error["input_segments"]),
+            ("error_amp.feedback_segments", error["feedback_segments"]),
+            ("sample_hold.cap_side_um", result["hold"]["cap_side_um"]),
+            ("bias.resistor_um", result["bias"][0].resistor_um)]
+
+
+def figure_row(figure, values, condition, relation=None, aim=None, corner=None):
+    """One figure at each corner against its aim. relation is "<=", ">=" or "+-" (aim is then
+    (centre, half width)), at one corner or at every corner, and a positive margin meets it."""
+    judged = [values[corner]] if corner else list(values.values())
+    if relation == "<=":
+        margin = aim - max(judged)
+    elif relation == ">=":
+        margin = min(judged) - aim
+    elif relation == "+-":
+        margin = aim[1] - max(abs(value - aim[0]) for value in judged)
+    elif relation is None:
+        margin = None
+    else:
+        raise ValueError(f"no relation {relation!r}")
+    return {"figure": figure, "values": values, "condition": condition, "relation": relation,
+            "aim": aim, "corner": corner, "margin": margin}
+
+
+def figures(result):
+    """Every block's predictions beside its aims, with the conditions they hold at."""
+    inputs = result["inputs"]
+    vin, vout = _get(inputs, "vin_v"), _get(inputs, "vout_v")
+    corners = [row["corner"] for row in result["rows"]]
+
+    def by_corner(key):
+        return {row["corner"]: row[key] for row in result["rows"]}
+
+    offset = "comparator.aims"
+    samples = _get(inputs, f"{offset}.offset_samples")
+    bound = _get(inputs, f"{offset}.prediction_bound")
+    reserve = _get(inputs, "pass_unit.reserve")
+    low, _ = load_range(inputs)
+    rows = [
+        figure_row("offset_sigma_mv", by_corner("offset_sigma_mv"),
+                   f"at {vout:g} V, {_get(inputs, f'{offset}.offset_sigma_mv'):g} mV less the spread of "
+                   f"{samples} samples and the proof's {100 * bound:g} %", "<=", 1e3 * offset_aim_v(inputs)),
+        figure_row("preamp_gain", by_corner("preamp_gain"), f"preamplifier at {vout:g} V"),
+        figure_row("decision_ns", by_corner("decision_ns"),
+                   f"{_get(inputs, f'{offset}.overdrive_mv'):g} mV overdrive", "<=",
+                   _get(inputs, f"{offset}.decision_ns")),
+        figure_row("energy_pj", by_corner("energy_pj"), "a decision, without the preamplifier"),
+        figure_row("unit_ma", by_corner("unit_ma"),
+                   f"{1e3 * (vin - vout):g} mV dropout, load_max_ma over "
+                   f"{array_units(inputs) * (1 - reserve):g} units", ">=", 1e3 * unit_target_a(inputs), "ss"),
+        figure_row("unit_ma", by_corner("unit_ma"), "under load_min_ma, so code 0 is never needed",
+                   "<=", 1e3 * low)]
+
+    vco_rows = result["vco_rows"]
+    bottom, top = vco_range(inputs)
+    floor, ceiling, top_aim = vco_aims(inputs)
+    tightened = f"aim tightened by the proof's {100 * _get(inputs, 'vco.aims.prediction_bound'):g} %"
+    rows += [
+        figure_row("f_bottom_mhz", {corner: vco_rows[corner][0] for corner in corners},
+                   f"VCTRL {bottom:g} V with wiring, {tightened}", ">=", 1e-6 * floor, "ss"),
+        figure_row("f_bottom_mhz", {corner: vco_rows[corner][0] for corner in corners},
+                   f"VCTRL {bottom:g} V with wiring, {tightened}", "<=", 1e-6 * ceiling, "ff"),
+        figure_row("f_top_mhz", {corner: vco_rows[corner][-1] for corner in corners},
+                   f"VCTRL {top:g} V with wiring, {tightened}", ">=", 1e-6 * top_aim, "ss")]
+
+    error = result["error"]
+    error_v = _get(inputs, "error_amp.error_mv") * 1e-3
+    reached = {corner: 1e-6 * vco.frequency(result["vco"], corner,
+                                             min(error["vb_v"][corner] + error["gain"] * error_v, top))
+               for corner in corners}
+    sigma_out = error["gain"] * error["offset_sigma_mv"]
+    rows += [
+        figure_row("vb_v", {corner: error["vb_v"][corner] for corner in corners},
+                   f"3 sigma ({3 * sigma_out:.3g} mV) below the V-to-I's turn-on"),
+        figure_row("f_error_mhz", reached, f"{1e3 * error_v:g} mV of error, VCTRL = VB + G e",
+                   ">=", _get(inputs, "error_amp.error_mhz"), "ss")]
+
+    hold = result["hold"]
+    side = hold["cap_side_um"]
+    levels = ", ".join(f"{key} {_get(inputs, f'sample_hold.{key}_mv'):g}"
+                       for key in ("droop", "pedestal", "noise"))
+    rows.append(figure_row(
+        "hold_cap_ff", {corner: 1e15 * devices.mim_capacitance(corner, side, side) for corner in corners},
+        f"{side:g} um side, set by {hold['setting'].removesuffix('_f')} ({levels} mV)", ">=",
+        1e15 * hold["terms"][hold["setting"]], "tt"))
+
+    bias_sizes, _, currents = result["bias"]
+    aim = _get(inputs, "bias.current_ua")
+    rows.append(figure_row("iout_ua", {corner: 1e6 * currents[corner] for corner in corners},
+                           f"bias resistor {bias_sizes.resistor_um:g} um", "+-",
+                           (aim, BIAS_AIM_TOLERANCE * aim), "tt"))
+    rows.append(figure_row("slack_ns", {corner: 1e9 * result["timing"][corner]["slack_s"]
+                                        for corner in corners},
+                           "decision, mux and setup in half a period, least from 2 mV to full scale",
+                           ">=", 0.0))
+    return rows
+
+
+# MISMATCH PAIRS
+# Every device whose mismatch the sizing takes from the Pelgrom table, as the comparator's offset
+# and the error amplifier's offset budget take it.
+
+def mismatch_devices(comparator_sizes, vco_sizes, error):
+    """(name, device, W, L) of each."""
+    return [("comparator preamplifier pair", comparator.N, comparator_sizes.vout_finger_width_um,
+             comparator_sizes.pair_length_um),
+            ("comparator latch input pair", comparator.N, comparator_sizes.input_width_um,
+             comparator_sizes.input_length_um),
+            ("comparator nfet latch", comparator.N, comparator_sizes.nlatch_width_um,
+             comparator_sizes.nlatch_length_um),
+            ("comparator pfet latch", comparator.P, comparator_sizes.platch_width_um,
+             comparator_sizes.platch_length_um),
+            ("error amplifier pair", error_amp.N, error["pair_width_um"], error["pair_length_um"]),
+            ("VB replica and V-to-I", error_amp.N, vco_sizes.vtoi_width_um, vco_sizes.vtoi_length_um)]
+
+
+def mismatch_notes(comparator_sizes, vco_sizes, error):
+    """A line for each device whose mismatch comes from a pair of another size."""
+    notes = []
+    for name, device, width, length in mismatch_devices(comparator_sizes, vco_sizes, error):
+        pair = devices.nearest_pair(device, width, length)
+        if abs(pair["w_um"] - width) > 1e-9 or abs(pair["l_um"] - length) > 1e-9:
+            notes.append(f"{name}, {device} {width:g} x {length:g} um, takes its mismatch from the "
+                         f"{pair['w_um']:g} x {pair['l_um']:g} um pair")
+    return notes
+
+
+class _SizesFile(dict):
+    def __init__(self, table, path):
+        super().__init__(table)
+        self.path = Path(path)
 
 
 def _sizes_table(path):
     path = Path(path)
     if not path.is_file():
-        raise SizeError(f"no sizes {path}")
+        raise SizeError(f"no sizes {shown(path)}")
     try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"cannot read {path}: {error}") from error
+        return _SizesFile(tomllib.loads(path.read_text()), path)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizeError(f"cannot read {shown(path)}: {error}") from error
 
 
 def read_sizes(path=SIZES):
     """The comparator sizes, the unit and the operating conditions from a sizes file."""
     table = _sizes_table(path)
-    comparator_sizes = comparator.Sizes(
-        vin_v=_get(table, "vin_v"), vcm_v=_get(table, "vout_v"),
-        **{key: _get(table, f"comparator.{key}") for key in COMPARATOR_KEYS})
-    unit = {key: _get(table, f"pass_unit.{key}") for key in UNIT_KEYS}
-    return comparator_sizes, unit, {"vin_v": _get(table, "vin_v"), "vout_v": _get(table, "vout_v"),
-                                    "overdrive_v": _get(table, "overdrive_mv") * 1e-3}
+    with in_file(path):
+        try:
+            comparator_sizes = comparator.Sizes(
+                vin_v=_get(table, "vin_v"), vcm_v=_get(table, "vout_v"),
+                **{key: _get(table, f"comparator.{key}") for key in COMPARATOR_KEYS})
+        except devices.TableError as error:
+            raise SizeError(str(error)) from error
+        unit = {key: _get(table, f"pass_unit.{key}") for key in UNIT_KEYS}
+        return comparator_sizes, unit, {"vin_v": _get(table, "vin_v"), "vout_v": _get(table, "vout_v"),
+                                        "overdrive_v": _get(table, "overdrive_mv") * 1e-3}
 
 
 def read_vco(path=SIZES):
     """The VCO's sizes and its control range (V) from a sizes file."""
     table = _sizes_table(path)
-    try:
-        sizes = vco.Sizes(vin_v=_get(table, "vin_v"),
-                          **{key: _get(table, f"vco.{key}") for key in VCO_KEYS})
-    except devices.TableError as error:
-        raise SizeError(f"{path}: {error}") from error
-    return sizes, vco_range(table)
+    with in_file(path):
+        try:
+            sizes = vco.Sizes(vin_v=_get(table, "vin_v"),
+                              **{key: _get(table, f"vco.{key}") for key in VCO_KEYS})
+        except devices.TableError as error:
+            raise SizeError(str(error)) from error
+        return sizes, vco_range(table)
 
 
 def tcl(path=SIZES):
@@ -654,8 +1125,9 @@ def tcl(path=SIZES):
     for key in VCO_KEYS:
         lines.append(f"set sizes(vco.{key}) {_value(getattr(vco_sizes, key))}")
     table = _sizes_table(path)
-    for key in BIAS_KEYS + BIAS_DEVICE_KEYS:
-        lines.append(f"set sizes(bias.{key}) {_value(_get(table, f'bias.{key}'))}")
-    for key in HOLD_KEYS + HOLD_LOGIC_KEYS:
-        lines.append(f"set sizes(sample_hold.{key}) {_value(_get(table, f'sample_hold.{key}'))}")
+    with in_file(path):
+        for key in BIAS_KEYS + BIAS_DEVICE_KEYS:
+            lines.append(f"set sizes(bias.{key}) {_value(_get(table, f'bias.{key}'))}")
+        for key in HOLD_KEYS + HOLD_LOGIC_KEYS:
+            lines.append(f"set sizes(sample_hold.{key}) {_value(_get(table, f'sample_hold.{key}'))}")
     return "\n".join(lines) + "\n"

@@ -373,7 +373,8 @@ def test_size_refuses_a_negative_slack_and_keeps_the_sizes(tmp_path, capsys, mon
     out.write_text("kept\n")
     assert cli.main(["size", "--out", str(out)]) == 1
     error = capsys.readouterr().err
-    assert error.startswith("measolve size: decision timing at ff") and error.count("\n") == 1
+    assert error.startswith(f"measolve size: {size.shown(size.INPUTS)}: decision timing at ff")
+    assert error.count("\n") == 1
     assert out.read_text() == "kept\n"
     assert [path.name for path in tmp_path.iterdir()] == ["sizes.toml"]
 

@@ -6,31 +6,63 @@ units switched by a bidirectional shift register of kit flip-flops and muxes, an
 runs fast far from the target. The specification is signoff/dldo.limits.toml, a copy of the locked
 file that is never edited.
 
+## Install
+
+The project runs on Python 3.11. These tools must be on PATH: xschem, Magic, netgen, KLayout,
+ngspice and `signoff`, the project's sign-off command. `$PDK_ROOT` must name the folder that holds
+the sky130A kit, and the build stops before any tool runs when it does not. The Python packages are
+pinned in pyproject.toml and installed from the clone:
+
+```
+pip install -e '.[test]'    # measolve with klayout, numpy, pandas, scipy and pytest
+pip install -e '.[plot]'    # matplotlib, for the plots of the tables, loop study and VCO
+```
+
+CI installs the first set and runs `make test`.
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make size` | the main job: `measolve size` sizes the comparator, the pass unit, the VCO, the error path and the bias from design/dldo.toml and the device tables, writes design/sizes.toml and prints the predictions at tt, ss and ff (seconds) |
+| `make size` | the main job: `measolve size` sizes the comparator, the pass unit, the VCO, the error path, the sample and hold and the bias from design/dldo.toml and the device tables, writes design/sizes.toml, says whether it changed, and prints the chosen sizes and each figure at tt, ss and ff beside its aim, margin and conditions (each figure's name ends in its unit, such as ns, mA or MHz) |
 | `make test` | everything CI runs: netlists from xschem, layouts from the Magic generators, pytest, the layout check, `signoff run signoff/dldo.toml`, the open list and `measolve proof` |
 | `make signoff` | builds what exists from design/sizes.toml, signs it off and prints the open list |
 | `make proof` | `measolve proof` on the last sign-off run: the predictions against the measured figures, with a bound on each line |
 | `make spec` | copies the table and values of the last full sign-off run into spec/ |
 | `make loop-study` | the loop study: the cycle model's load steps over corners, step times and choices into doc/loop_study/ (outside CI, about 25 CPU-minutes, needs matplotlib) |
-| `measolve load-step-length` | the simulated time and clock periods of the load_step bench's two transients at tt, ss and ff, from the cycle model, for the CI budget (seconds) |
+| `measolve load-step-length` | the simulated time and clock periods of the load_step bench's two transients at tt, ss and ff, from the cycle model, for the CI budget (times in us, see below) |
 | `make vco-plot` | the VCO's tuning curves, measured and predicted, from spec/values.csv into doc/vco/tuning.png (needs matplotlib) |
 | `make loop-fixed` | the comparator and the array in a closed loop on a fixed 0.5 MHz clock at tt and ff, with every decision and code move checked (signoff/full.toml, outside CI, about 6 CPU-minutes a corner) |
+| `make array-corners` | array_code at ss and ff, which CI leaves out for its cost, held to the full form's array rows (signoff/full.toml, outside CI, 21 to 27 CPU-minutes a corner) |
 | `make fine-step` | every bench at tt once more with its largest time step ten times smaller, and the rows' figures of both runs side by side (outside CI) |
-| `make tables` | the device tables and Pelgrom coefficients in tables/ from ngspice, and their plots (outside CI, about 1.3 CPU-minutes; `JOBS=6` runs six ngspice runs at once) |
+| `make tables` | the device tables and Pelgrom coefficients in tables/ from ngspice, and their plots (outside CI, about 2 CPU-minutes; `JOBS=3` runs three ngspice runs at once) |
+
+`measolve load-step-length` prints a line for each corner and clock (adaptive, or fixed at
+0.5 MHz) of the load_step bench, run through the cycle model from EN with VOUT at 0 V and the load
+range of design/dldo.toml. The times are in microseconds, counted from EN except settle_us:
+
+| column | meaning |
+|---|---|
+| quiet_us | the code has stopped moving one way for 8 periods, and the low-load window of 8 periods starts at the next rising edge |
+| step_us | the load edge starts |
+| settle_us | the time from the start of the edge to the last time VOUT is outside VREF +- 20 mV |
+| end_us | the high-load window has ended, 8 periods after 8 periods inside the band |
+| periods | rising clock edges over the whole transient |
+| vout_10us_v | VOUT in volts 10 us after EN, which shows how far start-up has come |
+
+A line reading "not settled within 400 us" means that the run never reached the end of its
+high-load window.
 
 `make signoff` prints signoff's check lines with their failures and notes, the figures line and
 the verdict, and then the open list. It does not print the spec table, which is written to
 build/signoff/dldo/spec/table.md. `make spec` copies it from there and fails until a full
 sign-off run (`make signoff`) has written it.
 
-The verdict (SIGNOFF PASS, OPEN or FAIL) is the last line that signoff prints. `make signoff` and
-`make test` print signoff/pending after it, and the verdict is then the line just above
-"signoff/pending:". `make test` ends with the proof table and its own last line, `measolve proof:
-PASS` or `FAIL`.
+The verdict (SIGNOFF PASS, OPEN or FAIL) is the last line that signoff prints. Only `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that every failing item is on the open list, signoff/pending,
+which CI prints in full. `make signoff` and `make test` print signoff/pending after the verdict,
+and the verdict is then the line just above "signoff/pending:". `make test` ends with the proof
+table and its own last line, `measolve proof: PASS` or `FAIL`.
 
 Sizes flow one way. design/dldo.toml holds the inputs and the aims, `make size` rewrites
 design/sizes.toml, and the xschem schematics and Magic generators read every size from it
@@ -39,28 +71,16 @@ run checks that a fresh `measolve size` gives the committed file.
 
 ## Run time
 
-We measured `make test` in clean-clone `bash .ci/run` runs (CI=true, empty HOME), runs of
-2026-12-23 and 2026-12-24. At commit 63595de (trtol=1 for every run), on 8 cores and not pinned, it took
-35 min 51 s with 123.6 CPU-minutes of user time, over the 110 CPU-minutes that 60 minutes on 2 cores
-allow (*CI budget*). At commit 5424d54 (the controller and its array bench), pinned to 2
-cores with taskset, it took 32 min 48 s with 55.2 CPU-minutes of user time. At commit 87d52c5
-it took 18 min 10 s with 32.4 CPU-minutes, and at commit 43dd469 6 min 56 s on 8 cores, with
-29.0 CPU-minutes.
+We measured `make test` in clean-clone `bash .ci/run` runs (CI=true, empty HOME). At commit
+63595de (trtol=1 for every run), on 8 cores and not pinned, it took 35 min 51 s with 123.6
+CPU-minutes of user time, over the 110 CPU-minutes that 60 minutes on 2 cores allow (*CI budget*).
+At commit 5424d54 (the controller and its array bench), pinned to 2 cores with taskset, it took
+32 min 48 s with 55.2 CPU-minutes of user time. At commit 87d52c5 it took 18 min 10 s with 32.4
+CPU-minutes, and at commit 43dd469 6 min 56 s on 8 cores, with 29.0 CPU-minutes.
 
 `signoff run` takes `-j N` to limit its cores, and `make test JOBS=2` passes it on. Its default
 is the number of CPUs that the process may run on, so `taskset -c 0,1 make test` limits signoff to
 two cores as well.
-
-## Tools
-
-The project needs these on PATH, with the sky130A kit under `$PDK_ROOT`: xschem, Magic, netgen,
-KLayout, ngspice and `signoff`. The build stops before any tool runs when `$PDK_ROOT` does not
-hold sky130A. `signoff` is the project's sign-off command. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that every failing item is on the open list, signoff/pending,
-which CI prints in full.
-
-Python 3.11 with klayout, numpy, pandas, scipy and pytest, pinned in pyproject.toml
-(`pip install -e '.[test]'`), and matplotlib for the plots (`pip install -e '.[plot]'`).
 
 ## Layout of the repository
 
@@ -75,4 +95,4 @@ Python 3.11 with klayout, numpy, pandas, scipy and pytest, pinned in pyproject.t
 | signoff/ | dldo.toml, the locked limits and the open list |
 | spec/ | table and values of the last full sign-off run (generated) |
 | doc/ | design notes, the design review table and the CI budget |
-| tests/ | pytest; tests/cases/ for our inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for planted faults |
+| tests/ | pytest; tests/cases/ for the inputs that the tests read, tests/faults/ for planted faults |
