@@ -17,7 +17,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(LAYOUT_CELLS:%=build/gds/%.gds)
 SPEC_RUN = build/signoff/dldo/spec
 
-.PHONY: all kit size proof netlists layout check-layout signoff pending test spec tables vco-plot loop-study loop-fixed fine-step clean
+.PHONY: all kit size proof netlists layout check-layout signoff pending test spec tables vco-plot loop-study loop-fixed array-corners fine-step clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -117,11 +117,15 @@ loop-study:
 	$(PYTHON) -m measolve loop-study --plots $(if $(JOBS),--jobs $(JOBS))
 
 # FULL FORM AND FINER STEP
-# outside CI: the closed loop of comparator and array on a fixed clock (signoff/full.toml), and
+# outside CI: the closed loop of comparator and array on a fixed clock and array_code at ss and ff
+# (signoff/full.toml), and
 # every bench at tt once more with its largest time step ten times smaller, against the
 # committed step, with the rows' figures side by side
 FINE_BENCHES = comp_decision kickback unit vco_tune bias bias_forced sample_hold array_code
 FINE = build/finestep
+
+array-corners: netlists layout
+	$(SIGNOFF) sim signoff/full.toml array_code --corner ss,ff $(if $(JOBS),-j $(JOBS)) --out build/signoff/array_corners
 
 loop-fixed: netlists layout
 	$(SIGNOFF) sim signoff/full.toml loop_fixed --corner tt,ff $(if $(JOBS),-j $(JOBS)) --out build/signoff/loop_fixed

@@ -33,8 +33,9 @@ VGUARD guard 0 pwl(0 0 50.0n 0 50.1n 0 50.2n 0 50.3n 0 50.4n 0 50.5n 0 50.6n 0 5
 * after the conditioning decision because the preamplifier needs about ten time constants
 * (5.8 ns after extraction) to settle a 30 mV step to a few microvolts. The latch has already
 * decided by then.
-* Trials 0 and 1 are the range ends, 2 to 15 the bisection, 16 and 17 the checks 2 mV from
-* the offset. Each starts from a decision of the other sign than the one it expects.
+* Trials 0 and 1 are the range ends, 2 to 11 the bisection, 12 and 13 the checks 2 mV from
+* the offset. Each starts from a decision of the other sign than the one it expects. Ten halvings
+* leave 59 uV of the 60 mV range, so the printed midpoint is within 30 uV of the flip.
 * Vectors made after a transient belong to its plot, so the search state is created here.
 let vcm = 1.6
 let span = 30e-3
@@ -56,7 +57,7 @@ let conditioned = 0
 let sound = 1
 let searching = 1
 
-while trial < 18
+while trial < 14
   * INPUTS
   if trial = 0
     let vpre = vcm + span
@@ -66,7 +67,7 @@ while trial < 18
     let vpre = vcm - span
     let vtry = vcm + span
   end
-  if (trial > 1) & (trial < 16)
+  if (trial > 1) & (trial < 12)
     let mid = (lo + hi) / 2
     if previous > 0.5
       let vpre = vcm - span
@@ -75,11 +76,11 @@ while trial < 18
     end
     let vtry = vcm + mid
   end
-  if trial = 16
+  if trial = 12
     let vpre = vcm - span
     let vtry = vcm + hi + 2e-3
   end
-  if trial = 17
+  if trial = 13
     let vpre = vcm + span
     let vtry = vcm + lo - 2e-3
   end
@@ -121,10 +122,10 @@ while trial < 18
     if (end_lo > half) | (end_hi < half)
       echo "comp_offset: the range ends do not give opposite decisions, no value"
       let searching = 0
-      let trial = 18
+      let trial = 14
     end
   end
-  if (trial > 1) & (trial < 16)
+  if (trial > 1) & (trial < 12)
     if decided > half
       let hi = mid
       let previous = 1
@@ -133,10 +134,10 @@ while trial < 18
       let previous = 0
     end
   end
-  if trial = 16
+  if trial = 12
     let above = decided
   end
-  if trial = 17
+  if trial = 13
     let below = decided
   end
   let trial = trial + 1

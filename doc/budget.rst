@@ -30,8 +30,9 @@ times the number of runs.
    * - comp_offset (RC)
      - 40 x 3
      - 14
-     - 15.0 (tt sample 1); 9.9 before the conditioning edge was held and ``trtol=1`` was set
-     - 30
+     - 11.7 (tt sample 1, 14 transients), scaled from 15.0 with 18; 9.9 before the conditioning
+       edge was held and ``trtol=1`` was set
+     - 23
    * - comp_decision (RC)
      - 3
      - 5, with kickback, unit, vco_tune and span
@@ -53,11 +54,11 @@ times the number of runs.
      - 20.8 (tt), and its post script 0.5
      - 1.1
    * - array_code (schematic)
-     - 3
+     - 1 (tt); ss and ff in the full form
      -
      - 1240 (tt): 416 with the default options and without the hold timing, 999 under
        ``trtol=1`` without the hold timing's breakpoints
-     - 62
+     - 21
    * - bias, bias_forced (schematic)
      - 3 each
      -
@@ -83,18 +84,21 @@ times the number of runs.
      -
      - 64
      -
-     - 108
+     - 60
 
 The planned total here leaves out load_step (45 CPU-minutes), which is not built yet. With it
 the plan's budget is 109 CPU-minutes. The plan had no line for array_code, whose cost is set
 against the load-step estimate below.
 
-``trtol=1`` (Simulator options) and the hold timing took array_code from 21 to 62 CPU-minutes,
-and the held conditioning edge and ``trtol=1`` took comp_offset from 21 to 30. The bench lines
-now fill the 110 CPU-minutes with nothing left for load_step, whose runs will cost more under
-``trtol=1`` as well. The regulator's issue must therefore win back array_code's share before its
-rows go into CI, for example by running array_code at one corner in CI and the others in the
-full form, which changes the architecture and needs its review.
+``trtol=1`` (Simulator options) and the hold timing took array_code from 21 to 62 CPU-minutes
+over three corners, and the held conditioning edge and ``trtol=1`` took comp_offset from 21 to 30.
+That filled the 110 CPU-minutes with nothing left for load_step, and the clean-clone run of
+63595de below was over them. CI therefore runs array_code at tt only. The full form
+(signoff/full.toml, ``make array-corners``) holds the same five rows at ss and ff, as rows named
+with ``_corners``, so the array's corners are signed off outside CI. Its review is in *Design
+review findings* (Cases of the review of the CI trim). comp_offset's bisection was cut from 14
+halvings to 10 (below). One array_code run takes 21 to 27 CPU-minutes, close to signoff's
+30-minute limit for a run, so the bench sets ``minutes = 60``.
 
 A clean-clone ``bash .ci/run`` of commit 63595de (CI=true, empty HOME, a copy of shared/ beside
 it) on the 8-core machine, not pinned, took 35 min 51 s of wall time and 123.6 CPU-minutes of user
@@ -107,8 +111,8 @@ A clean-clone ``bash .ci/run`` (CI=true, empty HOME, a copy of shared/ beside it
 CPU-minutes of user time (0.5 of system time). signoff's spec check took 740 s and its faults
 check 186 s of that, and pytest 2 min 19 s. The bench lines above were measured on the comparator
 with 1.5 um fingers; the 1.15 um comparator runs the same decks on a netlist of the same size.
-The vco_tune line was measured the same way on the decks of the full sign-off run of 2026-12-23
-that added the VCO. Each of its runs is nine transients, the longest the bottom step of about
+The vco_tune line was measured the same way on the decks of the full sign-off run (``make
+signoff``) whose spec/values.csv was committed in 08fc22c, the commit that added the VCO. Each of its runs is nine transients, the longest the bottom step of about
 170 us.
 
 The clean-clone run of commit 5424d54 (the controller and array_code), pinned the same way
@@ -122,12 +126,21 @@ the same way, took 18 min 27 s of wall time and 32.7 CPU-minutes of user time (0
 time). Other simulations ran on the machine's other cores for part of it. signoff's spec check
 took 770 s, its faults check 163 s, and pytest 2 min 29 s (377 tests).
 
-comp_offset is a third of the plan's cost over its line. Each sample runs 18 transients of three
-clock edges on the extracted netlist, whose RC network has about 1,230 resistors. The two
+comp_offset is over the plan's line. Each sample runs 14 transients of three clock edges on the extracted netlist, whose RC network has about 1,230 resistors. The two
 transients of the 2 mV check and the 0.1 ns time step after the trial edge added about 1.5 CPU-s
 a sample to the 8.6 to 9.4 CPU-s measured before. comp_decision runs a 480 ns transient at
 8 MHz, a 6 us transient at 0.5 MHz and 40 short transients of the input-lag search; the search
 takes about 31 CPU-s of its 45.
+
+The bisection was cut from 14 halvings to 10 to bring CI back toward its 2-core limit. Ten
+halvings leave 59 uV of the 60 mV range, so the printed offset lies within 30 uV of the flip,
+under 1 % of the 4 mV row. ``signoff sim signoff/dldo.toml comp_offset --corner tt --samples 3``
+on the working tree of b68b259 gave 4.3744, 1.5765 and 0.1556 mV with 14 halvings and 4.3652,
+1.5527 and 0.1465 mV with 10, each within its 59 uV interval. One sample took 33.2 CPU-s with 14
+halvings and 26.6 with 10, run side by side beside other simulations, so the ratio (0.80) holds
+and the CPU-s read slow. array_code's breakpoints were tried at 40 ps in place of 20 ps on the
+same tree: the hold times moved by 1.1 ps at most and the run took 3 % less CPU time (1581 against
+1634 CPU-s, both beside other simulations), too little to change the deck.
 
 Runs beside other simulations read slow. Eight comp_offset samples at once on the 8 cores took
 29 s a sample in an earlier record, three times the idle figure, so the idle runs above are the
@@ -405,8 +418,8 @@ Controller cost
 
 The regulator's load_step bench is dominated by the 2,900 devices of the array, so the array's
 cost was measured before the top is assembled. Each figure below is one ngspice run at tt on one
-thread under signoff's .spiceinit, timed on the otherwise idle 8-core machine (runs of
-2026-12-23 on the array netlist of the commit that added the controller). The runs hold VOUT at
+thread under signoff's .spiceinit, timed on the otherwise idle 8-core machine (runs recorded in
+commit 5424d54, on that commit's array netlist). The runs hold VOUT at
 1.6 V and DEC low, so the code climbs from all off, for 2.1 us. "8 MHz" clocks the array from
 100 ns, and "idle" holds CLK low. The analysis time is ngspice's own (``rusage``), less the
 operating point.
@@ -449,6 +462,8 @@ Load-step estimate
 ``measolve load-step-length`` runs the cycle model through the load_step bench as the
 architecture defines it: from EN with VOUT at 0 V, the 1 mA window once the code has not moved one
 way for 8 periods, the step, and the 10 mA window 8 periods after 8 periods inside the band.
+The table is the end_us and periods columns of ``measolve load-step-length`` as recorded in commit
+5424d54, and a run at commit b68b259 gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -512,12 +527,13 @@ Outside CI
 ----------
 
 ``measolve tables --jobs 6`` (``make tables JOBS=6``) is not part of CI. It took 70.5 CPU-s of
-user time and 14.1 s of wall time on the 8-core machine (run of 2026-12-23). CI runs its one-point
+user time and 14.1 s of wall time on the 8-core machine, in the run recorded in commit 4472a19,
+before the VSB sweeps were added. *Device tables* gives 122 CPU-s for the run recorded in 87d52c5. CI runs its one-point
 smoke tests, a few CPU-s each, inside pytest.
 
 ``measolve loop-study --jobs 6 --plots`` (``make loop-study``) runs 1014 load steps of the cycle
 model, 1 to 2 CPU-s each, so about 25 CPU-minutes, estimated from the run count. It took about
-4.5 minutes of wall time on the 8-core machine (run of 2026-12-23). CI runs only the model's tests (tests/test_loop.py, under 2 s).
+4.5 minutes of wall time on the 8-core machine, in the run recorded in commit 08fc22c. CI runs only the model's tests (tests/test_loop.py, under 2 s).
 
 The schematic form of comp_offset costs about 7 CPU-seconds a sample
 (``signoff sim signoff/dldo.toml comp_offset --schematic --samples 40``, 4.6 CPU-minutes for

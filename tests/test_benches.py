@@ -39,11 +39,13 @@ def run_bench(bench, tmp_path, dut=None, **params):
 
 
 # COMP_OFFSET
+# ten halvings of the 60 mV range, and the printed midpoint
+RESOLUTION_MV = 60.0 / 2 ** 10 / 2
 
 @pytest.mark.parametrize("offset_mv", [5.0, -12.0, 29.0, -29.0])
 def test_offset_found(tmp_path, offset_mv):
     figures, log = run_bench("comp_offset", tmp_path, offset=offset_mv * 1e-3)
-    assert figures["offset_mv"] == [pytest.approx(offset_mv, abs=0.01)], log
+    assert figures["offset_mv"] == [pytest.approx(offset_mv, abs=RESOLUTION_MV)], log
 
 
 # The extracted preamplifier settles with about 9 ns. A trial 40 ns after a 30 mV step would
@@ -52,7 +54,7 @@ def test_offset_found(tmp_path, offset_mv):
 @pytest.mark.parametrize("offset_mv", [4.3, -3.1])
 def test_offset_after_slow_settling(tmp_path, offset_mv):
     figures, log = run_bench("comp_offset", tmp_path, offset=offset_mv * 1e-3, tau=9e-9)
-    assert figures["offset_mv"] == [pytest.approx(offset_mv, abs=0.01)], log
+    assert figures["offset_mv"] == [pytest.approx(offset_mv, abs=RESOLUTION_MV)], log
 
 
 @pytest.mark.parametrize("offset_mv", [31.0, -31.0])
