@@ -206,3 +206,39 @@ def test_bench_length_of_a_run_that_cannot_settle():
 def test_bench_length_refuses_a_wrong_step(low, high):
     with pytest.raises(loop.LoopError):
         loop.bench_length(regulator(), low, high)
+
+
+# LOOP STUDY OUTPUTS
+
+def test_study_table_written_whole_or_not_at_all(tmp_path, monkeypatch):
+    from measolve import study
+
+    old = tmp_path / "runs.csv"
+    old.write_text("old table\n")
+    result = (("baseline", "adaptive", "tt", 0.0, None),)
+    monkeypatch.setattr(study, "parts", lambda *args: {"loads": (1e-3, 10e-3)})
+    monkeypatch.setattr(study, "cases", lambda design: [])
+
+    class Pool:
+        def __init__(self, max_workers):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *args):
+            return False
+
+        def map(self, function, work):
+            return list(result) + [("broken", "x", "tt", "not a delay", None)]
+
+    monkeypatch.setattr(study, "ProcessPoolExecutor", Pool)
+    with pytest.raises(TypeError):
+        study.run(tmp_path, jobs=1)
+    assert old.read_text() == "old table\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["runs.csv"]
+
+    monkeypatch.setattr(Pool, "map", lambda self, function, work: list(result))
+    _, _, path = study.run(tmp_path, jobs=1)
+    assert path.read_text().splitlines()[2].startswith("baseline,adaptive,tt,0.00")
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["runs.csv"]
