@@ -15,7 +15,8 @@ LAYOUT_CELLS = comparator pass_unit
 SIZES = design/sizes.toml
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(LAYOUT_CELLS:%=build/gds/%.gds)
-SPEC_RUN = build/signoff/dldo/spec
+SPEC_RUN = build/signoff/dldo-full/spec
+CI_RUN = build/signoff/dldo/spec
 
 .PHONY: all kit size proof netlists layout check-layout signoff pending test spec tables vco-plot loop-study loop-fixed array-corners fine-step clean
 .DELETE_ON_ERROR:
@@ -76,8 +77,9 @@ check-layout: $(LAYOUTS)
 	$(PYTHON) -m measolve.layoutcheck build/gds/comparator.gds
 
 # SIGN-OFF
+# the sign-off is the full form, every row at every corner; CI runs the short form (make test)
 signoff: netlists layout build/size/sizes.toml
-	$(SIGNOFF) run signoff/dldo.toml $(if $(JOBS),-j $(JOBS))
+	$(SIGNOFF) run signoff/full.toml $(if $(JOBS),-j $(JOBS))
 	@$(MAKE) --no-print-directory pending
 
 pending:
@@ -90,12 +92,13 @@ test: netlists layout build/size/sizes.toml
 	$(MAKE) --no-print-directory check-layout
 	$(SIGNOFF) run signoff/dldo.toml $(if $(JOBS),-j $(JOBS))
 	@$(MAKE) --no-print-directory pending
-	@$(MAKE) --no-print-directory proof
+	@$(MAKE) --no-print-directory proof PROOF_RUN=$(CI_RUN)
 
 # PROOF
 # the sizing tool's predictions against the figures of the last sign-off run
+PROOF_RUN ?= $(SPEC_RUN)
 proof:
-	$(PYTHON) -m measolve proof $(SPEC_RUN)/values.csv --netlists build/netlist
+	$(PYTHON) -m measolve proof $(PROOF_RUN)/values.csv --netlists build/netlist
 
 # generated copies of the last full run's table, committed for the datasheet
 spec: $(SPEC_RUN)/table.md $(SPEC_RUN)/values.csv

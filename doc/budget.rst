@@ -93,12 +93,13 @@ against the load-step estimate below.
 ``trtol=1`` (Simulator options) and the hold timing took array_code from 21 to 62 CPU-minutes
 over three corners, and the held conditioning edge and ``trtol=1`` took comp_offset from 21 to 30.
 That filled the 110 CPU-minutes with nothing left for load_step, and the clean-clone run of
-63595de below was over them. CI therefore runs array_code at tt only. The full form
-(signoff/full.toml, ``make array-corners``) holds the same five rows at ss and ff, as rows named
-with ``_corners``, so the array's corners are signed off outside CI. Its review is in *Design
-review findings* (Cases of the review of the CI trim). comp_offset's bisection was cut from 14
-halvings to 10 (below). One array_code run takes 21 to 27 CPU-minutes, close to signoff's
-30-minute limit for a run, so the bench sets ``minutes = 60``.
+63595de below was over them. CI therefore runs array_code at tt only. The sign-off is the full
+form (``make signoff``, signoff/full.toml), which holds the same five rows at ss and ff as rows
+named with ``_corners`` (``make array-corners`` runs only those). A test holds each twin to the
+CI row's figure and limit. The review of this change is in *Design review findings* (Cases of the
+review of the CI trim). comp_offset's bisection was cut from 14 halvings to 10 (below). One
+array_code run takes 21 to 27 CPU-minutes, close to signoff's 30-minute limit for a run, so the
+bench sets ``minutes = 40``.
 
 A clean-clone ``bash .ci/run`` of commit 63595de (CI=true, empty HOME, a copy of shared/ beside
 it) on the 8-core machine, not pinned, took 35 min 51 s of wall time and 123.6 CPU-minutes of user

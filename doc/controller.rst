@@ -213,7 +213,8 @@ The bench prints one ``hold_margin_ns`` for each of them, in the order of the ta
 from the receiving branch crossing VIN/2 to the receiving slice's D crossing VIN/2, less the
 kit's hold time for that direction of D. A receiving branch that is late takes its skew off the
 margin, and one that is early adds it. The array_hold_margin row requires every margin to be
-at least 0 at every corner, and the schematic is held to it until the array has a layout.
+at least 0 at tt in CI, and its twin in the full form (array_hold_margin_corners) at ss and ff.
+The schematic is held to both until the array has a layout.
 
 Both branches and D are timed from CLK crossing VIN/2 at the edge. The post script prints no
 value for a run in which a branch clock is not within half a period of that crossing, or in

@@ -117,7 +117,8 @@ the crossings.
      - -0.013
 
 The array stepped one unit at every edge in every case
-(``signoff sim signoff/crossings.toml array_code --schematic``). At ff and 125 C the 64 off units
+(``signoff sim signoff/crossings.toml array_code --corner CASE --schematic``, with the
+corner named, because the array's rows in CI are held at tt only). At ff and 125 C the 64 off units
 leak 1.18 uA into VOUT, over the array_enable_off row's 1 uA, which is our own figure and 0.12 %
 of the 1 mA load. The case is listed in signoff/pending (measolve:crossings:array_leak) rather
 than made a row, since the specification's rows hold at 27 C only. The passives do not enter the

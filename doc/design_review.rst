@@ -749,3 +749,72 @@ model. Each case is added here with the issue that answers it.
        the loop_fixed bench and the comparator benches, with the cost of each.
      - loop_fixed (signoff/full.toml, outside CI) and *CI budget* (Simulator options, Finer
        time step).
+
+Cases of the review of the CI trim
+----------------------------------
+
+CI was over its 2-core budget, so array_code's rows were held at tt in CI and at ss and ff in the
+full form, and comp_offset's bisection was cut from 14 halvings to 10 (*CI budget*). A fresh
+review hunted failures of that change with the configurations, signoff's own source, the ideal
+comparator deck and four comp_offset samples at ss (14 and 10 halvings agreed within the
+10-halving interval). The figures of the array cases come from *Controller* and spec/values.csv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - T1
+     - With the array held at tt only, a fault that shows at ss or ff passes: a receiving
+       branch 0.21 to 0.26 ns late keeps a positive hold margin at tt (0.263 ns) and not at ss
+       (0.208 ns), full current at ss is 0.916 of tt, and the current after EN falls is ten times
+       tt at ss. A ``--release`` run of signoff/dldo.toml would not see them.
+     - high
+     - The sign-off is the full form: ``make signoff`` runs signoff/full.toml, which holds the
+       same rows at ss and ff, and ``make spec`` copies its table.
+     - ``make signoff`` (outside CI, not run at this change); tests/test_make.py checks the
+       target's configuration.
+   * - T2
+     - The full form's rows can drift from CI's: a limit changed in signoff/dldo.toml alone
+       leaves ss and ff held to the old one.
+     - low
+     - A test holds each tt-only row's twin to the same figure, cell, unit and limits.
+     - tests/test_configs.py
+   * - T3
+     - CI's wall time on 2 cores is not shown by the bench lines: signoff starts runs in row
+       order, so the single-thread array_code run starts after the 120 comp_offset samples.
+     - high
+     - A clean-clone run pinned to 2 cores, recorded in *CI budget*.
+     - the pinned run in *CI budget*
+   * - T4
+     - ``signoff sim signoff/crossings.toml array_code --schematic`` now runs tt only, so a rerun
+       of the crossings would not show the array's leakage at ff and 125 C.
+     - medium
+     - The crossings' command names its corner (*Crossings*).
+     - the command in *Crossings*; not rerun at this change
+   * - T5
+     - ``minutes = 60`` on array_code never fires inside CI's 60 minutes.
+     - low
+     - ``minutes = 40``, about one and a half times the slowest run seen.
+     - signoff's own time-out
+   * - T6
+     - The tests did not pin ten halvings: a nine-halving deck passed every offset case.
+     - low
+     - An offset of 4.0 mV, 13.7 uV from the midpoint after ten halvings and 43 uV after nine.
+     - test_offset_found[4.0]
+   * - T7
+     - The 2 mV check now tests 2.000 to 2.059 mV from the offset in place of at most 2.004 mV.
+       The tau at which test_offset_needs_right_decisions_at_2mv flips did not move.
+     - low
+     - Not changed. The check could use the midpoint plus and minus 2 mV.
+     - test_offset_needs_right_decisions_at_2mv
+   * - T8
+     - Nothing makes the full form run. A stamp of the array's sources written by ``make
+       array-corners`` and checked in CI was proposed.
+     - medium
+     - Open. The release is cut from ``make signoff``, which runs the full form.
+     - none yet

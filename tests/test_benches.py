@@ -42,7 +42,8 @@ def run_bench(bench, tmp_path, dut=None, **params):
 # ten halvings of the 60 mV range, and the printed midpoint
 RESOLUTION_MV = 60.0 / 2 ** 10 / 2
 
-@pytest.mark.parametrize("offset_mv", [5.0, -12.0, 29.0, -29.0])
+# 4.0 mV lands 13.7 uV from the printed midpoint after ten halvings and 43 uV after nine
+@pytest.mark.parametrize("offset_mv", [5.0, -12.0, 29.0, -29.0, 4.0])
 def test_offset_found(tmp_path, offset_mv):
     figures, log = run_bench("comp_offset", tmp_path, offset=offset_mv * 1e-3)
     assert figures["offset_mv"] == [pytest.approx(offset_mv, abs=RESOLUTION_MV)], log

@@ -132,7 +132,7 @@ def test_spec_needs_signoff_run(tree):
 
 # SIGN-OFF CORES
 
-@pytest.mark.parametrize("jobs, expected", [("2", "signoff/dldo.toml -j 2"), ("", "signoff/dldo.toml")])
+@pytest.mark.parametrize("jobs, expected", [("2", "signoff/full.toml -j 2"), ("", "signoff/full.toml")])
 def test_jobs_reach_signoff(tree, tmp_path, kit, jobs, expected):
     signoff = stub(tmp_path, "signoff", 'echo "arguments: $*"')
     result = make(tree, "-o", "netlists", "-o", "layout", "-o", "build/size/sizes.toml", "signoff",

@@ -25,8 +25,8 @@ CI installs the first set and runs `make test`.
 | command | what it does |
 |---|---|
 | `make size` | the main job: `measolve size` sizes the comparator, the pass unit, the VCO, the error path, the sample and hold and the bias from design/dldo.toml and the device tables, writes design/sizes.toml, says whether it changed, and prints the chosen sizes and each figure at tt, ss and ff beside its aim, margin and conditions (each figure's name ends in its unit, such as ns, mA or MHz) |
-| `make test` | everything CI runs: netlists from xschem, layouts from the Magic generators, pytest, the layout check, `signoff run signoff/dldo.toml`, the open list and `measolve proof` |
-| `make signoff` | builds what exists from design/sizes.toml, signs it off and prints the open list |
+| `make test` | everything CI runs: netlists from xschem, layouts from the Magic generators, pytest, the layout check, `signoff run signoff/dldo.toml` (the short form, with array_code at tt only), the open list and `measolve proof` |
+| `make signoff` | the sign-off: builds what exists from design/sizes.toml, runs the full form (`signoff run signoff/full.toml`: every row at every corner, array_code at ss and ff and the loop_fixed bench as well) and prints the open list |
 | `make proof` | `measolve proof` on the last sign-off run: the predictions against the measured figures, with a bound on each line |
 | `make spec` | copies the table and values of the last full sign-off run into spec/ |
 | `make loop-study` | the loop study: the cycle model's load steps over corners, step times and choices into doc/loop_study/ (outside CI, about 25 CPU-minutes, needs matplotlib) |
@@ -55,7 +55,7 @@ high-load window.
 
 `make signoff` prints signoff's check lines with their failures and notes, the figures line and
 the verdict, and then the open list. It does not print the spec table, which is written to
-build/signoff/dldo/spec/table.md. `make spec` copies it from there and fails until a full
+build/signoff/dldo-full/spec/table.md. `make spec` copies it from there and fails until a full
 sign-off run (`make signoff`) has written it.
 
 The verdict (SIGNOFF PASS, OPEN or FAIL) is the last line that signoff prints. Only `SIGNOFF PASS`
