@@ -101,6 +101,25 @@ review of the CI trim). comp_offset's bisection was cut from 14 halvings to 10 (
 array_code run takes 21 to 27 CPU-minutes, close to signoff's 30-minute limit for a run, so the
 bench sets ``minutes = 40``.
 
+A clean-clone ``bash .ci/run`` of commit 151ebf5 (CI=true, empty HOME, a copy of shared/ beside
+it), on 6 cores (``taskset -c 2-7``) beside the pinned run below, ended with exit 0, SIGNOFF OPEN
+and the proof's PASS in 65 min 20 s of wall time and 144.9 CPU-minutes of user time. Its spec
+check took 2638 s, its faults check 681 s and pytest 9 min 10 s (820 tests). That is more CPU
+time than the run of 63595de with a third of array_code's runs and a shorter comp_offset, because
+the machine ran about twice as slow (below), so the 110 CPU-minute budget is not shown to be met.
+
+A clean-clone ``bash .ci/run`` of commit 151ebf5 (CI=true, empty HOME, a copy of shared/ beside
+it), pinned to 2 cores with ``taskset -c 0,1`` and with the other cores running a second CI run,
+is over the 60 minutes. pytest took 9 min 13 s (820 tests), signoff's spec check started 10 min
+after the run, the 120 comp_offset samples took 33 minutes of it (about 33 CPU-s a sample, where
+the bench line above plans 11.7), and the single array_code run started 39 minutes into the check,
+after the locked rows' benches, because signoff starts runs in row order. With array_code's 25 to
+30 minutes and the faults still to come, the run takes about 80 minutes. The machine ran every
+bench about twice as slow as in the bench lines above: one comp_offset sample at tt took 34.4
+CPU-s alone on an idle core, against 15.0 CPU-s for the 18-transient sample before. The run did
+not end within the session, so its end is not recorded. The open steps are to run pytest on both
+cores, and to shorten the single-thread array_code run, which sets CI's wall time on 2 cores.
+
 A clean-clone ``bash .ci/run`` of commit 63595de (CI=true, empty HOME, a copy of shared/ beside
 it) on the 8-core machine, not pinned, took 35 min 51 s of wall time and 123.6 CPU-minutes of user
 time, of which signoff's spec check took 1739 s and its faults check 166 s of wall time. That is
