@@ -113,11 +113,11 @@ it), pinned to 2 cores with ``taskset -c 0,1`` and with the other cores running 
 is over the 60 minutes. pytest took 9 min 13 s (820 tests), signoff's spec check started 10 min
 after the run, the 120 comp_offset samples took 33 minutes of it (about 33 CPU-s a sample, where
 the bench line above plans 11.7), and the single array_code run started 39 minutes into the check,
-after the locked rows' benches, because signoff starts runs in row order. With array_code's 25 to
-30 minutes and the faults still to come, the run takes about 80 minutes. The machine ran every
+after the locked rows' benches, because signoff starts runs in row order. The spec check took
+4063 s, so the run was 78 minutes old when its faults check began. The machine ran every
 bench about twice as slow as in the bench lines above: one comp_offset sample at tt took 34.4
-CPU-s alone on an idle core, against 15.0 CPU-s for the 18-transient sample before. The run did
-not end within the session, so its end is not recorded. The open steps are to run pytest on both
+CPU-s alone on an idle core, against 15.0 CPU-s for the 18-transient sample before. The run's
+faults check had not ended when the session closed, so its total is not recorded. The open steps are to run pytest on both
 cores, and to shorten the single-thread array_code run, which sets CI's wall time on 2 cores.
 
 A clean-clone ``bash .ci/run`` of commit 63595de (CI=true, empty HOME, a copy of shared/ beside

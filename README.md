@@ -74,7 +74,7 @@ run checks that a fresh `measolve size` gives the committed file.
 We measured `make test` in clean-clone `bash .ci/run` runs (CI=true, empty HOME). At commit
 151ebf5 (array_code at tt only in CI), on 6 cores beside a second CI run, it took 65 min 20 s with
 144.9 CPU-minutes on a machine that ran every bench about twice as slow as before, and a run
-pinned to 2 cores was on course for about 80 minutes, over the 60-minute limit (*CI budget*). At
+pinned to 2 cores was 78 minutes old when its faults check began, over the 60-minute limit (*CI budget*). At
 commit 63595de (trtol=1 for every run), on 8 cores and not pinned, it took 35 min 51 s with 123.6
 CPU-minutes of user time, over the 110 CPU-minutes that 60 minutes on 2 cores allow (*CI budget*).
 At commit 5424d54 (the controller and its array bench), pinned to 2 cores with taskset, it took
