@@ -194,6 +194,13 @@ def device_table(folder):
     return devices.read_table("nfet_01v8", "tt", folder)
 
 
+def assert_one_line(error, path, column):
+    message = str(error.value)
+    assert str(path) in message and "\n" not in message
+    if column:
+        assert f"column {column}" in message
+
+
 @pytest.mark.parametrize("how, column", [("empty", None), ("comment only", None), ("header only", None),
                                          ("ragged", None), ("not utf-8", None), ("garbled", "gm_s"),
                                          ("garbled", "vgs_v"), ("infinite", "cgg_f")])
@@ -203,10 +210,7 @@ def test_damaged_device_table_is_refused_in_one_line(tmp_path, how, column):
     damage(path, how, column)
     with pytest.raises(devices.TableError) as error:
         device_table(tmp_path / "tables")
-    message = str(error.value)
-    assert str(path) in message and "\n" not in message
-    if column:
-        assert f"column {column}" in message
+    assert_one_line(error, path, column)
 
 
 @pytest.mark.parametrize("column, value", [("l_um", "0"), ("l_um", "-0.15"), ("id_a", "-1e-09"),
@@ -237,10 +241,7 @@ def test_damaged_pelgrom_table_is_refused_in_one_line(tmp_path, read, how, colum
     damage(path, how, column)
     with pytest.raises(devices.TableError) as error:
         read(tmp_path / "tables")
-    message = str(error.value)
-    assert str(path) in message and "\n" not in message
-    if column:
-        assert f"column {column}" in message
+    assert_one_line(error, path, column)
 
 
 def test_the_garbled_sigma_of_the_report_names_its_column(tmp_path):
@@ -274,10 +275,7 @@ def test_damaged_passive_table_is_refused_in_one_line(tmp_path, name, read, how,
     damage(path, how, column)
     with pytest.raises(devices.TableError) as error:
         read("tt", tmp_path / "tables")
-    message = str(error.value)
-    assert str(path) in message and "\n" not in message
-    if column:
-        assert f"column {column}" in message
+    assert_one_line(error, path, column)
 
 
 def test_committed_tables_still_read():
