@@ -18,7 +18,7 @@ LAYOUTS = $(LAYOUT_CELLS:%=build/gds/%.gds)
 SPEC_RUN = build/signoff/dldo-full/spec
 CI_RUN = build/signoff/dldo/spec
 
-.PHONY: all kit size proof netlists layout check-layout signoff pending test spec tables vco-plot loop-study loop-fixed array-corners fine-step clean
+.PHONY: all kit size proof netlists layout check-layout signoff pending test spec tables vco-plot loop-study loop-fixed array-corners fine-step unit-curves clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -131,7 +131,8 @@ array-corners: netlists layout
 	$(SIGNOFF) sim signoff/full.toml array_code --corner ss,ff $(if $(JOBS),-j $(JOBS)) --out build/signoff/array_corners
 
 loop-fixed: netlists layout
-	$(SIGNOFF) sim signoff/full.toml loop_fixed --corner tt,ff $(if $(JOBS),-j $(JOBS)) --out build/signoff/loop_fixed
+	$(SIGNOFF) sim signoff/full.toml loop_fixed --corner tt,ss,ff $(if $(JOBS),-j $(JOBS)) --out build/signoff/loop_fixed
+	$(PYTHON) -m measolve loop-fixed-compare build/signoff/loop_fixed/spec/loop_fixed
 
 fine-step: netlists layout
 	$(PYTHON) -m measolve.finestep write signoff/dldo.toml --out $(FINE)/decks
@@ -147,6 +148,15 @@ fine-step: netlists layout
 tables: | kit
 	$(PYTHON) -m measolve tables $(if $(JOBS),--jobs $(JOBS))
 	$(PYTHON) -m measolve plots
+
+# UNIT CURVE
+# outside CI: one unit's current against VOUT, schematic and extracted, for the loop model
+UNIT_CURVE = build/unit_curve
+
+unit-curves: netlists layout
+	$(SIGNOFF) sim signoff/dldo.toml unit --corner tt,ss,ff $(if $(JOBS),-j $(JOBS)) --out $(UNIT_CURVE)/layout
+	$(SIGNOFF) sim signoff/dldo.toml unit --corner tt,ss,ff --schematic $(if $(JOBS),-j $(JOBS)) --out $(UNIT_CURVE)/schematic
+	$(PYTHON) -m measolve unit-curve --layout $(UNIT_CURVE)/layout --schematic $(UNIT_CURVE)/schematic --out tables/unit_curve.csv
 
 clean:
 	rm -rf build

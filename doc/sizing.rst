@@ -49,6 +49,8 @@ file as it was.
   must be present and must be a number of its kind: positive, not negative, or a whole number
   from 1.
 * vout_v must lie below vin_v, and vref_v must equal vout_v.
+* error_amp.sgn_hysteresis_mv must lie below twice error_amp.sgn_wrong_zone_mv, so that three
+  sigma of SGN's offset has room.
 * load_min_ma must lie below load_max_ma. The loop study and ``measolve load-step-length`` take
   the same range from the inputs.
 * load_max_ma must give a pass unit that the kit can draw in one finger. A load that needs a
@@ -189,7 +191,51 @@ sample-and-hold's capacitor (measolve/sample_hold.py) are sized by ``measolve si
 [error_amp] and [sample_hold] inputs, after the VCO. The loop study gives the equations'
 results and the study that chose the inputs. design/sizes.toml holds G as 116 feedback over 7
 input segments, the input-referred offset sigma (1.00 mV), the turn-on and VB at each corner,
-and a 12 um cap_mim_m3_1 for the S/H, which holds while CLK is high.
+and a 12 um cap_mim_m3_1 for the S/H, which holds while CLK is high. The offset sigma is the
+op-amp pair's 0.86 mV, the resistor ratio's 0.50 mV and the VB replica's 0.07 mV in quadrature.
+SGN's 6.06 mV counts in the error path's budget in both signs, but it is kept apart from that
+sum, because it sets where the abs stage turns and not where VCTRL sits, so VB does not move
+with it. ``make size`` prints each term in the error_sigma_mv row.
+
+Sign comparator
+~~~~~~~~~~~~~~~
+
+SGN steers the abs stage's transmission gates. While it is wrong, the abs stage passes the
+negative of the error's magnitude and the loop runs at the floor clock, so its wrong zone (three
+sigma of its input offset plus half its hysteresis) must stay within 20 mV in either sign. Its
+delay from a crossing of VREF must stay within 100 ns. Both bounds come from the loop study
+(*Loop study*, SGN) and are inputs in [error_amp], with 2 mV of hysteresis and a 0.5 um step for
+the input pair.
+
+The input pair is a square nfet_01v8 pair, and the sizing takes the least side on the step for
+which 3 sigma + h/2 lies within the bound. Sigma comes from the Pelgrom coefficient of the nearest
+measured pair, as for the op-amp's pair, and a side that no measured pair covers within a factor
+of 2 is passed over. A bound that no square up to the kit's 100 um meets is refused. The largest
+covered square is 8 um, on the 6 x 4 um pair, so with 2 mV of hysteresis every bound under
+2.72 mV is refused. The sizing has no model of the delay, so it prints the aim with no margin,
+and the delay is left to a bench of SGN.
+
+.. list-table:: design/sizes.toml [sgn], ``make size`` on the tree of the loop study's commit
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - input pair
+     - 1 um x 1 um
+   * - offset sigma
+     - 6.06 mV
+   * - wrong zone
+     - 19.17 mV, against 20 mV
+   * - hysteresis
+     - 2 mV
+   * - delay aim
+     - 100 ns
+
+The 0.5 um square takes the 1 x 0.3 um pair's coefficient and gives 16.4 mV of sigma, a zone of
+50 mV. The 1 um square lies as near the 2 x 0.5 um pair (6.06 mV um) as the 2 x 2 um pair
+(5.53 mV um) in log W and log L, and takes the first of the two in tables/pelgrom.csv. Either
+meets the bound, but the margin of 0.83 mV is small. The span_mismatch bench, not built yet, is
+to hold the zone over mismatch samples of the whole clock path.
 
 Bias
 ----
@@ -267,3 +313,37 @@ The least slack lies at full scale at every corner, where the clock runs at 16.5
 17.1 MHz. The extracted comparator decided in 1.50 to 1.82 ns at 2 mV (*Comparator*, Results),
 somewhat slower than the model, and the margin covers that many times over. The figures are
 printed only and are not written to design/sizes.toml.
+
+Unit curve
+----------
+
+The loop model takes the current of one unit against VOUT from tables/unit_curve.csv, so that a
+comparison with a transistor-level run uses the unit of the same netlist. The table holds the
+drain current of one pass unit with VIN at 1.8 V and the gate at 0 V, at VOUT from 0.10 V to
+1.75 V in 0.05 V steps, at tt, ss and ff, on the schematic and on the extracted unit. The unit
+bench sweeps the drain after its operating point. ``make unit-curves`` runs that bench with
+``signoff sim`` on both netlists into build/unit_curve/ and then collects the run logs with
+``measolve unit-curve``. The command refuses a run folder of the other netlist, or one that lacks
+a corner or a point, prints a point twice, gives a current that is not positive below 1.6 V, or
+prints a unit_ma other than the sweep's point at 1.6 V. measolve.pass_unit.read_curve gives one curve in V and A and closes it at
+(1.8 V, 0 A).
+
+.. list-table:: Unit current at VOUT = 1.6 V (mA), the commands of ``make unit-curves JOBS=2`` at commit f1f9ec6 with its working tree
+   :header-rows: 1
+
+   * - netlist
+     - tt
+     - ss
+     - ff
+   * - schematic
+     - 0.2222
+     - 0.2036
+     - 0.2427
+   * - extracted
+     - 0.2289
+     - 0.2092
+     - 0.2508
+
+The extracted figures are those of the unit_current row, because both come from the same
+operating point, and the prediction of *Pass unit* lies within 0.1 % of them. The schematic's
+unit gives 2.8 to 3.3 % less.

@@ -142,12 +142,31 @@ def loop_study(args):
         raise UsageError(f"--out {out} is not a folder")
     design, results, path = study.run(args.out, args.jobs)
     print(f"wrote {path}")
+    print(f"unit curve: {design['unit_netlist']}; {study.START_PHASES} start phases over a clock "
+          f"period, {study.STEP_PHASES} step phases over each measured 1 mA cycle")
     for row in study.summary(results):
+        keys = study.FIGURES + ["sign_changes_1ma"] + (["speedup_least"] if "speedup_least" in row else [])
         figures = " ".join(f"{key}={row[key]:.4g}" if row[key] is not None else f"{key}=none"
-                           for key in study.FIGURES + (["speedup_least"] if "speedup_least" in row else []))
-        print(f"{row['case']:18} {row['value']!s:18} {row['corner']:3} worst at {row['worst_delay_us']:4.1f} us {figures}")
+                           for key in keys)
+        cycle = "cycle none" if row["cycle_us"] is None else \
+            f"cycle {row['cycle_us'][0]:.2f}-{row['cycle_us'][1]:.2f} us"
+        print(f"{row['case']:15} {row['value']!s:22} {row['corner']:3} {cycle:22} {figures}")
     if args.plots:
         print(f"wrote {study.plots(design, results, args.out)}")
+    return 0
+
+
+def loop_fixed_compare(args):
+    from measolve import study
+    folder = Path(args.folder)
+    if not folder.is_dir():
+        raise UsageError(f"{folder} is not a folder")
+    print(f"{'corner':7}{'source':8}" + "".join(f"{key:>19}" for key in study.COMPARED))
+    for corner, pair in study.fixed_comparison(folder).items():
+        for source, figures in zip(("bench", "model"), pair):
+            cells = [f"{figures[key]:19.4g}" if isinstance(figures[key], float) else f"{figures[key]!s:>19}"
+                     for key in study.COMPARED]
+            print(f"{corner:7}{source:8}" + "".join(cells))
     return 0
 
 
@@ -155,17 +174,17 @@ def load_step_length(args):
     from measolve import loop, study
     design = study.parts()
     low, high = design["loads"]
-    print(f"{'corner':7}{'clock':10}{'quiet_us':>10}{'step_us':>10}{'settle_us':>11}{'end_us':>9}"
-          f"{'periods':>9}{'vout_10us_v':>13}")
+    print(f"{'corner':7}{'clock':10}{'near_us':>9}{'quiet_us':>10}{'window_us':>11}{'step_us':>9}"
+          f"{'settle_us':>11}{'end_us':>9}{'periods':>9}")
     for corner in ("tt", "ss", "ff"):
         for name, fixed in (("adaptive", None), ("fixed", study.FIXED_HZ)):
-            length = loop.bench_length(study.regulator(design, corner, fixed_hz=fixed), low, high)
+            length = loop.bench(study.regulator(design, corner, fixed_hz=fixed), low, high)
             if length is None:
-                print(f"{corner:7}{name:10}  not settled within 400 us")
+                print(f"{corner:7}{name:10}  stopped: no window, or not settled 200 us after the step")
                 continue
-            print(f"{corner:7}{name:10}{1e6 * length['quiet_s']:10.1f}{1e6 * length['step_s']:10.1f}"
-                  f"{1e6 * length['settle_s']:11.1f}{1e6 * length['end_s']:9.1f}{length['periods']:9d}"
-                  f"{length['vout_10us_v']:13.3f}")
+            print(f"{corner:7}{name:10}{1e6 * length['near_s']:9.2f}{1e6 * length['quiet_s']:10.2f}"
+                  f"{1e6 * length['window_s']:11.2f}{1e6 * length['step_s']:9.2f}"
+                  f"{length['t_settle_us']:11.2f}{1e6 * length['end_s']:9.1f}{length['periods']:9d}")
     return 0
 
 
@@ -177,6 +196,30 @@ def _aim(row):
     else:
         text = f"{row['relation']} {row['aim']:.4g}"
     return text + (f" at {row['corner']}" if row["corner"] else "")
+
+
+def unit_curve(args):
+    import numpy as np
+
+    from measolve import pass_unit
+
+    layout, schematic, out = Path(args.layout), Path(args.schematic), Path(args.out)
+    for option, folder in (("--layout", layout), ("--schematic", schematic)):
+        if not folder.is_dir():
+            raise UsageError(f"{option} {folder} is not a folder")
+    if layout.resolve() == schematic.resolve():
+        raise UsageError(f"--layout and --schematic both name {layout}")
+    if out.suffix != ".csv" or out.is_dir():
+        raise UsageError(f"--out {out} must name a .csv file")
+    path = pass_unit.write_curves(layout, schematic, out, command="make unit-curves (measolve unit-curve)")
+    print(f"wrote {path}")
+    print(f"{'netlist':11}" + "".join(f"{corner:>10}" for corner in devices.CORNERS)
+          + f"   mA at {pass_unit.CURVE_VREF_V:g} V")
+    for netlist in pass_unit.NETLISTS:
+        currents = [1e3 * np.interp(pass_unit.CURVE_VREF_V, *pass_unit.read_curve(netlist, corner, path))
+                    for corner in devices.CORNERS]
+        print(f"{netlist:11}" + "".join(f"{value:10.5g}" for value in currents))
+    return 0
 
 
 def sizing(args):
@@ -205,7 +248,8 @@ def sizing(args):
           + f"  {'aim':18}{'margin':>9}  conditions")
     for row in rows:
         margin = f"{row['margin']:9.3g}" if row["margin"] is not None else " " * 9
-        print(f"{row['figure']:16}" + "".join(f"{row['values'][corner]:10.4g}" for corner in corners)
+        print(f"{row['figure']:16}" + "".join(f"{'-':>10}" if row["values"][corner] is None
+                                              else f"{row['values'][corner]:10.4g}" for corner in corners)
               + f"  {_aim(row):18}{margin}  {row['condition']}")
 
     print()
@@ -260,6 +304,15 @@ def main(argv=None):
     lengths = commands.add_parser("load-step-length",
                                   help="simulated time and clock periods of the load_step bench, from the cycle model")
     lengths.set_defaults(action=load_step_length)
+    compared = commands.add_parser("loop-fixed-compare",
+                                   help="figures of a loop_fixed run against the cycle model on the deck's timing")
+    compared.add_argument("folder", help="the bench's run folder, holding CORNER/loop_fixed.txt")
+    compared.set_defaults(action=loop_fixed_compare)
+    curved = commands.add_parser("unit-curve", help="table of the pass unit's current against VOUT from two signoff sim folders")
+    curved.add_argument("--layout", default="build/unit_curve/layout", help="the unit bench's run on the extracted netlist")
+    curved.add_argument("--schematic", default="build/unit_curve/schematic", help="the same bench on the schematic")
+    curved.add_argument("--out", default="tables/unit_curve.csv")
+    curved.set_defaults(action=unit_curve)
     proved = commands.add_parser("proof", help="predictions against a sign-off values file")
     proved.add_argument("values", help="values.csv of a sign-off run")
     proved.add_argument("--sizes", default=str(size.SIZES))

@@ -96,3 +96,39 @@ def least_gain(control_v, turn_on, error_v, sigma_in_v):
         raise TableError(f"three sigma of offset ({3e3 * sigma_in_v:.3g} mV) swallows the "
                          f"{1e3 * error_v:g} mV error")
     return (control_v - turn_on) / margin
+
+
+# SIGN COMPARATOR
+# SGN steers the abs stage, and while it is wrong the abs stage passes -abs(error). Its wrong
+# zone is three sigma of its input offset plus half its hysteresis, in either sign. The input
+# pair is a square nfet_01v8 pair, the least on the step whose zone fits. A side that no
+# measured pair covers has no sigma, so it is passed over.
+
+def sgn_zone_v(sigma_v, hysteresis_v):
+    return 3 * sigma_v + hysteresis_v / 2
+
+
+def sgn_pair(zone_v, hysteresis_v, step_um, least_um, greatest_um):
+    """(side (um), sigma (V)) of the least square pair on the step whose wrong zone is within zone_v."""
+    if not (zone_v > 0 and 0 < hysteresis_v < 2 * zone_v):
+        raise TableError(f"an SGN wrong zone of {zone_v!r} V with {hysteresis_v!r} V of hysteresis")
+    if not (step_um > 0 and 0 < least_um <= greatest_um):
+        raise TableError(f"an SGN pair on a {step_um!r} um step from {least_um!r} to {greatest_um!r} um")
+    best = None
+    for steps in range(math.ceil(least_um / step_um - 1e-9), math.floor(greatest_um / step_um + 1e-9) + 1):
+        side = round(steps * step_um, 6)
+        try:
+            sigma = pair_sigma_v(N, side, side)
+        except devices.CoverageError:
+            continue
+        if sgn_zone_v(sigma, hysteresis_v) <= zone_v:
+            return side, sigma
+        if best is None or sigma < best[1]:
+            best = (side, sigma)
+    if best is None:
+        raise TableError(f"no measured {N} pair covers a square pair from {least_um:g} to "
+                         f"{greatest_um:g} um on a {step_um:g} um step")
+    side, sigma = best
+    raise TableError(f"no square {N} pair up to {greatest_um:g} um meets an SGN wrong zone of "
+                     f"{1e3 * zone_v:g} mV, and the {side:g} x {side:g} um pair gives "
+                     f"{1e3 * sgn_zone_v(sigma, hysteresis_v):.4g} mV")

@@ -70,3 +70,30 @@ def side_for(capacitance_f, corner="tt", step_um=0.5):
         raise TableError(f"a MIM of {capacitance_f * 1e15:.3g} fF needs a side of {side:g} um, "
                          f"past the table's {high:g} um")
     return side
+
+
+# TRACKING
+# While the switch is closed the capacitor follows the error amplifier's output through the
+# gate's on-resistance, taken at the tables' least VDS (0.1 V) with each device's body at its
+# rail. The nfet's source sits at the level and the pfet's at VIN - level from its body, so each
+# device's body effect grows toward the end of the range where the other carries the current.
+
+def switch_on_ohm(corner, width_n_um, width_p_um, length_um, level_v, vin_v=1.8):
+    """On-resistance of the transmission gate with both sides at level_v."""
+    drain = devices.VDS_V[0]
+    largest_vsb = devices.VSB_V[-1]
+    current = 0.0
+    for device, width, vgs, vsb in ((N, width_n_um, vin_v - level_v, level_v),
+                                    (P, width_p_um, level_v, vin_v - level_v)):
+        if vgs > devices.VGS_STEP_V:
+            point = devices.lookup(device, corner, length_um, vgs=min(vgs, devices.VGS_MAX_V),
+                                   vds=drain, vsb=min(max(vsb, 0.0), largest_vsb))
+            current += width * point["id_w_a_per_um"]
+    if not current > 0:
+        raise TableError(f"the S/H switch is off at {level_v:g} V ({corner})")
+    return drain / current
+
+
+def capacitance_f(side_um, corner="tt"):
+    area, perimeter, _ = devices.read_capacitor(corner)
+    return area * side_um ** 2 + perimeter * 4 * side_um

@@ -8,11 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measolve import devices, loop, size
+from measolve import devices, loop, pass_unit, sample_hold, size
 
-# the 1 mA loop is a limit cycle of 2 (tt) to 10 (ff) clock periods of unequal length, so the
-# step comes at delays every 0.2 us over 5 us, more than one cycle at every corner
-DELAYS = [0.2e-6 * index for index in range(26)]
 # the error amplifier's output reaches down to 0.3 V, below VB at every corner
 CONTROL_LOW_V = 0.3
 FIXED_HZ = 0.5e6
@@ -22,85 +19,154 @@ FIXED_HZ = 0.5e6
 LAG_NS = {"tt": 5.27, "ss": 5.45, "ff": 5.27}
 DECIDE_NS = {"tt": 1.50, "ss": 1.82, "ff": 1.31}
 
+# the bias restarts from EN in 0.2 us (bias_restart); the error amplifier has no bench yet, so
+# the clock is taken to sit at its floor for 1 us after EN
+STARTUP_S = 1e-6
+
+# the regulator's rows are held on extracted netlists, so the study takes the extracted unit
+UNIT_NETLIST = "layout"
+
+START_PHASES = 8                # over one clock period from EN
+STEP_PHASES = 8                 # over one measured 1 mA cycle after the first window
+
 FIGURES = ["t_settle_us", "undershoot_mv", "ripple_1ma_mv", "dc_error_1ma_mv", "ripple_10ma_mv",
            "dc_error_10ma_mv"]
+COLUMNS = ["case", "value", "corner", "start_phase", "delay_us", "cycle_us", *FIGURES,
+           "sign_changes_1ma", "periods"]
 
 
 # PARTS
 
-def parts(sizes_path=size.SIZES, inputs_path=size.INPUTS, corners=devices.CORNERS):
-    """The committed design as the loop model sees it: curves and error path at each corner, and
-    the least and greatest load (A) of the inputs."""
+def parts(sizes_path=size.SIZES, inputs_path=size.INPUTS, corners=devices.CORNERS,
+          unit_netlist=UNIT_NETLIST):
+    """The committed design as the loop model sees it: curves and error path at each corner, the
+    S/H's switch, SGN's bounds, and the least and greatest load (A) of the inputs."""
     inputs = size.read_inputs(inputs_path)
     _, unit, _ = size.read_sizes(sizes_path)
     vco_sizes, (bottom, top) = size.read_vco(sizes_path)
+    table = size._sizes_table(sizes_path)
+    with size.in_file(sizes_path):
+        switch = {key: size._get(table, f"sample_hold.{key}") for key in
+                  ("switch_n_width_um", "switch_p_width_um", "switch_length_um", "cap_side_um")}
+        sgn = {key: size._get(table, f"sgn.{key}") for key in
+               ("wrong_zone_mv", "hysteresis_mv", "delay_aim_ns")}
     with size.in_file(inputs.path):
         error = size.size_error_amp(inputs, vco_sizes)
         size.check_least_load(inputs, unit)
+    curves = {}
+    for corner in corners:
+        volts, amps = pass_unit.read_curve(unit_netlist, corner)
+        curves[corner] = (loop.Curve(volts, amps),
+                          loop.vco_curve(vco_sizes, corner, CONTROL_LOW_V, top),
+                          track_curve(switch, corner, CONTROL_LOW_V, top))
     return {"inputs": inputs, "unit": unit, "vco": vco_sizes, "range": (bottom, top),
-            "error": error, "loads": size.load_range(inputs),
-            "curves": {corner: (loop.unit_curve(unit, corner),
-                                loop.vco_curve(vco_sizes, corner, CONTROL_LOW_V, top))
-                       for corner in corners}}
+            "error": error, "loads": size.load_range(inputs), "switch": switch, "sgn": sgn,
+            "unit_netlist": unit_netlist, "curves": curves}
+
+
+def track_curve(switch, corner, low_v, high_v, points=45):
+    """The S/H's tracking time constant (s) against VCTRL, from its drawn switch and capacitor."""
+    capacitance = sample_hold.capacitance_f(switch["cap_side_um"], corner)
+    volts = np.linspace(low_v, high_v, points)
+    return loop.Curve(volts, [capacitance * sample_hold.switch_on_ohm(
+        corner, switch["switch_n_width_um"], switch["switch_p_width_um"],
+        switch["switch_length_um"], volt) for volt in volts])
 
 
 def regulator(design, corner, unit_scale=1.0, gain=None, hold=True, track_above_v=None,
-              amplifier_s=0.0, fixed_hz=None):
-    unit, vco_curve = design["curves"][corner]
+              amplifier_s=0.0, fixed_hz=None, sign=None, drawn_switch=True, floor_scale=1.0,
+              startup_s=STARTUP_S):
+    """The regulator at one corner. sign is SGN (loop.Sign()); "dec" steers the abs stage by
+    the held DEC instead."""
+    unit, vco_curve, track = design["curves"][corner]
     _, top = design["range"]
+    if floor_scale != 1.0:
+        # the ring runs on the sum of the leg's current and the V-to-I's, so a leg that moves
+        # fmin by a factor adds the same frequency at every control
+        floor = vco_curve(design["range"][0])
+        vco_curve = loop.Curve(vco_curve.x, vco_curve.y + floor * (floor_scale - 1))
     return loop.Regulator(
         unit=loop.Curve(unit.x, unit.y * unit_scale), vco=vco_curve,
         vb_v=design["error"]["vb_v"][corner], gain=design["error"]["gain"] if gain is None else gain,
-        control_low_v=CONTROL_LOW_V, control_high_v=top, amplifier_s=amplifier_s, vref_v=size._get(design["inputs"], "vref_v"),
+        control_low_v=CONTROL_LOW_V, control_high_v=top, amplifier_s=amplifier_s,
+        vref_v=size._get(design["inputs"], "vref_v"),
         units=int(size._get(design["inputs"], "units")), lag_s=LAG_NS[corner] * 1e-9,
         decide_s=DECIDE_NS[corner] * 1e-9, hold=hold, fixed_hz=fixed_hz,
-        track_above_v=float("inf") if track_above_v is None else track_above_v)
+        track_above_v=float("inf") if track_above_v is None else track_above_v,
+        sign=None if sign == "dec" else (loop.Sign() if sign is None else sign),
+        track_s=track if drawn_switch else None, startup_s=startup_s)
 
 
-def _run(job):
-    name, value, corner, delay, regulator_, (low, high) = job
-    return name, value, corner, delay, loop.step_figures(regulator_, low, high, delay)
+# ONE JOB
+# A start phase of one case: the run from EN to the end of the first window, the 1 mA cycle
+# measured after it, and a step at each of STEP_PHASES delays spread over that cycle.
+
+def _job(job):
+    name, value, corner, phase, regulator_, (low, high) = job
+    begun = loop.start(regulator_, low, high, phase)
+    if begun is None:
+        return [(name, value, corner, phase, None, None, None)]
+    cycle = loop.cycle_length(begun)
+    changes = sum(1 for moment in begun.run.sign_s if begun.window_s <= moment < begun.end_s)
+    rows = []
+    span = cycle if cycle is not None else loop.SETTLE_LIMIT_S / 10
+    for index in range(STEP_PHASES):
+        delay = span * index / STEP_PHASES
+        stepped = loop.step(begun, delay)
+        figures = None if stepped is None else {
+            **stepped, "ripple_1ma_mv": begun.ripple_1ma_mv, "dc_error_1ma_mv": begun.dc_error_1ma_mv,
+            "sign_changes_1ma": changes}
+        rows.append((name, value, corner, phase, delay, cycle, figures))
+    return rows
 
 
 # STUDY
-# Every case steps the load at each delay. The baseline runs the committed design at tt, ss and
-# ff, adaptive and on the fixed 0.5 MHz clock. The S/H's rule runs at every corner, the error
-# amplifier's time constant at ss, and each other choice at ss, where the clock is slowest.
-
-RULES = {"hold": float("inf"), "track above 20 mV": 20e-3, "track above 25 mV": 25e-3,
-         "track above 30 mV": 30e-3, "track above 40 mV": 40e-3}
-
+# The base case is the committed design with an ideal SGN (no delay, offset or hysteresis),
+# the drawn S/H switch holding while CLK is high, and the clock at its floor for the start-up
+# time. Every other case changes one thing, at every corner, over every start phase and step
+# phase. The design's own cases put SGN at its bounds, with the offset in either sign.
 
 def cases(design):
     jobs = []
+    sgn = design["sgn"]
+    hysteresis = sgn["hysteresis_mv"] * 1e-3
+    bound = sgn["wrong_zone_mv"] * 1e-3 - hysteresis / 2
+    delay = sgn["delay_aim_ns"] * 1e-9
 
     def add(name, value, corner, regulator_):
-        jobs.extend((name, value, corner, delay, regulator_, design["loads"]) for delay in DELAYS)
+        jobs.extend((name, value, corner, index / START_PHASES, regulator_, design["loads"])
+                    for index in range(START_PHASES))
 
     for corner in design["curves"]:
-        add("baseline", "adaptive", corner, regulator(design, corner))
-        add("baseline", "fixed", corner, regulator(design, corner, fixed_hz=FIXED_HZ))
-        for rule, threshold in RULES.items():
-            add("s/h rule", rule, corner, regulator(design, corner, track_above_v=threshold))
-    corner = "ss"
-    for amplifier in (0.0, 0.2e-6, 1e-6):
-        for rule in ("hold", "track above 25 mV"):
-            add(f"amplifier {amplifier * 1e6:g} us", rule, corner,
-                regulator(design, corner, track_above_v=RULES[rule], amplifier_s=amplifier))
-    gain = design["error"]["gain"]
-    for value in (0.5 * gain, gain, 1.5 * gain):
-        add("gain", round(value, 2), corner, regulator(design, corner, gain=value))
-    for value in (0.8, 1.0, 1.25):
-        add("unit_scale", value, corner, regulator(design, corner, unit_scale=value))
-        add("unit_scale_fixed", value, corner, regulator(design, corner, unit_scale=value,
-                                                         fixed_hz=FIXED_HZ))
-    for value in (0.6, 1.0, 1.6):
-        # the ring runs on the sum of the leg's current and the V-to-I's, so a leg that moves
-        # fmin by a factor adds the same frequency at every control
-        base = regulator(design, corner)
-        floor = base.vco(design["range"][0])
-        add("fmin_scale", value, corner, dataclasses.replace(
-            base, vco=loop.Curve(base.vco.x, base.vco.y + floor * (value - 1))))
+        add("base", "adaptive", corner, regulator(design, corner))
+        add("base", "fixed", corner, regulator(design, corner, fixed_hz=FIXED_HZ))
+        add("steering", "dec", corner, regulator(design, corner, sign="dec"))
+        for sign_ in (1, -1):
+            add("design sgn", f"zone {sign_ * sgn['wrong_zone_mv']:+g} mV", corner,
+                regulator(design, corner, sign=loop.Sign(delay, sign_ * bound, hysteresis)))
+        for value in (100, 200, 300):
+            add("sgn delay", f"{value} ns", corner,
+                regulator(design, corner, sign=loop.Sign(delay_s=value * 1e-9)))
+        for value in (-40, -30, -20, -10, 10, 20, 30, 40):
+            add("sgn offset", f"{value:+d} mV", corner,
+                regulator(design, corner, sign=loop.Sign(offset_v=value * 1e-3)))
+        for value in (2, 5, 10):
+            add("sgn hysteresis", f"{value} mV", corner,
+                regulator(design, corner, sign=loop.Sign(hysteresis_v=value * 1e-3)))
+        add("s/h", "hold, ideal switch", corner, regulator(design, corner, drawn_switch=False))
+        for value in (20, 30, 40):
+            add("s/h", f"track above {value} mV", corner,
+                regulator(design, corner, track_above_v=value * 1e-3))
+        gain = design["error"]["gain"]
+        for value in (0.5, 1.5):
+            add("gain", f"x {value:g} ({value * gain:.1f})", corner, regulator(design, corner, gain=value * gain))
+        for value in (0.6, 1.6):
+            add("floor leg", f"x {value:g}", corner, regulator(design, corner, floor_scale=value))
+        for value in (0.8, 1.25):
+            add("unit width", f"x {value:g}", corner, regulator(design, corner, unit_scale=value))
+        for value in (0.2, 1.0):
+            add("amplifier", f"{value:g} us", corner, regulator(design, corner, amplifier_s=value * 1e-6))
+        add("start-up", "3 us", corner, regulator(design, corner, startup_s=3e-6))
     return jobs
 
 
@@ -108,20 +174,23 @@ def run(out="doc/loop_study", jobs=4, sizes_path=size.SIZES, inputs_path=size.IN
     design = parts(sizes_path, inputs_path)
     work = cases(design)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(_run, work))
+        results = [row for rows in pool.map(_job, work, chunksize=1) for row in rows]
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / "runs.csv"
     low, high = (f"{1e3 * load:g} mA" for load in design["loads"])
     with _replacing(path) as temporary, temporary.open("w", newline="") as stream:
-        stream.write("# Generated by measolve loop-study from design/sizes.toml and design/dldo.toml; "
-                     f"one load step from {low} to {high} a row, delay_us after 60 us at {low}, "
+        stream.write("# Generated by measolve loop-study from design/sizes.toml, design/dldo.toml and the "
+                     f"{design['unit_netlist']} unit curve; the load_step bench's sequence from EN at "
+                     f"{low}, the step to {high} delay_us after the first window, one row a run, "
                      "empty where the run gave no figures\n")
         writer = csv.writer(stream)
-        writer.writerow(["case", "value", "corner", "delay_us"] + FIGURES)
-        for name, value, corner, delay, figures in results:
-            writer.writerow([name, value, corner, f"{delay * 1e6:.2f}"]
-                            + ["" if figures is None else f"{figures[key]:.4g}" for key in FIGURES])
+        writer.writerow(COLUMNS)
+        for name, value, corner, phase, delay, cycle, figures in results:
+            writer.writerow(
+                [name, value, corner, f"{phase:.3f}", "" if delay is None else f"{delay * 1e6:.3f}",
+                 "" if cycle is None else f"{cycle * 1e6:.3f}"]
+                + ["" if figures is None else f"{figures[key]:.4g}" for key in COLUMNS[6:]])
     return design, results, path
 
 
@@ -139,27 +208,36 @@ def _replacing(path):
         temporary.unlink(missing_ok=True)
 
 
+# SUMMARY
+# Each case's worst figures over every start and step phase. A run without figures makes the
+# case's figures none. The speedup is the least fixed-clock settling over the worst adaptive one.
+
 def summary(results):
-    """Worst figures of each case over the delays, and the speedup at each corner."""
     table = {}
-    for name, value, corner, delay, figures in results:
-        table.setdefault((name, value, corner), {})[delay] = figures
+    for name, value, corner, phase, delay, cycle, figures in results:
+        table.setdefault((name, value, corner), []).append((phase, delay, cycle, figures))
     rows = []
     for (name, value, corner), runs in table.items():
-        row = {"case": name, "value": value, "corner": corner}
-        delay, _ = loop.worst(runs)
-        row["worst_delay_us"] = delay * 1e6
-        for key in FIGURES:
-            values = [figures[key] for figures in runs.values() if figures is not None]
-            row[key] = max(values) if len(values) == len(runs) else None
+        row = {"case": name, "value": value, "corner": corner, "runs": len(runs)}
+        cycles = [cycle for _, _, cycle, _ in runs if cycle is not None]
+        row["cycle_us"] = (1e6 * min(cycles), 1e6 * max(cycles)) if cycles else None
+        complete = all(figures is not None for *_, figures in runs)
+        for key in FIGURES + ["sign_changes_1ma"]:
+            row[key] = max(figures[key] for *_, figures in runs) if complete else None
+        row["least_settle_us"] = min(figures["t_settle_us"] for *_, figures in runs) if complete else None
+        if complete:
+            phase, delay, _, _ = max(runs, key=lambda item: item[3]["t_settle_us"])
+            row["worst_at"] = (phase, 1e6 * delay)
+        else:
+            row["worst_at"] = None
         rows.append(row)
+    fixed = {row["corner"]: row["least_settle_us"] for row in rows
+             if row["case"] == "base" and row["value"] == "fixed"}
     for row in rows:
-        if row["case"] == "baseline" and row["value"] == "adaptive":
-            fixed = table["baseline", "fixed", row["corner"]]
-            adaptive = table["baseline", "adaptive", row["corner"]]
-            ratios = [fixed[delay]["t_settle_us"] / adaptive[delay]["t_settle_us"]
-                      for delay in adaptive if adaptive[delay] and fixed.get(delay)]
-            row["speedup_least"] = min(ratios) if len(ratios) == len(adaptive) else None
+        if (row["case"], row["value"]) == ("base", "adaptive") or row["case"] == "design sgn":
+            least = fixed.get(row["corner"])
+            row["speedup_least"] = None if least is None or row["t_settle_us"] is None \
+                else least / row["t_settle_us"]
     return rows
 
 
@@ -171,33 +249,48 @@ def plots(design, results, out="doc/loop_study"):
     from matplotlib import pyplot
 
     out = Path(out)
-    figure, (left, right) = pyplot.subplots(1, 2, figsize=(9, 3.4), dpi=80)
+    figure, (left, middle, right) = pyplot.subplots(1, 3, figsize=(12, 3.4), dpi=80)
     colours = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+    rows = summary(results)
     for corner, colour in colours.items():
-        for kind, style in (("adaptive", "o-"), ("fixed", "s--")):
-            points = sorted((1e6 * delay, figures["t_settle_us"]) for name, value, corner_, delay, figures
-                            in results if name == "baseline" and value == kind and corner_ == corner
-                            and figures is not None)
-            if points:
-                left.plot(*zip(*points), style, color=colour, label=f"{corner}, {kind}")
-    left.set_yscale("log")
-    low, high = design["loads"]
-    left.set_xlabel(f"step delay after 60 us at {1e3 * low:g} mA (us)")
-    left.set_ylabel("t_settle (us)")
-    left.axhline(15, color="k", linewidth=0.8)
-    left.legend(fontsize=6)
-    left.grid(True, alpha=0.3)
+        points = sorted((float(row["value"].split()[0]), row["t_settle_us"]) for row in rows
+                        if row["case"] == "sgn offset" and row["corner"] == corner
+                        and row["t_settle_us"] is not None)
+        points += [(0.0, row["t_settle_us"]) for row in rows if row["case"] == "base"
+                   and row["value"] == "adaptive" and row["corner"] == corner and row["t_settle_us"]]
+        if points:
+            left.plot(*zip(*sorted(points)), "o-", color=colour, label=corner)
+        points = sorted((float(row["value"].split()[0]), row["t_settle_us"]) for row in rows
+                        if row["case"] == "sgn delay" and row["corner"] == corner
+                        and row["t_settle_us"] is not None)
+        points += [(0.0, row["t_settle_us"]) for row in rows if row["case"] == "base"
+                   and row["value"] == "adaptive" and row["corner"] == corner and row["t_settle_us"]]
+        if points:
+            middle.plot(*zip(*sorted(points)), "o-", color=colour, label=corner)
+    for axes, label in ((left, "SGN offset (mV), no hysteresis"), (middle, "SGN delay (ns)")):
+        axes.axhline(15, color="k", linewidth=0.8)
+        axes.axhline(7.5, color="k", linewidth=0.8, linestyle=":")
+        axes.set_xlabel(label)
+        axes.set_ylabel("worst t_settle (us)")
+        axes.legend(fontsize=7)
+        axes.grid(True, alpha=0.3)
 
-    regulator_ = regulator(design, "ss")
-    start_code = round(low / regulator_.unit(regulator_.vref_v))
-    trace = loop.simulate(regulator_, loop.Load(low, high, 60e-6), 80e-6, code=start_code)
-    chosen = trace.time_s >= 55e-6
-    right.plot(1e6 * trace.time_s[chosen], trace.vout_v[chosen], color="tab:red", label="VOUT")
+    low, high = design["loads"]
+    worst = max((item for item in results if item[0] == "base" and item[1] == "adaptive"
+                 and item[2] == "ss" and item[6] is not None), key=lambda item: item[6]["t_settle_us"])
+    begun = loop.start(regulator(design, "ss"), low, high, worst[3])
+    stepped = begun.run.copy()
+    stepped.load = dataclasses.replace(stepped.load, start_s=begun.end_s + worst[4])
+    stepped.run(begun.end_s + worst[4] + 15e-6)
+    trace = stepped.trace()
+    right.plot(1e6 * trace.time_s, trace.vout_v, color="tab:red", linewidth=0.8, label="VOUT")
     right.axhspan(1.58, 1.62, color="0.85")
+    right.axvline(1e6 * begun.window_s, color="0.5", linewidth=0.6)
+    right.axvline(1e6 * (begun.end_s + worst[4]), color="0.5", linewidth=0.6)
     twin = right.twinx()
-    twin.plot(1e6 * trace.time_s[chosen], trace.code[chosen], color="0.4", linewidth=0.8, label="code")
-    right.set_xlabel("time (us), step at 60 us")
-    right.set_ylabel("VOUT (V), ss")
+    twin.plot(1e6 * trace.time_s, trace.code, color="0.4", linewidth=0.8, label="code")
+    right.set_xlabel(f"time from EN (us), ss, start phase {worst[3]:.3g}")
+    right.set_ylabel("VOUT (V)")
     twin.set_ylabel("units on")
     figure.tight_layout()
     path = out / "settling.png"
@@ -207,3 +300,62 @@ def plots(design, results, out="doc/loop_study"):
     finally:
         pyplot.close(figure)
     return path
+
+
+# THE FIXED-CLOCK LOOP AGAINST THE MODEL
+# The loop_fixed bench (comparator and array on a fixed 0.5 MHz clock) and the cycle model run
+# through the deck's own timing: EN at 1 us with VOUT at 0 V, CLK first rising at 2 us, Iset from
+# 1 mA to 10 mA over 1 us from 30 us, and the end at 70 us. The model takes the schematic unit,
+# since the deck's array is the schematic.
+
+FIXED_EN_S = 1e-6
+FIXED_FIRST_EDGE_S = 2e-6
+FIXED_STEP_S = 30e-6
+FIXED_END_S = 70e-6
+COMPARED = ["ripple_1ma_mv", "mean_error_1ma_mv", "undershoot_mv", "ripple_end_mv", "code_end",
+            "codes_1ma"]
+
+
+def fixed_figures(time_s, vout_v, code):
+    """The 1 mA window is the 10 us before the step, and the end window the last 16 us."""
+    time_s, vout_v, code = (np.asarray(values, dtype=float) for values in (time_s, vout_v, code))
+    before = (time_s >= FIXED_STEP_S - 10e-6) & (time_s < FIXED_STEP_S)
+    after = time_s >= FIXED_STEP_S
+    end = time_s >= time_s[-1] - 16e-6
+    if before.sum() < 2 or end.sum() < 2 or time_s[-1] < FIXED_END_S - 1e-9:
+        raise loop.LoopError(f"the run ends at {1e6 * time_s[-1]:.3g} us, before the windows")
+    window = vout_v[before]
+    return {"ripple_1ma_mv": 1e3 * (window.max() - window.min()),
+            "mean_error_1ma_mv": 1e3 * (window.mean() - 1.6),
+            "undershoot_mv": 1e3 * (window.mean() - vout_v[after].min()),
+            "ripple_end_mv": 1e3 * (vout_v[end].max() - vout_v[end].min()),
+            "code_end": int(round(code[-1])),
+            "codes_1ma": sorted({int(round(value)) for value in code[before]})}
+
+
+def fixed_model(design, corner, unit_netlist="schematic"):
+    unit = loop.Curve(*pass_unit.read_curve(unit_netlist, corner))
+    curves = dict(design["curves"])
+    curves[corner] = (unit,) + design["curves"][corner][1:]
+    regulator_ = regulator({**design, "curves": curves}, corner, fixed_hz=FIXED_HZ)
+    # the first rising edge comes a period after EN, as from phase 0.5 at 0.5 MHz
+    phase = 1 - (FIXED_FIRST_EDGE_S - FIXED_EN_S) * FIXED_HZ
+    low, high = design["loads"]
+    trace = loop.simulate(regulator_, loop.Load(low, high, FIXED_STEP_S - FIXED_EN_S),
+                          FIXED_END_S - FIXED_EN_S, code=0, vout_v=0.0, phase=phase)
+    return fixed_figures(trace.time_s + FIXED_EN_S, trace.vout_v, trace.code)
+
+
+def fixed_comparison(folder, corners=devices.CORNERS, design=None):
+    """{corner: (bench figures, model figures)} from a loop_fixed run folder (CORNER/loop_fixed.txt)."""
+    from measolve import spice
+    design = parts() if design is None else design
+    compared = {}
+    for corner in corners:
+        table = spice.read_table(Path(folder) / corner / "loop_fixed.txt")
+        try:
+            bench = fixed_figures(table["time"], table["v(vout)"], table["v(code)"])
+        except KeyError as error:
+            raise loop.LoopError(f"{Path(folder) / corner / 'loop_fixed.txt'}: no column {error}") from None
+        compared[corner] = (bench, fixed_model(design, corner))
+    return compared

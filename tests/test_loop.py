@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measolve import loop
+from measolve import loop, study
 
 UNIT_A = 0.2e-3
 FLAT_UNIT = loop.Curve([0.0, 1.8], [UNIT_A, UNIT_A])
@@ -122,13 +122,13 @@ DAMPED_UNIT = loop.Curve([0.0, 1.4, 1.8], [2 * UNIT_A, 2 * UNIT_A, 0.0])
 
 
 def test_settling_is_no_faster_than_one_unit_a_period():
-    figures = loop.step_figures(regulator(unit=DAMPED_UNIT), 1e-3, 10e-3, 0.3e-6)
+    figures = loop.bench(regulator(unit=DAMPED_UNIT), 1e-3, 10e-3)
     assert 40 < figures["t_settle_us"] < 90
     assert figures["undershoot_mv"] > 1000
 
 
 def test_a_loop_that_cannot_carry_the_load_gives_no_figures():
-    assert loop.step_figures(regulator(unit=DAMPED_UNIT, units=8), 1e-3, 10e-3, 0.3e-6) is None
+    assert loop.bench(regulator(unit=DAMPED_UNIT, units=8), 1e-3, 10e-3) is None
 
 
 def test_amplifier_time_constant_slows_the_control():
@@ -170,11 +170,13 @@ def test_garbled_regulator_is_refused(change):
         regulator(**change)
 
 
-@pytest.mark.parametrize("arguments", [(1e-3, 10e-3, 1.0), (1e-3, 10e-3, -1e-6), (10e-3, 1e-3, 1e-6),
-                                       (0.0, 1e-3, 1e-6)])
+@pytest.mark.parametrize("arguments", [(1e-3, 10e-3, 0.0, 1.0), (1e-3, 10e-3, 0.0, -1e-6),
+                                       (10e-3, 1e-3, 0.0, 0.0), (0.0, 1e-3, 0.0, 0.0),
+                                       (1e-3, 10e-3, 1.0, 0.0), (1e-3, 10e-3, -0.1, 0.0)])
 def test_step_outside_its_range_is_refused(arguments):
+    low, high, phase, delay = arguments
     with pytest.raises(loop.LoopError):
-        loop.step_figures(regulator(), *arguments)
+        loop.bench(regulator(unit=DAMPED_UNIT), low, high, phase, delay)
 
 
 def test_empty_results_are_refused():
@@ -182,30 +184,161 @@ def test_empty_results_are_refused():
         loop.worst({})
 
 
-# LENGTH OF THE LOAD_STEP BENCH
+# THE BENCH'S SEQUENCE
+# A unit that carries 0.25 mA up to 1.55 V and falls to nothing at 1.65 V settles VOUT within
+# 50 ns after each move of the code. At 8.5 units' load (1.0625 mA) on a fixed 1 MHz clock
+# the code cycles between 8 (VOUT 1.597 V) and 9 (1.603 V), a cycle of two periods.
 
-def test_bench_length_on_a_fixed_clock():
-    # 1 MHz and a unit whose current falls to zero over the last 0.5 V to VIN, into 10 nF. The
-    # code stops moving one way at a falling edge, the window's 8 periods start at the next
-    # rising edge, and the run counts one rising edge a microsecond.
-    unit = loop.Curve([1.3, 1.8], [2.5 * UNIT_A, 0.0])
-    length = loop.bench_length(regulator(unit=unit, cap_f=10e-9), 1e-3, 2e-3, limit_s=300e-6)
-    assert length["step_s"] - length["quiet_s"] == pytest.approx(7.5e-6, abs=2e-9)
-    assert 0 < length["settle_s"] < length["end_s"] - length["step_s"]
-    assert length["periods"] == pytest.approx(length["end_s"] * 1e6, abs=1)
-    # the end comes with the 17th rising edge after the last time outside the band
-    assert 16e-6 < length["end_s"] - length["step_s"] - length["settle_s"] <= 17e-6 + 2e-9
+STIFF_UNIT = loop.Curve([0.0, 1.55, 1.65], [1.25 * UNIT_A, 1.25 * UNIT_A, 0.0])
+STIFF_LOAD_A = 8.5 * 0.125e-3
 
 
-def test_bench_length_of_a_run_that_cannot_settle():
-    # 64 units of 0.2 mA cannot carry 20 mA
-    assert loop.bench_length(regulator(), 1e-3, 20e-3, limit_s=200e-6) is None
+def test_first_window_waits_for_twenty_microseconds_after_en():
+    # from phase 0.5 the rising edges come at 0.5 us past each microsecond
+    begun = loop.start(regulator(unit=STIFF_UNIT), STIFF_LOAD_A, 2e-3, phase=0.5)
+    assert begun.quiet_s < 15e-6
+    assert begun.window_s == pytest.approx(20.5e-6, abs=2e-9)
+    assert begun.window_s in begun.run.rising_s
+    assert begun.end_s - begun.window_s == pytest.approx(8e-6, abs=2e-9)
 
 
-@pytest.mark.parametrize("low, high", [(0.0, 1e-3), (2e-3, 1e-3), (-1e-3, 1e-3)])
-def test_bench_length_refuses_a_wrong_step(low, high):
+def test_first_window_follows_a_late_quiet_code():
+    # a unit of 0.5 mA up to 1.45 V that falls to nothing at 1.65 V brings VOUT within 200 mV
+    # of VREF at two units, but the code climbs one way to nine units, past 20 us at 0.4 MHz.
+    # The window starts at the rising edge after the falling edge at which the code turned.
+    soft = loop.Curve([0.0, 1.45, 1.65], [2.5 * UNIT_A, 2.5 * UNIT_A, 0.0])
+    begun = loop.start(regulator(unit=soft, fixed_hz=0.4e6), 1.1e-3, 2e-3, phase=0.5)
+    assert begun.near_s < 20e-6 < begun.quiet_s
+    assert begun.window_s == min(edge for edge in begun.run.rising_s if edge >= begun.quiet_s)
+    assert begun.window_s - begun.quiet_s == pytest.approx(1.25e-6, abs=2e-9)
+    assert begun.end_s - begun.window_s == pytest.approx(20e-6, abs=2e-9)
+
+
+def test_deck_stops_when_vout_never_nears_vref():
+    # one unit of 0.25 mA cannot lift 1 mA off the fold, so VOUT stays near 75 mV
+    assert loop.start(regulator(unit=STIFF_UNIT, units=1), 1e-3, 2e-3) is None
+
+
+def test_cycle_of_one_unit_lasts_two_periods():
+    begun = loop.start(regulator(unit=STIFF_UNIT), STIFF_LOAD_A, 2e-3, phase=0.5)
+    assert loop.cycle_length(begun) == pytest.approx(2e-6, abs=2e-9)
+    # VOUT moves between the two codes' levels, 5.9 mV apart
+    assert begun.ripple_1ma_mv == pytest.approx(5.9, abs=0.1)
+
+
+def test_start_phase_sets_the_first_edge():
+    # the first rising edge after EN comes (1 - phase) periods later
+    for phase in (0.0, 0.3, 0.9):
+        run = loop.Cycle(regulator(), loop.Load(0.0, 0.0), phase=phase).run(2e-6)
+        assert run.rising_s[0] == pytest.approx((1 - phase) * 1e-6, abs=2e-9)
+
+
+def test_step_comes_after_the_window_and_its_delay():
+    begun = loop.start(regulator(unit=DAMPED_UNIT), 1e-3, 10e-3)
+    early, late = loop.step(begun, 0.0), loop.step(begun, 0.7e-6)
+    assert early["step_s"] == begun.end_s
+    assert late["step_s"] == pytest.approx(begun.end_s + 0.7e-6)
+    # the start is carried on from a copy, so it serves every delay
+    assert loop.step(begun, 0.0) == early
+
+
+# SGN
+
+VCO_STEEP = loop.Curve([0.5, 1.4], [0.3e6, 10e6])
+
+
+def adaptive(**change):
+    values = dict(fixed_hz=None, vco=VCO_STEEP, cap_f=1.0, hold=False)
+    values.update(change)
+    return regulator(**values)
+
+
+def periods(trace):
+    return np.diff(trace.rising_s)
+
+
+def test_wrong_zone_keeps_the_clock_at_its_floor():
+    # VOUT sits 10 mV below VREF. An SGN offset of -20 mV still says "above", so the abs stage
+    # passes -10 mV and VCTRL sits at the bottom: the clock runs at 0.3 MHz. With no offset it
+    # runs at f(VB + G 10 mV)
+    floor = adaptive(sign=loop.Sign(offset_v=-0.020))
+    right = adaptive(sign=loop.Sign())
+    load = loop.Load(0.0, 0.0)
+    slow = loop.simulate(floor, load, 12e-6, code=0, vout_v=1.59)
+    fast = loop.simulate(right, load, 12e-6, code=0, vout_v=1.59)
+    assert periods(slow) == pytest.approx(1 / 0.3e6, abs=2e-9)
+    assert periods(fast) == pytest.approx(1 / VCO_STEEP(0.5 + 13.0 * 0.010), abs=2e-9)
+
+
+def test_sgn_delay_shifts_the_first_fast_edge_by_exactly_that_delay():
+    # a floor of 1 Hz holds the phase still until SGN turns, and the first edge then comes 0.75
+    # of a 10 MHz period later
+    still = loop.Curve([0.5, 1.4], [1.0, 10e6])
+    edges = []
+    for delay in (0.0, 300e-9):
+        regulator_ = adaptive(vco=still, sign=loop.Sign(delay_s=delay))
+        trace = loop.simulate(regulator_, loop.Load(0.0, 0.0), 1e-6, code=0, vout_v=1.5, sign=1)
+        edges.append(trace.rising_s[0])
+    assert edges[0] == pytest.approx(75e-9, abs=2e-9)
+    assert edges[1] - edges[0] == pytest.approx(300e-9, abs=1e-12)
+
+
+def test_hysteresis_trips_at_half_its_width():
+    # no clock edge in 20 us, and VOUT falls 1 mV/us from 5 mV above VREF, so SGN turns at
+    # -1 mV (6 us) with 2 mV of hysteresis and at the offset plus that with an offset
+    ramp = dict(fixed_hz=1.0, cap_f=1e-9)
+    for sign, expected in ((loop.Sign(hysteresis_v=2e-3), 6e-6),
+                           (loop.Sign(offset_v=-3e-3, hysteresis_v=2e-3), 9e-6)):
+        trace = loop.simulate(regulator(sign=sign, **ramp), loop.Load(1e-6, 1e-6), 20e-6, code=0,
+                              vout_v=1.605)
+        assert trace.sign_s == pytest.approx([expected], abs=2e-9)
+
+
+def test_hysteresis_stops_chatter_at_zero_error():
+    # the stiff unit's one-unit cycle keeps VOUT within 3 mV of VREF, so SGN without hysteresis
+    # turns at both crossings of every 2 us cycle and with 10 mV never
+    counts = []
+    for hysteresis in (0.0, 10e-3):
+        trace = loop.simulate(regulator(unit=STIFF_UNIT, sign=loop.Sign(hysteresis_v=hysteresis)),
+                              loop.Load(STIFF_LOAD_A, 0.0), 40e-6, code=8)
+        counts.append(len(trace.sign_s))
+    assert counts == [39, 0]
+
+
+# S/H SWITCH AND START-UP
+
+def test_drawn_switch_tracks_with_its_time_constant():
+    # the control sits at its bottom through the 1 us start-up, then tracks VB + G 50 mV through
+    # a 100 ns time constant
+    regulator_ = adaptive(sign=loop.Sign(), startup_s=1e-6, track_s=loop.Curve([0.0, 2.0], [1e-7, 1e-7]))
+    run = loop.Cycle(regulator_, loop.Load(0.0, 0.0), vout_v=1.55)
+    assert run.held == 0.5
+    run.run(1e-6 + 1e-7)
+    wanted = 0.5 + 13.0 * 0.05
+    assert run.held == pytest.approx(0.5 + (wanted - 0.5) * (1 - math.exp(-1)), rel=0.01)
+
+
+def test_start_up_holds_the_clock_at_its_floor():
+    regulator_ = adaptive(sign=loop.Sign(), startup_s=8e-6)
+    trace = loop.simulate(regulator_, loop.Load(0.0, 0.0), 10e-6, code=0, vout_v=1.5, phase=0.0)
+    assert trace.rising_s[0] == pytest.approx(1 / 0.3e6, abs=2e-9)
+    assert periods(trace)[-1] < 0.2e-6
+
+
+@pytest.mark.parametrize("change", [{"delay_s": -1e-9}, {"hysteresis_v": -1e-3}, {"offset_v": math.nan},
+                                    {"delay_s": "5n"}])
+def test_garbled_sign_is_refused(change):
     with pytest.raises(loop.LoopError):
-        loop.bench_length(regulator(), low, high)
+        loop.Sign(**change)
+
+
+def test_garbled_switch_and_start_up_are_refused():
+    with pytest.raises(loop.LoopError):
+        regulator(track_s=loop.Curve([0.0, 1.0], [1e-7, 0.0]))
+    with pytest.raises(loop.LoopError):
+        regulator(startup_s=-1e-6)
+    with pytest.raises(loop.LoopError):
+        regulator(sign="sgn")
 
 
 # LOOP STUDY OUTPUTS
@@ -215,8 +348,8 @@ def test_study_table_written_whole_or_not_at_all(tmp_path, monkeypatch):
 
     old = tmp_path / "runs.csv"
     old.write_text("old table\n")
-    result = (("baseline", "adaptive", "tt", 0.0, None),)
-    monkeypatch.setattr(study, "parts", lambda *args: {"loads": (1e-3, 10e-3)})
+    result = (("base", "adaptive", "tt", 0.0, 0.0, 1e-6, None),)
+    monkeypatch.setattr(study, "parts", lambda *args: {"loads": (1e-3, 10e-3), "unit_netlist": "layout"})
     monkeypatch.setattr(study, "cases", lambda design: [])
 
     class Pool:
@@ -229,8 +362,8 @@ def test_study_table_written_whole_or_not_at_all(tmp_path, monkeypatch):
         def __exit__(self, *args):
             return False
 
-        def map(self, function, work):
-            return list(result) + [("broken", "x", "tt", "not a delay", None)]
+        def map(self, function, work, chunksize=1):
+            return [list(result) + [("broken", "x", "tt", 0.0, "not a delay", None, None)]]
 
     monkeypatch.setattr(study, "ProcessPoolExecutor", Pool)
     with pytest.raises(TypeError):
@@ -238,7 +371,57 @@ def test_study_table_written_whole_or_not_at_all(tmp_path, monkeypatch):
     assert old.read_text() == "old table\n"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["runs.csv"]
 
-    monkeypatch.setattr(Pool, "map", lambda self, function, work: list(result))
+    monkeypatch.setattr(Pool, "map", lambda self, function, work, chunksize=1: [list(result)])
     _, _, path = study.run(tmp_path, jobs=1)
-    assert path.read_text().splitlines()[2].startswith("baseline,adaptive,tt,0.00")
+    assert path.read_text().splitlines()[2].startswith("base,adaptive,tt,0.000,0.000,1.000,,")
     assert sorted(item.name for item in tmp_path.iterdir()) == ["runs.csv"]
+
+
+# THE FIXED-CLOCK LOOP AGAINST THE MODEL
+
+def test_fixed_figures_by_hand():
+    # VOUT between 1.58 and 1.63 V every microsecond before the step, down to 0.1 V after it,
+    # and between 1.59 and 1.61 V over the last 16 us
+    time = np.arange(0, 70.001e-6, 0.1e-6)
+    vout = np.where(np.floor(time * 1e6) % 2 == 0, 1.58, 1.63)
+    vout[(time >= 30e-6) & (time < 40e-6)] = 0.1
+    vout[time >= 40e-6] = np.where(np.floor(time[time >= 40e-6] * 1e6) % 2 == 0, 1.59, 1.61)
+    code = np.where(time < 30e-6, 4 + (np.floor(time * 1e6) % 2), 24)
+    figures = study.fixed_figures(time, vout, code)
+    assert figures["ripple_1ma_mv"] == pytest.approx(50.0)
+    assert figures["mean_error_1ma_mv"] == pytest.approx(5.0, abs=0.3)
+    assert figures["undershoot_mv"] == pytest.approx(1605.0 - 100.0, abs=0.3)
+    assert figures["ripple_end_mv"] == pytest.approx(20.0)
+    assert figures["codes_1ma"] == [4, 5] and figures["code_end"] == 24
+
+
+def test_fixed_figures_refuse_a_short_run():
+    time = np.arange(0, 50e-6, 0.1e-6)
+    with pytest.raises(loop.LoopError, match="before the windows"):
+        study.fixed_figures(time, np.full(len(time), 1.6), np.full(len(time), 4))
+
+
+def test_model_against_its_own_waveform(tmp_path):
+    # a run folder written from the model's own trace gives the model's figures back
+    design = study.parts()
+    regulator_ = study.regulator(design, "ff", fixed_hz=study.FIXED_HZ)
+    regulator_ = loop.replace(regulator_, unit=loop.Curve(*study.pass_unit.read_curve("schematic", "ff")))
+    trace = loop.simulate(regulator_, loop.Load(1e-3, 10e-3, 29e-6), 69.001e-6, code=0, vout_v=0.0, phase=0.5)
+    folder = tmp_path / "ff"
+    folder.mkdir()
+    rows = np.column_stack([trace.time_s + 1e-6, np.zeros(len(trace.time_s)), np.zeros(len(trace.time_s)),
+                            trace.vout_v, trace.code, np.full(len(trace.time_s), 1.8)])
+    rows = np.vstack([rows[::20], rows[-1:]])
+    text = " time v(clk) v(dec) v(vout) v(code) v(vin)\n" + "\n".join(
+        " ".join(f"{value:.10e}" for value in row) for row in rows)
+    (folder / "loop_fixed.txt").write_text(text + "\n")
+    bench, model = study.fixed_comparison(tmp_path, corners=["ff"], design=design)["ff"]
+    assert bench["codes_1ma"] == model["codes_1ma"] == [4, 5]
+    assert bench["ripple_1ma_mv"] == pytest.approx(model["ripple_1ma_mv"], rel=0.02)
+    assert bench["code_end"] == model["code_end"]
+
+
+def test_comparison_without_a_corner_fails(tmp_path):
+    from measolve import spice
+    with pytest.raises(spice.SpiceError, match="no table"):
+        study.fixed_comparison(tmp_path, corners=["tt"], design=study.parts())

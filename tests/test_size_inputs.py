@@ -93,7 +93,8 @@ def test_a_key_outside_the_schema_cannot_be_read(inputs):
 @pytest.mark.parametrize("old, new", [
     ("load_max_ma = 10.0", "load_max_mA = 10.0"),
     ("[comparator.preamp]", "[comparater.preamp]"),
-    ("units = 64", "units = 2.5")])
+    ("units = 64", "units = 2.5"),
+    ("sgn_hysteresis_mv = 2.0", "sgn_hysteresis_mv = 40.0")])
 def test_the_command_refuses_in_one_line_and_writes_nothing(tmp_path, capsys, old, new):
     path = edited(tmp_path, old, new)
     out = tmp_path / "sizes.toml"
@@ -129,10 +130,10 @@ def test_the_loop_takes_its_loads_from_the_inputs(tmp_path):
 
 def test_load_step_length_takes_its_loads_from_the_inputs(monkeypatch, capsys):
     taken = []
-    monkeypatch.setattr(loop, "bench_length", lambda regulator, low, high: taken.append((low, high)))
+    monkeypatch.setattr(loop, "bench", lambda regulator, low, high: taken.append((low, high)))
     assert cli.main(["load-step-length"]) == 0
     assert set(taken) == {(1e-3, 10e-3)} and len(taken) == 6
-    assert capsys.readouterr().out.count("not settled") == 6
+    assert capsys.readouterr().out.count("stopped") == 6
 
 
 def test_load_step_length_refuses_a_unit_count_at_reading(tmp_path, monkeypatch, capsys):
@@ -192,6 +193,51 @@ def test_a_least_load_just_under_one_unit_is_refused(inputs, factor, fits):
 def test_the_strongest_unit_is_picked_in_either_order(inputs, monkeypatch, currents, strongest):
     monkeypatch.setattr(pass_unit, "unit_current", lambda width, corner, *rest: currents[corner])
     assert size.strongest_unit(inputs, UNIT) == strongest
+
+
+# SGN
+
+SGN_KEYS = ["sgn_wrong_zone_mv", "sgn_delay_ns", "sgn_hysteresis_mv", "sgn_length_step_um"]
+
+
+def sgn_line(key):
+    lines = [line for line in size.INPUTS.read_text().splitlines(keepends=True) if line.startswith(f"{key} =")]
+    assert len(lines) == 1, key
+    return lines[0]
+
+
+@pytest.mark.parametrize("key", SGN_KEYS)
+@pytest.mark.parametrize("change, match", [
+    ("missing", "no error_amp.{key}$"),
+    ("misspelt", r"unknown key error_amp.{key}s \(did you mean error_amp.{key}\?\)"),
+    ("0", "error_amp.{key} = 0 must be positive"),
+    ("-1.0", "error_amp.{key} = -1 must be positive"),
+    ('"20"', "error_amp.{key} = '20' is not a number")])
+def test_a_bad_sgn_key_is_refused(tmp_path, key, change, match):
+    line = sgn_line(key)
+    new = {"missing": "", "misspelt": line.replace(f"{key} =", f"{key}s =")}.get(change, f"{key} = {change}\n")
+    refused(edited(tmp_path, line, new), match.format(key=key))
+
+
+@pytest.mark.parametrize("hysteresis, fits", [(39.99, True), (40.0, False), (40.01, False)])
+def test_sgn_hysteresis_at_twice_the_zone_is_refused(tmp_path, hysteresis, fits):
+    path = edited(tmp_path, "sgn_hysteresis_mv = 2.0", f"sgn_hysteresis_mv = {hysteresis}")
+    if fits:
+        size.read_inputs(path)
+    else:
+        refused(path, f"error_amp.sgn_hysteresis_mv = {hysteresis:g} must lie below twice "
+                      "error_amp.sgn_wrong_zone_mv = 20")
+
+
+def test_a_zone_no_pair_meets_is_refused_by_the_command(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(size, "size_blocks", lambda inputs: {"sgn": size.size_sgn(inputs)})
+    path = edited(tmp_path, "sgn_wrong_zone_mv = 20.0", "sgn_wrong_zone_mv = 2.5")
+    out = tmp_path / "sizes.toml"
+    assert cli.main(["size", "--inputs", str(path), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"measolve size: {size.shown(path)}: error_amp.sgn_wrong_zone_mv = 2.5: ")
+    assert error.count("\n") == 1 and "no square nfet_01v8 pair up to 100 um" in error
+    assert not out.exists()
 
 
 # UNIT COUNT
@@ -318,9 +364,13 @@ def test_a_device_off_its_own_pair_is_noted(sized):
     assert sized["notes"] == [
         "comparator preamplifier pair, nfet_01v8 1.15 x 4 um, takes its mismatch from the 1.5 x 4 um pair",
         "error amplifier pair, nfet_01v8 8 x 4 um, takes its mismatch from the 6 x 4 um pair",
-        "VB replica and V-to-I, nfet_01v8 8 x 2 um, takes its mismatch from the 6 x 4 um pair"]
+        "VB replica and V-to-I, nfet_01v8 8 x 2 um, takes its mismatch from the 6 x 4 um pair",
+        "SGN input pair, nfet_01v8 1 x 1 um, takes its mismatch from the 2 x 0.5 um pair"]
     own = dataclasses.replace(SIZES, vout_finger_width_um=1.5, vref_finger_width_um=1.5)
-    assert not any(note.startswith("comparator") for note in size.mismatch_notes(own, VCO_SIZES, sized["error"]))
+    notes = size.mismatch_notes(own, VCO_SIZES, sized["error"], sized["sgn"])
+    assert not any(note.startswith("comparator") for note in notes)
+    square = dict(sized["sgn"], pair_width_um=2.0, pair_length_um=2.0)
+    assert not any(note.startswith("SGN") for note in size.mismatch_notes(own, VCO_SIZES, sized["error"], square))
 
 
 def test_the_noted_devices_are_those_whose_mismatch_is_read(monkeypatch, inputs):
@@ -336,8 +386,14 @@ def test_the_noted_devices_are_those_whose_mismatch_is_read(monkeypatch, inputs)
     for corner in devices.CORNERS:
         comparator.offset_sigma(SIZES, corner)
     error = size.size_error_amp(inputs, VCO_SIZES)
-    listed = {(device, width, length) for _, device, width, length in size.mismatch_devices(SIZES, VCO_SIZES, error)}
-    assert read == listed
+    before = set(read)
+    sgn = size.size_sgn(inputs)
+    chosen = ("nfet_01v8", sgn["pair_width_um"], sgn["pair_length_um"])
+    # the smaller squares that the rule passed over are read too
+    assert chosen in read and all(width == length < sgn["pair_width_um"] for _, width, length in read - before - {chosen})
+    listed = {(device, width, length) for _, device, width, length
+              in size.mismatch_devices(SIZES, VCO_SIZES, error, sgn)}
+    assert before | {chosen} == listed
 
 
 # MESSAGES
@@ -443,6 +499,10 @@ def test_the_command_prints_sizes_aims_and_whether_the_file_changed(tmp_path, ca
     assert row("unit_ma", ">= 0.2083 at ss", "200 mV dropout")
     assert row("f_error_mhz", ">= 3 at ss", "20 mV of error")
     assert row("vb_v") and row("iout_ua", "1 +- 0.05 at tt") and row("hold_cap_ff", ">= 273.8 at tt")
+    assert row("sgn_zone_mv", "19.17", "<= 20 ", "1 x 1 um pair (18.2 mV)", "2 mV hysteresis")
+    assert row("sgn_delay_ns", "-", "<= 100 ", "not predicted")
+    assert row("error_sigma_mv", "op-amp pair 0.858", "SGN's 6.06 mV apart")
+    assert "sgn.pair_width_um = 1.0" in first and "sgn.pair_length_um = 1.0" in first
 
     assert cli.main(["size", "--out", str(out)]) == 0
     assert capsys.readouterr().out.splitlines()[0] == f"{size.shown(out)} unchanged"
@@ -475,11 +535,21 @@ def test_a_margin_is_taken_at_the_worst_corner_in_either_order(values, relation,
 def test_an_unknown_relation_fails():
     with pytest.raises(ValueError):
         size.figure_row("x", {"tt": 1.0}, "", "<", 1.0)
+    with pytest.raises(ValueError):
+        size.figure_row("x", {"tt": None}, "", "<", 1.0)
+
+
+def test_an_aim_without_a_prediction_has_no_margin():
+    assert size.figure_row("x", {"tt": None, "ss": None}, "", "<=", 300.0)["margin"] is None
+    with pytest.raises(TypeError):
+        size.figure_row("x", {"tt": None, "ss": 1.0}, "", "<=", 300.0)
 
 
 def test_every_aim_of_the_committed_design_is_met(sized):
     rows = size.figures(sized)
-    assert all(row["margin"] > 0 for row in rows if row["relation"])
+    unpredicted = {row["figure"] for row in rows if row["relation"] and row["margin"] is None}
+    assert unpredicted == {"sgn_delay_ns"}
+    assert all(row["margin"] > 0 for row in rows if row["relation"] and row["figure"] not in unpredicted)
     assert {row["figure"] for row in rows} >= {"offset_sigma_mv", "decision_ns", "unit_ma", "f_bottom_mhz",
                                                "f_top_mhz", "f_error_mhz", "vb_v", "hold_cap_ff", "iout_ua",
-                                               "slack_ns"}
+                                               "slack_ns", "error_sigma_mv", "sgn_zone_mv", "sgn_delay_ns"}

@@ -1,5 +1,6 @@
 import copy
 import dataclasses
+import functools
 import math
 import os
 import shutil
@@ -10,7 +11,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from measolve import cli, comparator, devices, pass_unit, size, spice, vco
+from measolve import cli, comparator, devices, error_amp, pass_unit, size, spice, vco
 
 needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
                                reason="ngspice or the kit is not installed")
@@ -284,9 +285,19 @@ def test_tcl_sets_every_size():
     assert "set sizes(vco.mirror_units) 4" in lines
     assert "set sizes(bias.ratio) 8" in lines
     assert "set sizes(sample_hold.cap_side_um) 12.0" in lines
+    assert "set sizes(sgn.pair_width_um) 1.0" in lines and "set sizes(sgn.pair_length_um) 1.0" in lines
     assert len([line for line in lines if line.startswith("set sizes(")]) \
         == len(size.COMPARATOR_KEYS) + len(size.UNIT_KEYS) + len(size.VCO_KEYS) \
-        + len(size.BIAS_KEYS) + len(size.BIAS_DEVICE_KEYS) + len(size.HOLD_KEYS) + len(size.HOLD_LOGIC_KEYS)
+        + len(size.BIAS_KEYS) + len(size.BIAS_DEVICE_KEYS) + len(size.HOLD_KEYS) + len(size.HOLD_LOGIC_KEYS) \
+        + len(size.SGN_KEYS)
+
+
+def test_tcl_refuses_sizes_without_sgn(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(size.SIZES.read_text().replace("[sgn]\npair_width_um = 1.0\n", "[sgn]\n"))
+    with pytest.raises(size.SizeError, match="no sgn.pair_width_um") as refused:
+        size.tcl(path)
+    assert str(refused.value).startswith(f"{size.shown(path)}: ")
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
@@ -304,6 +315,96 @@ def test_size_fails_on_a_missing_or_garbled_table(tmp_path, damage):
     assert made.returncode == 1
     assert "pfet_01v8_ss.csv" in made.stderr
     assert not (tmp_path / "sizes.toml").exists()
+
+
+# SGN
+
+def sgn_inputs(inputs, **changes):
+    changed = copy.deepcopy(inputs)
+    changed["error_amp"].update(changes)
+    return changed
+
+
+def test_sgn_pair_by_hand(inputs):
+    # 1 x 1 um takes the 2 x 0.5 um pair's 6.056 mV um, and 0.5 x 0.5 um the 1 x 0.3 um pair's
+    # 14.98 mV x sqrt(0.3 um2)
+    sgn = size.size_sgn(inputs)
+    assert (sgn["pair_width_um"], sgn["pair_length_um"]) == (1.0, 1.0)
+    sigma = 6.05635e-3 * math.sqrt(2 * 0.5) / 1.0
+    assert 1e-3 * sgn["offset_sigma_mv"] == pytest.approx(sigma, rel=1e-6)
+    assert 1e-3 * sgn["wrong_zone_mv"] == pytest.approx(3 * sigma + 1e-3, rel=1e-6) and 3 * sigma + 1e-3 <= 20e-3
+    smaller = 14.9837e-3 * math.sqrt(1 * 0.3) / 0.5
+    assert error_amp.pair_sigma_v("nfet_01v8", 0.5, 0.5) == pytest.approx(smaller, rel=1e-6)
+    assert 3 * smaller + 1e-3 > 20e-3
+    assert (sgn["hysteresis_mv"], sgn["delay_aim_ns"]) == (2.0, 100.0)
+
+
+def test_a_tighter_sgn_zone_takes_a_larger_pair(inputs):
+    # 2 x 2 um measured 2.764 mV, and 1.5 x 1.5 um takes that pair's 5.528 mV um
+    sgn = size.size_sgn(sgn_inputs(inputs, sgn_wrong_zone_mv=10.0))
+    assert sgn["pair_width_um"] == sgn["pair_length_um"] == 2.0
+    assert 3 * 2.76405 + 1 <= 10.0 < 3 * 2.76405 * 2 / 1.5 + 1
+
+
+LARGEST_SGN_ZONE_MV = 3 * 0.934328 * math.sqrt(6 * 4) / 8 + 1  # 8 x 8 um on the 6 x 4 um pair
+
+
+@pytest.mark.parametrize("factor, refused", [(1.000001, False), (0.999999, True)])
+def test_an_sgn_zone_just_past_the_largest_pair_is_refused(inputs, factor, refused):
+    changed = sgn_inputs(inputs, sgn_wrong_zone_mv=factor * LARGEST_SGN_ZONE_MV)
+    if refused:
+        with pytest.raises(size.SizeError, match=r"error_amp.sgn_wrong_zone_mv = .*no square nfet_01v8 pair "
+                                                 r"up to 100 um .* the 8 x 8 um pair gives 2.716 mV") as caught:
+            size.size_sgn(changed)
+        assert "\n" not in str(caught.value)
+    else:
+        assert size.size_sgn(changed)["pair_width_um"] == 8.0
+
+
+@pytest.mark.parametrize("sigmas, side", [({0.5: 1e-3, 1.0: 2e-3}, 0.5), ({0.5: 2e-3, 1.0: 1e-3}, 0.5),
+                                          ({0.5: 9e-3, 1.0: 1e-3}, 1.0), ({0.5: None, 1.0: 2e-3}, 1.0)])
+def test_the_least_sgn_side_is_picked_in_either_order(monkeypatch, sigmas, side):
+    def sigma(device, width_um, length_um):
+        assert width_um == length_um
+        if sigmas[width_um] is None:
+            raise devices.CoverageError("no pair")
+        return sigmas[width_um]
+
+    monkeypatch.setattr(error_amp, "pair_sigma_v", sigma)
+    assert error_amp.sgn_pair(10e-3, 2e-3, 0.5, 0.42, 1.0) == (side, sigmas[side])
+
+
+@pytest.mark.parametrize("sigmas, best", [({0.5: 5e-3, 1.0: 4e-3}, "1 x 1 um pair gives 12.5 mV"),
+                                          ({0.5: 4e-3, 1.0: 5e-3}, "0.5 x 0.5 um pair gives 12.5 mV")])
+def test_a_refused_sgn_zone_names_the_best_pair_in_either_order(monkeypatch, sigmas, best):
+    monkeypatch.setattr(error_amp, "pair_sigma_v", lambda device, width_um, length_um: sigmas[width_um])
+    with pytest.raises(devices.TableError, match=f"up to 1 um meets an SGN wrong zone of 2 mV, and the {best}"):
+        error_amp.sgn_pair(2e-3, 1e-3, 0.5, 0.42, 1.0)
+
+
+@pytest.mark.parametrize("zone, hysteresis, step, least, greatest", [
+    (20e-3, 40e-3, 0.5, 0.42, 100.0), (0.0, 2e-3, 0.5, 0.42, 100.0), (math.nan, 2e-3, 0.5, 0.42, 100.0),
+    (20e-3, 0.0, 0.5, 0.42, 100.0), (20e-3, 2e-3, 0.0, 0.42, 100.0), (20e-3, 2e-3, -0.5, 0.42, 100.0),
+    (20e-3, 2e-3, 0.5, 1.0, 0.5)])
+def test_sgn_pair_refuses_a_bad_value(zone, hysteresis, step, least, greatest):
+    with pytest.raises(devices.TableError):
+        error_amp.sgn_pair(zone, hysteresis, step, least, greatest)
+
+
+def test_sgn_pair_fails_where_no_measured_pair_covers():
+    with pytest.raises(devices.TableError, match="no measured nfet_01v8 pair covers"):
+        error_amp.sgn_pair(20e-3, 2e-3, 0.5, 20.0, 30.0)
+
+
+def test_sgn_pair_fails_on_a_pelgrom_table_without_its_pair(tmp_path, monkeypatch):
+    text = (devices.TABLES / "pelgrom.csv").read_text()
+    row = "nfet_01v8,pair,2,0.5,200,6.05635,0.141242,,,,\n"
+    assert text.count(row) == 1
+    (tmp_path / "pelgrom.csv").write_text(text.replace(row, ""))
+    monkeypatch.setattr(devices, "local_coefficient",
+                        functools.partial(devices.local_coefficient, folder=tmp_path))
+    with pytest.raises(devices.TableError, match="no nfet_01v8 pair of 2 x 0.5 um"):
+        error_amp.sgn_pair(20e-3, 2e-3, 0.5, 0.42, 100.0)
 
 
 # DECISION TIMING
