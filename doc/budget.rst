@@ -479,11 +479,11 @@ capacitance (4.0 idle), before any wiring of our own. The array_code bench runs 
 Load-step estimate
 ~~~~~~~~~~~~~~~~~~
 
-``measolve load-step-length`` runs the cycle model through the load_step bench as the
-architecture defines it: from EN with VOUT at 0 V, the 1 mA window once the code has not moved one
-way for 8 periods, the step, and the 10 mA window 8 periods after 8 periods inside the band.
-The table is the end_us and periods columns of ``measolve load-step-length`` as recorded in commit
-5424d54, and a run at commit b68b259 gives the same figures.
+``measolve load-step-length`` runs the cycle model through the load_step bench's sequence, with
+the abs stage steered by SGN: from EN with VOUT at 0 V, the 1 mA window at the first rising edge
+once the code has not moved one way for 8 periods and no earlier than 20 us after EN, the step at
+the end of that window, and the 10 mA window 8 periods after 8 periods inside the band. The table
+is the end_us and periods columns of ``measolve load-step-length`` at commit 6c3bce4.
 
 .. list-table::
    :header-rows: 1
@@ -492,17 +492,24 @@ The table is the end_us and periods columns of ``measolve load-step-length`` as 
      - adaptive: simulated time, clock periods
      - fixed 0.5 MHz: simulated time, clock periods
    * - tt
-     - 98 us, 74
-     - 140 us, 70
+     - 82 us, 246
+     - 144 us, 72
    * - ss
-     - 98 us, 78
-     - 148 us, 74
+     - 85 us, 210
+     - 152 us, 76
    * - ff
-     - 92 us, 70
-     - 132 us, 66
+     - 77 us, 220
+     - 136 us, 68
 
-The step in this run comes at one phase of the 1 mA cycle. The loop study's worst phase settles
-up to 6 us later, at a clock of several MHz, so we take 250 us and 170 periods a corner.
+With SGN the 1 mA cycle is a few units at about 1 us (*Loop study*), so the clock runs at several
+MHz through the 20 us wait and the 1 mA window, and the adaptive run has three times the periods
+that the DEC-steered model gave (74 to 78). The step in this run comes at one phase of the 1 mA
+cycle, and the study's worst phase settles up to 3 us later, so we take 250 us and 300 periods a
+corner. The estimate below was made for 170 periods and is now low by about half. The review's
+adaptive closed loop at ss cost 51 CPU-s per simulated us (design review case E11), which would
+make the 85 us adaptive run alone 72 CPU-minutes a corner. The short form's preset state at 1 mA
+is the lever (*Architecture*, CI budget), and the bench's cost is measured before its rows go
+into CI.
 
 In the regulator a period costs the array's 1.48 s, the comparator's decision and precharge
 (about 33 timepoints on the extracted comparator) and the ring's edges (about 25 timepoints a
@@ -551,9 +558,10 @@ user time and 14.1 s of wall time on the 8-core machine, in the run recorded in 
 before the VSB sweeps were added. *Device tables* gives 122 CPU-s for the run recorded in 87d52c5. CI runs its one-point
 smoke tests, a few CPU-s each, inside pytest.
 
-``measolve loop-study --jobs 6 --plots`` (``make loop-study``) runs 1014 load steps of the cycle
-model, 1 to 2 CPU-s each, so about 25 CPU-minutes, estimated from the run count. It took about
-4.5 minutes of wall time on the 8-core machine, in the run recorded in commit 08fc22c. CI runs only the model's tests (tests/test_loop.py, under 2 s).
+``make loop-study JOBS=7`` runs 768 jobs of the cycle model (6144 load steps, each carried on from
+a copy of its start), 5 CPU-s a job. At commit 6c3bce4 it took 4030 CPU-s of user time and
+10 minutes of wall time on 7 workers, beside one other process. CI runs only the model's tests
+(tests/test_loop.py, about 40 CPU-s with the study's own comparison cases).
 
 The schematic form of comp_offset costs about 7 CPU-seconds a sample
 (``signoff sim signoff/dldo.toml comp_offset --schematic --samples 40``, 4.6 CPU-minutes for

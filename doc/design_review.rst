@@ -704,6 +704,28 @@ model. Each case is added here with the issue that answers it.
      - severity
      - fix
      - test or run that covers it
+   * - E1
+     - ff, start from EN at 1 mA with the abs stage steered by DEC: the stale DEC passed
+       -abs(error), VCTRL fell to 0.3 V and the clock to 0.17 MHz, so VOUT sat 260 mV low 10 us
+       after EN in 12 of 34 start phases, and the same trap made a 351 mV cycle at 1 mA.
+     - high
+     - The abs stage is steered by SGN, a continuous comparator on VOUT and VREF. The cycle model
+       takes SGN with its delay, offset and hysteresis, or DEC as a study case, and starts from
+       EN at any phase. With DEC the study gives a 1210 mV cycle at ff with its mean 1050 mV off
+       VREF; with SGN at its bounds the worst settling is 5.60, 5.57 and 2.57 us.
+     - *Loop study* (SGN, Steering by DEC), doc/loop_study/runs.csv from ``make loop-study`` at
+       6c3bce4; test_wrong_zone_keeps_the_clock_at_its_floor and the other SGN tests in
+       tests/test_loop.py. The load_step bench comes with the regulator.
+   * - E2
+     - The study's step delays (0 to 5 us) covered about half of the 1 mA cycle, so the worst ss
+       settling was 11.67 us, not 9.8, and the least speedup 6.0.
+     - medium
+     - The 1 mA cycle is measured after each start's window, and each case steps the load at 8
+       phases of it for each of 8 start phases over a clock period. The cycles (1.0 to 1.1 us
+       adaptive, 4 and 8 us fixed) are printed, and the speedup is the least fixed settling over
+       the worst adaptive one.
+     - *Loop study* (Study), test_cycle_of_one_unit_lasts_two_periods,
+       test_step_comes_after_the_window_and_its_delay.
    * - E3
      - A held-out draw of 100 extracted samples at tt gave one sample at -29.998 mV. At the 1 ns
        step of its conditioning edge the preamplifier's outputs went to -1.0 V and -1.7 V and
@@ -741,6 +763,37 @@ model. Each case is added here with the issue that answers it.
        test_a_computed_size_past_the_kit_is_refused, test_a_full_disk_leaves_the_old_sizes,
        test_an_output_that_is_the_inputs_is_refused_before_sizing) and
        tests/test_tool_errors.py for the tables, plots and proof.
+   * - E6
+     - SGN's offset: a wrong zone of 37.5 mV (offset -35 mV, 5 mV of hysteresis) ran the end of
+       each recovery at the floor clock and gave 16.6 us of settling at ss. A 1 x 0.3 um pair
+       has 15 mV of sigma.
+     - high
+     - The study sweeps SGN's offset over +-40 mV, its delay to 300 ns and its hysteresis to
+       10 mV at every corner. A zone of 20 mV keeps the worst settling within 7.5 us (30 mV
+       gives 8.7 us at ss), and the delay is held to 100 ns because 200 ns and more grow the ff
+       1 mA cycle to 189 to 342 mV. ``measolve size`` sizes SGN's square pair for 3 sigma plus
+       half the hysteresis within the zone (1 x 1 um, 6.06 mV) and prints SGN's sigma with the
+       error path's offset terms.
+     - *Loop study* (SGN); the SGN rule's tests in tests/test_sizing.py. span_mismatch, which is
+       to hold the zone over mismatch samples, is pending with clockgen.
+   * - E7
+     - With SGN the loop reverses 0.6 to 0.7 us after EN, so "8 periods without moving one way"
+       started the 1 mA window on the start-up overshoot, and a step 1.5 us after EN would be
+       compared with the model's step after 60 us.
+     - medium
+     - The model's sequence is the bench's: the window starts at the first rising edge once the
+       code is quiet and no earlier than 20 us after EN, and ``measolve load-step-length`` runs
+       the same sequence. The model's code is quiet 1.9 to 2.1 us after EN with 1 us of start-up.
+     - test_first_window_waits_for_twenty_microseconds_after_en,
+       test_first_window_follows_a_late_quiet_code. The deck and the proof's loop line come with
+       the load_step bench.
+   * - E8
+     - "Within 13 mV of VREF 10 us after EN" was one instant of a 67 to 92 mV limit cycle.
+     - low
+     - The model asks, as the deck will, for VOUT within 200 mV of VREF once by 20 us after EN,
+       and gives no figures otherwise.
+     - test_deck_stops_when_vout_never_nears_vref. The deck's own check comes with the load_step
+       bench.
    * - E9
      - A closed loop of comparator and array on a plain 0.5 MHz pulse decided 3 of 98 edges
        wrongly at tt and 26 at ff without a warning, and the code moved at rising edges.
@@ -749,6 +802,19 @@ model. Each case is added here with the issue that answers it.
        the loop_fixed bench and the comparator benches, with the cost of each.
      - loop_fixed (signoff/full.toml, outside CI) and *CI budget* (Simulator options, Finer
        time step).
+   * - E10
+     - The closed loop of comparator and array on the fixed clock against the cycle model: the
+       model's ff 1 mA cycle was two units wide (126 mV) against the loop's one (45 mV), and the
+       study's 1 mA figures came from a start at code 4, not from EN.
+     - medium
+     - The model takes the unit curve of the netlist it is compared with. Four units of the
+       tables' unit carry 1.004 mA at ff, so code 4 sat within a millivolt of VREF and its
+       decisions went either way. With the schematic unit the model gives the loop_fixed bench's
+       one-unit cycle at every corner (45.0 against 45.0 mV at ff) and its undershoot within
+       2 mV. The study runs from EN through the bench's sequence.
+     - ``measolve loop-fixed-compare`` on a loop_fixed run (``make loop-fixed``, outside CI),
+       *Loop study* (Transistor-level check); test_model_against_its_own_waveform,
+       test_fixed_figures_by_hand.
 
 Cases of the review of the CI trim
 ----------------------------------

@@ -2,81 +2,87 @@ Loop study
 ==========
 
 We use the cycle model of the regulator (measolve/loop.py) to fix the unit size, fmin, the error
-amplifier's gain G and the sample-and-hold's behaviour before the remaining schematics are
-drawn. The model runs the 1 mA to 10 mA load step of the specification at tt, ss and ff,
-adaptive and on the fixed 0.5 MHz clock. At 1 mA the loop is a limit cycle of 2 (tt) to 10 (ff)
-clock periods of unequal length, so the step comes at 26 delays, every 0.2 us over 5 us after
-60 us at 1 mA, which spans more than one cycle at every corner.
+amplifier's gain G, the sample-and-hold's behaviour and SGN's bounds before the error amplifier
+is drawn. The model runs the load_step bench's own sequence from EN at tt, ss and ff, adaptive
+and on the fixed 0.5 MHz clock, with the abs stage steered by SGN.
 
 Model
 -----
 
-- VOUT integrates the units' current less the load's into 1 nF on a 1 ns step.
-- One unit's current against VOUT comes from the pfet tables with the drawn unit's series
-  resistance (the unit bench's equation). The tables stop at 0.1 V across the device, so the
-  curve runs straight from VIN - 0.15 V to zero at VIN.
-- The load is I = Iset min(1, V / 0.3 V), with Iset rising from 1 mA to 10 mA in 1 us.
+- VOUT integrates the units' current less the load's into 1 nF on a 1 ns step. The load is
+  I = Iset min(1, V / 0.3 V).
+- One unit's current against VOUT comes from tables/unit_curve.csv (*Sizing*, Unit curve). The
+  study takes the extracted unit, because the regulator's rows are held on extracted netlists.
+  A comparison with a transistor-level run takes the unit of that run's netlist.
 - The comparator decides at each rising edge on VOUT as it was 5.27 to 5.45 ns earlier (the
-  extracted comparator's ramp case), and DEC changes 1.3 to 1.8 ns later (its decision time).
-  Each falling edge moves the code by one unit and saturates at 0 and 64.
-- The abs stage passes DEC's sign times VOUT - VREF, so a stale DEC after a step drives VCTRL to
-  the bottom of its range and the clock to fmin until the next decision.
-- VCTRL = VB + G (P - N), clamped to 0.3 V (taken as the op-amp's lowest output, below VB at
-  every corner) and 1.4 V. The S/H holds it while CLK is high, or also tracks while the error is
-  above a threshold. The error amplifier's output can follow P - N through a time constant.
-  The clock's phase advances at f(VCTRL) from the VCO's equation with the layout's wiring.
-- VB and G come from measolve/error_amp.py (below). The figures are those of the load_step
-  bench: t_settle from the start of the edge to the last time outside VREF +- 20 mV, the
-  undershoot against the mean of the 8 periods before the step (after 60 us at 1 mA, where the
-  bench waits for the code to stop moving one way), and the 10 mA window 8 periods
-  after 8 periods inside the band. A run that has not settled 200 us after its step gives none.
+  extracted comparator's ramp case), and DEC changes 1.3 to 1.8 ns later. Each falling edge moves
+  the code by one unit and saturates at 0 and 64.
+- The abs stage passes SGN's sign times VOUT - VREF. SGN says "above" once VOUT - VREF passes its
+  offset plus half its hysteresis and "below" once it falls under its offset less half its
+  hysteresis, and its output follows after its delay. The held DEC can steer the abs stage
+  instead, as a study case.
+- VCTRL = VB + G (P - N), clamped to 0.3 V (the op-amp's lowest output, below VB at every
+  corner) and 1.4 V. The error amplifier can follow P - N through a time constant. The S/H
+  tracks VCTRL through its drawn switch while CLK is low and holds while CLK is high. The
+  switch's time constant is the transmission gate's on-resistance at the tables' least VDS,
+  with each body at its rail, times the 12 um cap_mim_m3_1 (295 fF). It is 2 to 10 ns over most
+  of the range, but both devices are weak near 1.1 V, where it reaches 275 ns at tt and 406 ns
+  at ss.
+- The clock's phase advances at f(VCTRL) from the VCO's equation with the layout's wiring. Until
+  the start-up time has passed after EN, VCTRL sits at the bottom of its range. The bias
+  restarts in 0.2 us (bias_restart), and the error amplifier has no bench yet, so the study
+  takes 1 us.
 
-The model leaves out the S/H's pedestal and droop and the comparator's offset, and the error
-amplifier's time constant is a study case, not a measured figure. Its tests (tests/test_loop.py)
-hold it to closed forms: one unit a period on a fixed clock, the rise of one surplus unit over a
-period into 1 nF, the code's saturation, the input lag, the growth of the cycle of a unit whose
-current does not fall with VOUT, and a settling no faster than one unit a period.
+The bench's sequence
+~~~~~~~~~~~~~~~~~~~~
 
-Error path
-----------
+A run starts at EN with every unit off, VOUT at 0 V and the clock at a start phase between 0 and
+1 of its period. The 1 mA window (8 periods) starts at the first rising edge once the code has
+not moved one way for 8 periods and no earlier than 20 us after EN. A run in which VOUT has not
+once come within 200 mV of VREF by then gives no figures, as the deck stops. The load then steps
+to 10 mA in 1 us. t_settle runs from the start of the edge to the last time outside
+VREF +- 20 mV, the undershoot is the window's mean less the lowest VOUT after the step, and the
+10 mA window is the 8 periods after 8 periods inside the band. A run that has not settled 200 us
+after its step gives none. ``measolve load-step-length`` runs the same sequence, and the proof's
+loop line is to run it once the load_step bench exists.
 
-``measolve size`` sizes the error path with the VCO before the study runs.
+The run from EN is carried to the end of the first window once, and each step is carried on from
+a copy of it. The 1 mA limit cycle is measured on 40 us of the low load after the window, as the
+longest time between two moves of the code up from its least value.
 
-- G is the ratio of two res_xhigh_po strings of 15.85 um segments in a difference amplifier.
-  VREF draws at most 0.2 uA, (VREF - VB) / (R1 + R2), so R1 + R2 is at least 116 segments
-  (5.8 Mohm) a side.
-- The turn-on is where the V-to-I carries half the minimum leg's current: 0.492, 0.508 and 0.478 V
-  at tt, ss and ff.
-- The input-referred offset sigma is 1.00 mV: the op-amp's 8 x 4 um nfet pair 0.86 mV, the
-  resistor ratio 0.50 mV, and the VB replica against the V-to-I device 0.07 mV. The pairs'
-  sigmas come from the Pelgrom tables (*Device tables*). For res_xhigh_po that is 6.50 % um for
-  dR/R of a pair, fitted to Monte Carlo on the kit's own mismatch model of the resistor's body.
-- VB sits three sigma of that offset at VCTRL below the turn-on, 0.443 V at tt.
-- G is the least for which 20 mV of error still gives 3 MHz at ss after that margin (design
-  review case 6.1). It comes out at 116 / 7 = 16.6. This holds at nominal offset. An offset of
-  -3 sigma takes another 50 mV off VCTRL and gives 2.26 MHz at 20 mV at ss, and 3 MHz then needs
-  22.9 mV. span_mismatch is to hold the samples.
-- VB lies below the 0.5 V bottom of the vco_tune range (0.428 to 0.459 V), where the V-to-I is
-  off, so the model takes the VCO's equation down to 0.3 V.
+Tests
+~~~~~
 
-The sample-and-hold's capacitor (measolve/sample_hold.py) is set by the pedestal, taken at
-every corner and at the bottom, middle and top of the control range. With 0.5 um switches the
-charge that the opening gate leaves needs 274 fF for 5 mV at VCTRL at the top (1.4 V), where
-the pfet's share dominates, while 5 mV of droop over a 5 us hold needs 0.05 fF and 1 mV of kT/C
-noise 4 fF. It comes out as a 12 um cap_mim_m3_1. With 0.15 um switches the droop at ff would
-need 112 fF.
+tests/test_loop.py holds the model to closed forms: one unit a period on a fixed clock, the rise
+of one surplus unit over a period, the cycle of a unit whose current does not fall with VOUT,
+saturation, the input lag, the first edge (1 - phase) periods after EN, a settling no faster
+than one unit a period, the window at the first rising edge 20 us after EN or after a late quiet
+code, a one-unit cycle of two periods, and a deck stop when VOUT never nears VREF. For SGN, a
+wrong zone keeps the clock at its floor, a delay shifts the first fast edge by exactly that
+delay, the hysteresis trips at half its width from the offset, and 10 mV of hysteresis stops the
+39 changes of SGN that a 6 mV cycle around VREF gives without it. The drawn switch tracks with
+its time constant (63 % after one), and the clock sits at its floor through the start-up.
 
-Results
--------
+Study
+-----
+
+The base case is the committed design with an ideal SGN (no delay, offset or hysteresis), the
+drawn switch holding while CLK is high, and 1 us of start-up. Every other case changes one thing,
+at every corner. Each case runs 8 start phases over one clock period, and for each start 8 steps
+spread over the 1 mA cycle measured after that start's window (delays of k/8 of the cycle). The
+design's own cases put SGN at its sized wrong zone (19.17 mV, 3 sigma of the 1 x 1 um pair's
+offset in either sign plus half of 2 mV of hysteresis) and its 100 ns delay bound.
+
+doc/loop_study/runs.csv holds every run (6144 runs, 768 jobs), from ``make loop-study JOBS=7`` at
+commit 6c3bce4, which took 67 CPU-minutes (10 minutes on 7 workers, beside one other process).
+The tables give the worst over every start and step phase.
 
 .. image:: loop_study/settling.png
 
-The left plot is the settling against the step's delay, and the right the step at ss at 60 us.
-doc/loop_study/runs.csv holds every run (``measolve loop-study --plots``, 1014 runs, about 25
-CPU-minutes, recorded in commit 08fc22c). The sizes and the model that the study reads have not
-changed since. The table gives the worst over the 26 delays.
+The left and middle plots give the worst settling against SGN's offset and delay, with the 15 us
+row and half of it. The right plot is the base case's worst run at ss from EN through the step.
 
-.. list-table:: Committed design, S/H holding while CLK is high
+.. list-table:: Committed design, SGN at its bounds, S/H holding through its drawn switch
    :header-rows: 1
 
    * - figure
@@ -84,128 +90,282 @@ changed since. The table gives the worst over the 26 delays.
      - tt
      - ss
      - ff
-   * - t_settle (us), adaptive
+   * - t_settle (us), SGN at its bounds, worst of either sign
      - at most 15
-     - 11.3
-     - 9.8
-     - 10.5
-   * - t_settle (us), fixed 0.5 MHz
+     - 5.60
+     - 5.57
+     - 2.57
+   * - t_settle (us), ideal SGN
      -
-     - 74.9
-     - 82.9
-     - 67.1
-   * - speedup, least over the delays
+     - 2.88
+     - 3.23
+     - 2.55
+   * - t_settle (us), fixed 0.5 MHz, least
+     -
+     - 71.5
+     - 79.5
+     - 64.0
+   * - speedup, least fixed over worst adaptive, SGN at its bounds
      - at least 5
-     - 6.6
-     - 8.2
-     - 6.0
-   * - undershoot (mV)
+     - 12.8
+     - 14.3
+     - 25.0
+   * - 1 mA cycle (us), ideal SGN / fixed clock
+     -
+     - 1.08 / 4.0
+     - 1.14 / 4.0
+     - 1.02 / 8.0
+   * - undershoot (mV), SGN at its bounds
      - at most 250 (stretch)
-     - 1506
-     - 1516
-     - 1506
-   * - ripple at 1 mA (mV)
+     - 1470
+     - 1519
+     - 771
+   * - ripple at 1 mA (mV), SGN at its bounds
      - at most 30 (stretch)
-     - 49.7
-     - 92.4
-     - 351
-   * - dc error at 1 mA (mV)
+     - 167
+     - 117
+     - 131
+   * - dc error at 1 mA (mV), SGN at its bounds
      - at most 15 (stretch)
-     - 5.1
-     - 1.4
-     - 220
+     - 29.7
+     - 9.4
+     - 2.8
    * - ripple at 10 mA (mV)
      - at most 30 (stretch)
-     - 5.4
-     - 5.1
-     - 6.1
+     - 5.2
+     - 4.9
+     - 5.8
    * - dc error at 10 mA (mV)
      - at most 15 (stretch)
-     - 1.2
-     - 1.5
-     - 2.4
+     - 1.4
+     - 1.7
+     - 2.5
 
-The binding rows hold at every corner and delay, with 25 % of margin on settling (11.3 us at tt)
-and 20 % on the speedup (6.0 at ff). That is less than the proof's 25 % on the loop line, so the
-load_step bench may find a row closer to its limit than the model does.
+The worst modelled settling is 5.60 us at tt, 5.57 us at ss and 2.57 us at ff, with SGN's wrong
+zone at 19.17 mV in either sign, 100 ns of delay and 2 mV of hysteresis. That leaves 63 % of the
+15 us row at the worst corner, more than the proof's 25 % bound on the loop line. The least
+fixed-clock settling (64.0 to 79.5 us) over it gives a speedup of 12.8 or more against a row of 5.
+
+SGN
+~~~
+
+.. list-table:: Worst t_settle (us), one of SGN's figures changed from the ideal SGN
+   :header-rows: 1
+
+   * - SGN
+     - tt
+     - ss
+     - ff
+   * - offset -40 / -30 / -20 / -10 mV
+     - 16.3 / 7.6 / 2.9 / 2.9
+     - 14.2 / 8.7 / 5.0 / 3.2
+     - 11.4 / 6.0 / 2.8 / 2.8
+   * - offset +10 / +20 / +30 / +40 mV
+     - 5.5 / 2.9 / 5.5 / 5.5
+     - 3.4 / 3.3 / 3.3 / 5.6
+     - 2.6 / 4.2 / 4.8 / 4.8
+   * - delay 100 / 200 / 300 ns
+     - 5.5 / 5.7 / 3.1
+     - 3.3 / 3.4 / 6.0
+     - 2.5 / 2.7 / 5.3
+   * - hysteresis 2 / 5 / 10 mV
+     - 2.9 / 2.9 / 2.9
+     - 3.2 / 3.2 / 3.2
+     - 2.6 / 2.6 / 2.5
+
+A negative offset is the hazard of the architecture. SGN still says "above" after VOUT has
+fallen below VREF, so the end of each recovery runs at the floor clock. The largest wrong zone
+that keeps the worst settling within 7.5 us, half the row, at every corner is 20 mV (30 mV gives
+7.6 us at tt and 8.7 us at ss). A positive offset costs less, because it only delays the turn
+of the abs stage on the way up.
+
+Settling alone allows the whole 300 ns of delay that the study swept. The 1 mA cycle does not.
+At ff it grows from 78 mV at 100 ns to 189 mV at 200 ns and 342 mV at 300 ns, where the mean
+sits 186 mV below VREF, because the stale SGN after each crossing drops the clock to its floor as
+DEC did. We therefore take the largest delay as 100 ns.
+
+Hysteresis of 2 to 10 mV changes no figure, and SGN changed twice in each 1 mA window, so it did
+not chatter. We keep 2 mV.
+
+These bounds go to ``measolve size`` as [error_amp] sgn_wrong_zone_mv = 20 and sgn_delay_ns = 100
+in design/dldo.toml. The sizing takes the least square nfet pair whose 3 sigma plus half the
+hysteresis lies within the zone, a 1 x 1 um pair with 6.06 mV of sigma (*Sizing*, Sign
+comparator). span_mismatch is to hold the zone over mismatch samples of the clock path, and the
+error amplifier's bench the delay.
+
+Steering by DEC
+~~~~~~~~~~~~~~~
+
+With the held DEC steering the abs stage, the worst settling is 6.3, 11.5 and 10.4 us at tt, ss
+and ff, and the 1 mA cycle from EN reaches 417, 120 and 1210 mV peak to peak with a mean 251, 35
+and 1050 mV off VREF. At ff the stale DEC drops VCTRL to the bottom after each crossing and the
+loop spends a floor period far below VREF. The study no longer starts at code 4 with VOUT at
+VREF, as the first version did (49.7 to 351 mV), but from EN as the bench does.
 
 Choices
 -------
 
-.. list-table:: Worst over the 26 delays
+.. list-table:: Worst over every start and step phase, ideal SGN
    :header-rows: 1
 
    * - choice
-     - corner
      - values (chosen in bold)
-     - worst t_settle (us)
-     - 1 mA ripple / dc error (mV)
+     - worst t_settle (us), tt / ss / ff
+     - 1 mA ripple (mV), tt / ss / ff
    * - S/H
-     - tt
-     - **hold**, track above 20, 25, 30, 40 mV
-     - **11.3**, 8.5, 4.8, 8.5, 8.4
-     - **50 / 5.1**, 49 / 9.1, 50 / 4.4, 50 / 5.1, 50 / 5.1
+     - **hold, drawn switch**
+     - **2.88 / 3.23 / 2.55**
+     - **142 / 107 / 130**
    * - S/H
-     - ss
-     - **hold**, track above 20, 25, 30, 40 mV
-     - **9.8**, 7.1, 8.9, 8.9, 8.9
-     - **92 / 1.4**, 92 / 7.3, 92 / 7.2, 92 / 6.9, 92 / 7.4
+     - hold, ideal switch
+     - 3.83 / 3.92 / 2.66
+     - 93 / 67 / 76
    * - S/H
-     - ff
-     - **hold**, track above 20, 25, 30, 40 mV
-     - **10.5**, 6.8, 5.2, 5.3, 7.8
-     - **351 / 220**, 349 / 184, 349 / 185, 349 / 185, 349 / 185
-   * - error amplifier time constant, hold / track above 25 mV
-     - ss
-     - 0, 0.2 us, 1 us
-     - 9.8 / 8.9, 11.3 / 5.9, 6.8 / 9.1
-     - 92 / 1.4 and 92 / 7.2, 167 / 74 and 73 / 30, 123 / 1.9 and 194 / 52
+     - track above 20 / 30 / 40 mV
+     - 2.94 / 3.19 / 2.51, 2.85 / 3.17 / 2.49, 2.84 / 3.14 / 2.48
+     - 142 / 66 / 75, 137 / 98 / 75, 135 / 94 / 77
    * - G
-     - ss
-     - 8.3, **16.6**, 24.9
-     - 10.7, **9.8**, 11.2
-     - 58 / 26, **92 / 1.4**, 241 / 128
-   * - fmin (leg current)
-     - ss
+     - x 0.5 (8.3), **x 1 (16.6)**, x 1.5 (24.9)
+     - 5.21 / 6.86 / 6.04, **2.88 / 3.23 / 2.55**, 2.73 / 3.02 / 2.38
+     - 48 / 50 / 98, **142 / 107 / 130**, 124 / 83 / 102
+   * - floor leg
      - x 0.6, **x 1**, x 1.6
-     - 22.5, **9.8**, 7.8
-     - 92 / 0.8, **92 / 1.4**, 92 / 2.2
+     - 2.90 / 3.26 / 2.69, **2.88 / 3.23 / 2.55**, 2.87 / 3.20 / 2.56
+     - 143 / 107 / 131, **142 / 107 / 130**, 141 / 106 / 76
    * - unit width
-     - ss
-     - x 0.8, **x 1**, x 1.25
-     - 12.5, **9.8**, 7.7
-     - 80 / 13, **92 / 1.4**, 338 / 80
+     - x 0.8, **x 1 (4.65 um)**, x 1.25
+     - 3.58 / 4.12 / 3.12, **2.88 / 3.23 / 2.55**, 2.39 / 2.66 / 2.13
+     - 38 / 60 / 67, **142 / 107 / 130**, 53 / 79 / 168
+   * - error amplifier time constant
+     - **0**, 0.2 us, 1 us
+     - **2.88 / 3.23 / 2.55**, 2.80 / 3.14 / 2.43, 2.74 / 3.22 / 2.47
+     - **142 / 107 / 130**, 131 / 118 / 132, 131 / 65 / 111
+   * - start-up
+     - **1 us**, 3 us
+     - **2.88 / 3.23 / 2.55**, 2.88 / 3.23 / 2.55
+     - **142 / 107 / 130**, 142 / 107 / 130
 
-- **S/H.** Holding keeps the stale error through CLK high after the step. Tracking above a
-  threshold settled faster in most cases, but the gain was not monotonic in the threshold (at
-  tt 4.8 us at 25 mV and 8.5 us at 20 and 30 mV), and with an error amplifier of 1 us time
-  constant tracking was slower than holding (9.1 against 6.8 us). The error-path offset alone
-  moves a threshold by a few millivolts. We keep the architecture's hold while CLK is high,
-  which meets both binding rows at every corner, and return to tracking once the error
-  amplifier's bench gives its step response.
-- **G.** The least gain of case 6.1 is kept. A higher gain drives the 1 mA cycle to 241 mV
-  with a 128 mV dc error, and a lower one settles slower.
-- **fmin.** Kept at the VCO's sizing (0.27 MHz at tt). A leg 1.6 times stronger settles in
-  7.8 us at ss but puts the bottom frequency at ff past the cell's 0.5 MHz target. A weaker one
-  takes 22.5 us.
-- **Unit width.** Kept at 4.65 um. Wider units settle faster but drive the 1 mA cycle to 338 mV,
-  and narrower ones lose the 10 mA reserve.
+- **S/H.** Holding while CLK is high is kept. Tracking above a threshold settles within 0.06 us
+  of holding at every corner and threshold. It lowers the undershoot by 120 to 370 mV, which
+  stays far above the 250 mV stretch row, and an S/H that tracks at large errors switches at
+  idle through most of the 1 mA cycle (design review case L4). The drawn switch settles faster
+  than an ideal one, because its slow tracking near 1.1 V keeps part of the larger error from
+  the period before.
+- **G.** The least gain for 3 MHz at 20 mV at ss is kept. 1.5 times that settles 0.2 us faster
+  with a smaller 1 mA cycle, but it raises the clock near zero error, which costs quiescent
+  current and adaptive-run simulation time at 1 mA, and the binding rows hold with margin
+  without it. Half the gain takes 6.9 us at ss.
+- **fmin.** The leg is kept at the VCO's sizing. Neither 0.6 nor 1.6 times its current moves the
+  settling by more than 0.14 us, since the abs stage no longer parks the clock at its floor.
+- **Unit width.** Kept at 4.65 um, set by the quarter of the array held in reserve at ss. A unit
+  0.8 times as wide gives the least 1 mA cycle of the study (67 mV) but leaves too little
+  reserve, and a wider one grows the ff cycle to 168 mV.
+- **Error amplifier and start-up.** A time constant up to 1 us and a start-up of 3 us change the
+  settling by less than 0.15 us.
 
-The chosen values are in design/dldo.toml ([error_amp], [sample_hold]) and reach
+The chosen values are in design/dldo.toml ([error_amp], [sample_hold], [pass_unit]) and reach
 design/sizes.toml through ``make size``.
+
+Transistor-level check
+----------------------
+
+The loop_fixed bench runs the extracted comparator and the schematic array on a fixed 0.5 MHz
+clock from EN at 1 mA, with the step to 10 mA at 30 us and the end at 70 us. ``measolve
+loop-fixed-compare`` runs the model through the same timing with the schematic unit and gives
+the figures side by side. The bench ran with ``signoff sim signoff/full.toml loop_fixed --corner
+tt,ss,ff -j 3`` on the tree of commit f1f9ec6 (the comparator and array have not changed since),
+and the comparison at commit 6c3bce4.
+
+.. list-table:: loop_fixed against the model (bench / model)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - 1 mA ripple, 10 us before the step (mV)
+     - 50.5 / 50.5
+     - 56.8 / 56.8
+     - 45.0 / 45.0
+   * - mean error at 1 mA (mV)
+     - -0.0 / -1.7
+     - -20.6 / -22.3
+     - 18.2 / 17.1
+   * - codes in the 1 mA window
+     - 4, 5 / 4, 5
+     - 4, 5 / 4, 5
+     - 4, 5 / 4, 5
+   * - undershoot (mV)
+     - 1501 / 1499
+     - 1494 / 1492
+     - 1505 / 1504
+   * - ripple over the last 16 us (mV)
+     - 413 / 413
+     - 735 / 735
+     - 296 / 297
+   * - code at 70 us
+     - 24 / 24
+     - 24 / 24
+     - 24 / 24
+
+The ff cycle of two units (126 mV) that the earlier comparison found came from the unit. Four
+units of the model's tables (0.2509 mA each at 1.6 V) carry 1.004 mA, so code 4 settles within a
+millivolt of VREF and its decisions go either way, taking the code to 3, 4 and 5. The schematic's
+unit carries 0.2427 mA, so four units cannot hold 1 mA and the cycle stays between 4 and 5. With
+the schematic unit the model gives the bench's one-unit cycle to 0.1 mV. The extracted unit
+(0.2508 mA) gives two units again (121 mV), so a fixed-clock loop on the extracted array is
+expected to show it too.
+
+The comparison covers the fixed clock only. The adaptive loop with the VCO and a drawn error
+path waits for clockgen and dldo.
+
+Time step
+~~~~~~~~~
+
+The base case at every corner, for 2 start phases and 4 step phases each, gave the same worst
+settling at 0.5 ns as at 1 ns within 0.02 us, and the same 1 mA ripple within 0.2 mV. With SGN
+at its bounds the 1 mA cycle has more than one form, and the time step chooses among them: at
+ss the cycle was 146 mV at 1 ns and 105 mV at 0.5 ns from start phase 0, and the worst settling
+of those 8 runs moved from 3.5 to 5.4 us. Both lie within the full sweep's worst and within half
+the row, so the choices stand, but a single run's 1 mA figures with an SGN offset are not to be
+read closer than that. These checks ran with the 300 ns delay of the first sweep.
 
 Stretch rows out of reach
 -------------------------
 
-- **Undershoot.** 1468 to 1626 mV against 250 in every case of the study. At 1 mA about five
-  units are on, and the load passes their current a third of the way into the 1 us edge, long
-  before the first new unit. The split coarse/fine array of the next release is the way to it.
-- **Ripple at 1 mA.** 50 to 351 mV against 30. The code and VOUT form a double integrator with
-  the decision half a period ahead of the shift, so the cycle grows until the units' own
-  output conductance damps it. One unit moves VOUT by its current times the period over 1 nF,
-  57 mV for 0.23 mA at 4 MHz.
-- **dc error at 1 mA.** 5.1 and 1.4 mV at tt and ss but 220 mV at ff, where the 1 mA cycle is
-  widest and spends most of its time on one side of VREF.
+.. list-table:: Best of the study, the worst corner of each case
+   :header-rows: 1
+
+   * - row
+     - limit
+     - best case
+     - figure
+   * - undershoot
+     - 250 mV
+     - S/H tracking above 20 mV
+     - 892 mV
+   * - ripple at 1 mA
+     - 30 mV
+     - unit width x 0.8
+     - 67 mV
+   * - dc error at 1 mA
+     - 15 mV
+     - unit width x 0.8
+     - 0.4 mV
+   * - ripple and dc error at 10 mA
+     - 30 and 15 mV
+     - every case
+     - 4.6 to 5.8 mV, 0.9 to 2.5 mV
+
+- **Undershoot.** 271 mV in the base case's best run, and 892 to 1550 mV at the worst corner and
+  phase of each case. At 1 mA about five units are on, and the load passes their current a third of the
+  way into the 1 us edge, long before the first new unit. The split coarse/fine array of the
+  next release is the way to it.
+- **Ripple at 1 mA.** 67 mV at best. One unit moves VOUT by 45 to 57 mV at 1 mA (the fixed-clock
+  cycles above), so a cycle of one unit is already past the row.
+- **dc error at 1 mA.** Met by the base case at ss and ff (0.7 and 1.6 mV) and missed at tt
+  (18.3 mV), and 29.7 mV with SGN at its bounds. The narrower unit meets it at every corner but
+  is not taken, as above.
 
 Each of these stays printed as unmet when the load_step bench runs, and needs three recorded
 attempts before it can stand at a release.
@@ -213,10 +373,9 @@ attempts before it can stand at a release.
 Risks for the load_step bench
 -----------------------------
 
-- At ff the 1 mA cycle reaches 351 mV peak to peak with its mean 220 mV off VREF. The deck's
-  own check (VOUT within 200 mV of VREF 10 us after EN) may stop the adaptive run there before its
-  first window. The ff figures of the 1 mA window also moved with the model's time step
-  (ripple 337 mV at 1 ns and 151 mV at 2 ns in a review probe), where tt and ss agreed within
-  0.5 %.
-- The model has no op-amp settling. The error amplifier's bench must show the error path
-  settling within the half period at 8 MHz, or the study must be run again with it.
+- With SGN at its bounds the 1 mA cycle depends on the start phase and on the time step, so the
+  bench's 1 mA figures will scatter about the model's.
+- The S/H's on-resistance near 1.1 V is taken from the tables at 0.1 V of VDS. The sample_hold
+  bench has no tracking row yet (pending), and the drawn switch sets part of the settling.
+- The error amplifier and SGN are not drawn, so their delay, offset and start-up are bounds
+  here, not figures.

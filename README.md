@@ -29,29 +29,32 @@ CI installs the first set and runs `make test`.
 | `make signoff` | the sign-off: builds what exists from design/sizes.toml, runs the full form (`signoff run signoff/full.toml`: every row at every corner, array_code at ss and ff and the loop_fixed bench as well) and prints the open list |
 | `make proof` | `measolve proof` on the last sign-off run: the predictions against the measured figures, with a bound on each line |
 | `make spec` | copies the table and values of the last full sign-off run into spec/ |
-| `make loop-study` | the loop study: the cycle model's load steps over corners, step times and choices into doc/loop_study/ (outside CI, about 25 CPU-minutes, needs matplotlib) |
+| `make loop-study` | the loop study: the cycle model run through the load_step bench's sequence from EN over corners, start and step phases, SGN's figures and the design's choices, into doc/loop_study/ (outside CI, about 67 CPU-minutes, needs matplotlib; `JOBS=7` runs seven at once) |
 | `measolve load-step-length` | the simulated time and clock periods of the load_step bench's two transients at tt, ss and ff, from the cycle model, for the CI budget (times in us, see below) |
 | `make vco-plot` | the VCO's tuning curves, measured and predicted, from spec/values.csv into doc/vco/tuning.png (needs matplotlib) |
-| `make loop-fixed` | the comparator and the array in a closed loop on a fixed 0.5 MHz clock at tt and ff, with every decision and code move checked (signoff/full.toml, outside CI, about 6 CPU-minutes a corner) |
+| `make loop-fixed` | the comparator and the array in a closed loop on a fixed 0.5 MHz clock at tt, ss and ff, with every decision and code move checked (signoff/full.toml, outside CI, about 6 CPU-minutes a corner), and its figures beside the cycle model's on the same timing (`measolve loop-fixed-compare`) |
+| `make unit-curves` | one pass unit's current against VOUT on the schematic and the extracted netlist into tables/unit_curve.csv, which the loop model reads (outside CI) |
 | `make array-corners` | array_code at ss and ff, which CI leaves out for its cost, held to the full form's array rows (signoff/full.toml, outside CI, 21 to 27 CPU-minutes a corner) |
 | `make fine-step` | every bench at tt once more with its largest time step ten times smaller, and the rows' figures of both runs side by side (outside CI) |
 | `make tables` | the device tables and Pelgrom coefficients in tables/ from ngspice, and their plots (outside CI, about 2 CPU-minutes; `JOBS=3` runs three ngspice runs at once) |
 
 `measolve load-step-length` prints a line for each corner and clock (adaptive, or fixed at
 0.5 MHz) of the load_step bench, run through the cycle model from EN with VOUT at 0 V and the load
-range of design/dldo.toml. The times are in microseconds, counted from EN except settle_us:
+range of design/dldo.toml, with the clock's first rising edge a whole period after EN. The times
+are in microseconds, counted from EN except settle_us:
 
 | column | meaning |
 |---|---|
-| quiet_us | the code has stopped moving one way for 8 periods, and the low-load window of 8 periods starts at the next rising edge |
-| step_us | the load edge starts |
+| near_us | VOUT first comes within 200 mV of VREF (the deck stops if this is later than 20 us) |
+| quiet_us | the code has stopped moving one way for 8 periods |
+| window_us | the low-load window of 8 periods starts, at the first rising edge after quiet_us and no earlier than 20 us |
+| step_us | the load edge starts, at the end of that window |
 | settle_us | the time from the start of the edge to the last time VOUT is outside VREF +- 20 mV |
 | end_us | the high-load window has ended, 8 periods after 8 periods inside the band |
 | periods | rising clock edges over the whole transient |
-| vout_10us_v | VOUT in volts 10 us after EN, which shows how far start-up has come |
 
-A line reading "not settled within 400 us" means that the run never reached the end of its
-high-load window.
+A line reading "stopped" means that the deck would stop: VOUT never came near VREF, the code never
+stopped moving one way, or the run had not settled 200 us after its step.
 
 `make signoff` prints signoff's check lines with their failures and notes, the figures line and
 the verdict, and then the open list. It does not print the spec table, which is written to
