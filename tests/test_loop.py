@@ -219,6 +219,14 @@ def test_deck_stops_when_vout_never_nears_vref():
     assert loop.start(regulator(unit=STIFF_UNIT, units=1), 1e-3, 2e-3) is None
 
 
+def test_deck_stops_just_past_twenty_microseconds():
+    # a larger capacitor slows the climb from EN: VOUT first comes within 200 mV of VREF at
+    # 19.80 us with 23 nF and at 20.14 us with 24 nF
+    inside = loop.start(regulator(unit=STIFF_UNIT, cap_f=23e-9), STIFF_LOAD_A, 2e-3, phase=0.5)
+    assert inside.near_s == pytest.approx(19.80e-6, abs=0.01e-6)
+    assert loop.start(regulator(unit=STIFF_UNIT, cap_f=24e-9), STIFF_LOAD_A, 2e-3, phase=0.5) is None
+
+
 def test_cycle_of_one_unit_lasts_two_periods():
     begun = loop.start(regulator(unit=STIFF_UNIT), STIFF_LOAD_A, 2e-3, phase=0.5)
     assert loop.cycle_length(begun) == pytest.approx(2e-6, abs=2e-9)
@@ -425,3 +433,59 @@ def test_comparison_without_a_corner_fails(tmp_path):
     from measolve import spice
     with pytest.raises(spice.SpiceError, match="no table"):
         study.fixed_comparison(tmp_path, corners=["tt"], design=study.parts())
+
+
+# STUDY SUMMARY
+
+def study_rows(settles, case=("base", "adaptive")):
+    figures = lambda settle: None if settle is None else {
+        **{key: 1.0 for key in study.FIGURES}, "t_settle_us": settle, "sign_changes_1ma": 2}
+    return [(*case, "tt", 0.0, 1e-6 * index, 1e-6, figures(settle)) for index, settle in enumerate(settles)]
+
+
+@pytest.mark.parametrize("order", [(3.0, 5.0), (5.0, 3.0)])
+def test_summary_takes_the_worst_and_the_least_in_both_orders(order):
+    rows = study.summary(study_rows(order) + study_rows((70.0, 60.0), ("base", "fixed")))
+    adaptive = next(row for row in rows if row["value"] == "adaptive")
+    assert adaptive["t_settle_us"] == 5.0 and adaptive["least_settle_us"] == 3.0
+    assert adaptive["worst_at"] == (0.0, 1e6 * 1e-6 * order.index(5.0))
+    assert adaptive["speedup_least"] == pytest.approx(60.0 / 5.0)
+
+
+def test_summary_of_a_case_with_a_run_without_figures():
+    rows = study.summary(study_rows((3.0, None)) + study_rows((70.0,), ("base", "fixed")))
+    adaptive = next(row for row in rows if row["value"] == "adaptive")
+    assert adaptive["t_settle_us"] is None and adaptive["speedup_least"] is None
+
+
+class Codes:
+    """A run that has already run, holding only its codes."""
+    step_s = 1e-9
+
+    def __init__(self, codes):
+        self.codes = list(codes)
+
+    def copy(self):
+        return self
+
+    def run(self, stop_s):
+        return self
+
+
+def up_moves(gaps):
+    codes = [3]
+    for gap in gaps:
+        codes += [4] + [3] * (gap - 1)
+    return codes + [4]
+
+
+@pytest.mark.parametrize("gaps", [(5, 8), (8, 5)])
+def test_cycle_is_the_longest_gap_in_both_orders(gaps):
+    from types import SimpleNamespace
+    begun = SimpleNamespace(run=Codes(up_moves(gaps)), end_s=0.0)
+    assert loop.cycle_length(begun) == pytest.approx(8e-9)
+
+
+def test_cycle_of_a_code_that_moves_up_once_is_none():
+    from types import SimpleNamespace
+    assert loop.cycle_length(SimpleNamespace(run=Codes([3, 3, 4, 5, 6]), end_s=0.0)) is None
