@@ -460,9 +460,11 @@ def _between(run, begin_s, end_s):
 # spread over that length.
 
 def cycle_length(begun, span_s=40e-6):
-    """Longest time (s) between successive moves of the code up from its least value, over span_s
-    of the low load after the first window. None if the code moved up from there fewer than
-    twice (no cycle to measure)."""
+    """The 1 mA cycle (s): the gaps between moves of the code up from its least value, over
+    span_s of the low load after the first window, repeat with a period of some number of gaps,
+    and the cycle is the longest run of that many gaps. Where no period repeats, it is the whole
+    time between the first and the last such move. None if the code moved up from there fewer
+    than twice (no cycle to measure)."""
     run = begun.run.copy()
     run.run(begun.end_s + span_s)
     first = int(round(begun.end_s / run.step_s))
@@ -471,7 +473,13 @@ def cycle_length(begun, span_s=40e-6):
     ups = np.flatnonzero((codes[:-1] == least) & (codes[1:] > least))
     if len(ups) < 2:
         return None
-    return float(np.diff(ups).max() * run.step_s)
+    gaps = np.diff(ups)
+    for period in range(1, len(gaps) // 2 + 1):
+        tolerance = np.maximum(3, 0.02 * gaps[period:])
+        if np.all(np.abs(gaps[period:] - gaps[:-period]) <= tolerance):
+            spans = [gaps[index:index + period].sum() for index in range(len(gaps) - period + 1)]
+            return float(max(spans) * run.step_s)
+    return float((ups[-1] - ups[0]) * run.step_s)
 
 
 def bench(regulator, low_a, high_a, phase=0.0, delay_s=0.0, edge_s=1e-6, step_s=STEP_S):

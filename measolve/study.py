@@ -102,7 +102,7 @@ def regulator(design, corner, unit_scale=1.0, gain=None, hold=True, track_above_
 # measured after it, and a step at each of STEP_PHASES delays spread over that cycle.
 
 def _job(job):
-    name, value, corner, phase, regulator_, (low, high) = job
+    name, value, corner, phase, regulator_, (low, high), *chosen = job
     begun = loop.start(regulator_, low, high, phase)
     if begun is None:
         return [(name, value, corner, phase, None, None, None)]
@@ -110,8 +110,8 @@ def _job(job):
     changes = sum(1 for moment in begun.run.sign_s if begun.window_s <= moment < begun.end_s)
     rows = []
     span = cycle if cycle is not None else loop.SETTLE_LIMIT_S / 10
-    for index in range(STEP_PHASES):
-        delay = span * index / STEP_PHASES
+    delays = chosen[0] if chosen else [span * index / STEP_PHASES for index in range(STEP_PHASES)]
+    for delay in delays:
         stepped = loop.step(begun, delay)
         figures = None if stepped is None else {
             **stepped, "ripple_1ma_mv": begun.ripple_1ma_mv, "dc_error_1ma_mv": begun.dc_error_1ma_mv,
@@ -170,11 +170,42 @@ def cases(design):
     return jobs
 
 
+# DENSE STEPS
+# The worst step can sit in a window a few nanoseconds wide, where a rising edge early in the
+# load's edge still sees VOUT above VREF and drops a unit. The cases that the rows read (the base
+# and the design's SGN) are therefore stepped again every DENSE_STEP_S over one cycle, from the
+# start phase whose steps settled slowest.
+
+DENSE_STEP_S = 4e-9
+DENSE_CHUNK = 50
+
+
+def dense(work, results):
+    regulators = {(name, value, corner): (regulator_, loads) for name, value, corner, _, regulator_, loads in work}
+    worst = {}
+    for name, value, corner, phase, delay, cycle, figures in results:
+        if not ((name, value) == ("base", "adaptive") or name == "design sgn") or figures is None \
+                or cycle is None:
+            continue
+        key = (name, value, corner)
+        if key not in worst or figures["t_settle_us"] > worst[key][0]:
+            worst[key] = (figures["t_settle_us"], phase, cycle)
+    jobs = []
+    for (name, value, corner), (_, phase, cycle) in worst.items():
+        delays = list(np.arange(0.0, cycle, DENSE_STEP_S))
+        regulator_, loads = regulators[name, value, corner]
+        for index in range(0, len(delays), DENSE_CHUNK):
+            jobs.append((f"dense {name}", value, corner, phase, regulator_, loads,
+                         delays[index:index + DENSE_CHUNK]))
+    return jobs
+
+
 def run(out="doc/loop_study", jobs=4, sizes_path=size.SIZES, inputs_path=size.INPUTS):
     design = parts(sizes_path, inputs_path)
     work = cases(design)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         results = [row for rows in pool.map(_job, work, chunksize=1) for row in rows]
+        results += [row for rows in pool.map(_job, dense(work, results), chunksize=1) for row in rows]
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / "runs.csv"
@@ -234,7 +265,8 @@ def summary(results):
     fixed = {row["corner"]: row["least_settle_us"] for row in rows
              if row["case"] == "base" and row["value"] == "fixed"}
     for row in rows:
-        if (row["case"], row["value"]) == ("base", "adaptive") or row["case"] == "design sgn":
+        if (row["case"], row["value"]) in (("base", "adaptive"), ("dense base", "adaptive")) \
+                or row["case"] in ("design sgn", "dense design sgn"):
             least = fixed.get(row["corner"])
             row["speedup_least"] = None if least is None or row["t_settle_us"] is None \
                 else least / row["t_settle_us"]

@@ -479,13 +479,41 @@ def up_moves(gaps):
     return codes + [4]
 
 
-@pytest.mark.parametrize("gaps", [(5, 8), (8, 5)])
-def test_cycle_is_the_longest_gap_in_both_orders(gaps):
+@pytest.mark.parametrize("gaps", [(50, 80, 50, 80, 50), (80, 50, 80, 50, 80)])
+def test_cycle_of_two_unequal_gaps_spans_both_in_either_order(gaps):
     from types import SimpleNamespace
     begun = SimpleNamespace(run=Codes(up_moves(gaps)), end_s=0.0)
-    assert loop.cycle_length(begun) == pytest.approx(8e-9)
+    assert loop.cycle_length(begun) == pytest.approx(130e-9)
+
+
+@pytest.mark.parametrize("gaps", [(50, 80), (80, 50), (50, 80, 60, 90, 70)])
+def test_cycle_without_a_repeat_is_the_whole_span(gaps):
+    from types import SimpleNamespace
+    begun = SimpleNamespace(run=Codes(up_moves(gaps)), end_s=0.0)
+    assert loop.cycle_length(begun) == pytest.approx(sum(gaps) * 1e-9)
+
+
+def test_cycle_with_the_least_code_twice_a_period():
+    # 3, 4, 5, 6, 5, 4, 3, 4, 5, 4 repeated, each held 10 steps, visits 3 twice a period of 100
+    from types import SimpleNamespace
+    codes = [code for code in [3, 4, 5, 6, 5, 4, 3, 4, 5, 4] for _ in range(10)] * 6 + [3]
+    assert loop.cycle_length(SimpleNamespace(run=Codes(codes), end_s=0.0)) == pytest.approx(100e-9)
 
 
 def test_cycle_of_a_code_that_moves_up_once_is_none():
     from types import SimpleNamespace
     assert loop.cycle_length(SimpleNamespace(run=Codes([3, 3, 4, 5, 6]), end_s=0.0)) is None
+
+
+@pytest.mark.parametrize("order", [(3.0, 5.0), (5.0, 3.0)])
+def test_dense_steps_start_from_the_slowest_phase(order):
+    work = [(name, "adaptive" if name == "base" else "x", "tt", phase, "regulator", (1e-3, 1e-2))
+            for name in ("base", "gain") for phase in (0.0, 0.5)]
+    results = [("base", "adaptive", "tt", phase, 0.0, 0.1e-6, {"t_settle_us": settle})
+               for phase, settle in zip((0.0, 0.5), order)]
+    results += [("gain", "x", "tt", 0.0, 0.0, 0.1e-6, {"t_settle_us": 9.0})]
+    jobs = study.dense(work, results)
+    assert {job[0] for job in jobs} == {"dense base"}
+    assert {job[3] for job in jobs} == {(0.0, 0.5)[order.index(5.0)]}
+    delays = [delay for job in jobs for delay in job[6]]
+    assert len(delays) == 25 and np.diff(delays) == pytest.approx(4e-9)
