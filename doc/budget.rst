@@ -560,7 +560,9 @@ smoke tests, a few CPU-s each, inside pytest.
 
 ``make loop-study JOBS=7`` runs 768 jobs of the cycle model (6144 load steps, each carried on from
 a copy of its start), 5 CPU-s a job. At commit 6c3bce4 it took 4030 CPU-s of user time and
-10 minutes of wall time on 7 workers, beside one other process. CI runs only the model's tests
+10 minutes of wall time on 7 workers, beside one other process. The dense steps added at commit
+52dd796 (at most 400 a cycle for 9 cases) have not been timed: a first run without the cap
+passed 250 CPU-minutes and was stopped. CI runs only the model's tests
 (tests/test_loop.py, about 40 CPU-s with the study's own comparison cases).
 
 The schematic form of comp_offset costs about 7 CPU-seconds a sample

@@ -884,3 +884,60 @@ comparator deck and four comp_offset samples at ss (14 and 10 halvings agreed wi
      - medium
      - Open. The release is cut from ``make signoff``, which runs the full form.
      - none yet
+
+Cases of the review of the loop study from EN
+---------------------------------------------
+
+A fresh review hunted failures of the cycle model's change (SGN, the start from EN, the bench's
+sequence, the drawn S/H switch and the measured 1 mA cycle) with probes of the model at finer
+step phases, finer time steps, more start phases and longer runs. The time step (2.876 us at
+tt at 1, 0.5 and 0.25 ns), the settling's end (no excursion in 150 us past it), the window's
+start, the SGN convention, delay and hysteresis, and the fixed-clock settling were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - Eight step phases a cycle missed worst cases a few nanoseconds wide: a rising edge about
+       93 ns into the load's edge still sees VOUT above VREF and drops a unit, and the held VCTRL
+       then waits a slow period. A 2 to 4 ns sweep gave 4.26, 3.82 and 3.60 us at tt, ss and ff
+       with an ideal SGN against the study's 2.88, 3.23 and 2.55 us, and 6.05 against 5.57 us at
+       ss with SGN at its bounds.
+     - high
+     - The cases that the rows read (the base and the design's SGN) are stepped again every 4 ns
+       over one cycle from their slowest start phase, and *Loop study* reports those.
+     - test_dense_steps_start_from_the_slowest_phase; doc/loop_study/runs.csv (the dense cases).
+   * - R2
+     - The drawn S/H switch is modelled by its on-resistance at 0.1 V of VDS and the held level,
+       406 ns of time constant at 1.05 V at ss. With the full swing across each device the
+       tables give 9 ns for a move from 1.05 to 0.46 V and 63 ns from 0.7 to 1.3 V, so the model
+       holds VCTRL near 1 V through the tt 1 mA cycle, and the "drawn switch settles faster"
+       conclusion is an artefact of the model. The nfet's source-body voltage is also clipped at
+       the tables' 1.0 V.
+     - high
+     - Open. The switch's current must come from the tables at both terminals, with VSB beyond
+       1.0 V, and the sample_hold bench needs a tracking case near 1.05 V. Until then the ideal
+       switch's case (3.83, 3.92 and 2.66 us on the eight-phase sweep) bounds the other side.
+     - Pending ``measolve:bench:sample_hold_track``.
+   * - R3
+     - cycle_length took the longest gap between moves up from the least code, which is short
+       when the code reaches that value twice a cycle (2.62 against 3.58 us at ss with a 0.2 us
+       amplifier), so the steps covered 73 % of the cycle.
+     - medium
+     - The cycle is the longest run of the gaps' repeating period, or the whole span when no
+       period repeats.
+     - test_cycle_with_the_least_code_twice_a_period, test_cycle_of_two_unequal_gaps_spans_both_in_either_order,
+       test_cycle_without_a_repeat_is_the_whole_span.
+   * - R4
+     - At tt the 8-period window covers 850 ns of a 1078 ns cycle, so dc_error_1ma ranges from
+       9.2 to 18.3 mV over the start phases against a 9.6 mV mean over 20 us.
+     - low
+     - Kept, since the bench defines the window. The study's 1 mA dc error is read with that
+       scatter.
+     - *Loop study* (Stretch rows out of reach).

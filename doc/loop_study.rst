@@ -47,8 +47,11 @@ after its step gives none. ``measolve load-step-length`` runs the same sequence,
 loop line is to run it once the load_step bench exists.
 
 The run from EN is carried to the end of the first window once, and each step is carried on from
-a copy of it. The 1 mA limit cycle is measured on 40 us of the low load after the window, as the
-longest time between two moves of the code up from its least value.
+a copy of it. The 1 mA limit cycle is measured on 40 us of the low load after the window. The gaps between
+moves of the code up from its least value repeat with a period of some number of gaps, and the
+cycle is the longest run of that many gaps, or the whole span when no period repeats. The run of
+commit 6c3bce4 took the longest single gap, which is short where the code reaches its least
+value twice a cycle (design review case R3).
 
 Tests
 ~~~~~
@@ -82,7 +85,7 @@ The tables give the worst over every start and step phase.
 The left and middle plots give the worst settling against SGN's offset and delay, with the 15 us
 row and half of it. The right plot is the base case's worst run at ss from EN through the step.
 
-.. list-table:: Committed design, SGN at its bounds, S/H holding through its drawn switch
+.. list-table:: Committed design, SGN at its bounds, S/H holding through its drawn switch, eight step phases (commit 6c3bce4)
    :header-rows: 1
 
    * - figure
@@ -141,10 +144,23 @@ row and half of it. The right plot is the base case's worst run at ss from EN th
      - 1.7
      - 2.5
 
-The worst modelled settling is 5.60 us at tt, 5.57 us at ss and 2.57 us at ff, with SGN's wrong
-zone at 19.17 mV in either sign, 100 ns of delay and 2 mV of hysteresis. That leaves 63 % of the
-15 us row at the worst corner, more than the proof's 25 % bound on the loop line. The least
-fixed-clock settling (64.0 to 79.5 us) over it gives a speedup of 12.8 or more against a row of 5.
+On the eight step phases of this run the worst settling is 5.60 us at tt, 5.57 us at ss and
+2.57 us at ff, with SGN's wrong zone at 19.17 mV in either sign, 100 ns of delay and 2 mV of
+hysteresis. A review then stepped the load every 2 to 4 ns over one cycle and found worst cases
+a few nanoseconds wide that the eight phases miss (design review case R1): a rising edge about
+93 ns into the load's edge still sees VOUT above VREF and drops a unit, and the held VCTRL then
+waits a slow period. Those steps gave 5.71 us at tt and 6.05 us at ss with SGN at its bounds,
+and 4.26, 3.82 and 3.60 us at tt, ss and ff with an ideal SGN. The worst modelled settling is
+therefore 6.05 us at ss, which leaves 60 % of the 15 us row, more than the proof's 25 % bound on
+the loop line, and lies within the 7.5 us that SGN's bounds were chosen for. The least
+fixed-clock settling (64.0 to 79.5 us) over 6.05 us gives a speedup of 10.6 or more at every
+corner, against a row of 5.
+
+Since commit 52dd796 the study steps the cases that the rows read again every 4 ns over one
+cycle from their slowest start phase (at most 400 steps a cycle). That run has not been made:
+the first attempt, before the cap, stepped a cycle with no repeating period 10,000 times and
+was stopped. The tables here are from the eight-phase run of commit 6c3bce4, and the figures of
+the dense steps above are the review's.
 
 SGN
 ~~~
@@ -246,11 +262,10 @@ Choices
      - **142 / 107 / 130**, 142 / 107 / 130
 
 - **S/H.** Holding while CLK is high is kept. Tracking above a threshold settles within 0.06 us
-  of holding at every corner and threshold. It lowers the undershoot by 120 to 370 mV, which
+  of holding at every corner and threshold. Both rest on the switch model of design review case
+  R2. It lowers the undershoot by 120 to 370 mV, which
   stays far above the 250 mV stretch row, and an S/H that tracks at large errors switches at
-  idle through most of the 1 mA cycle (design review case L4). The drawn switch settles faster
-  than an ideal one, because its slow tracking near 1.1 V keeps part of the larger error from
-  the period before.
+  idle through most of the 1 mA cycle (design review case L4).
 - **G.** The least gain for 3 MHz at 20 mV at ss is kept. 1.5 times that settles 0.2 us faster
   with a smaller 1 mA cycle, but it raises the clock near zero error, which costs quiescent
   current and adaptive-run simulation time at 1 mA, and the binding rows hold with margin
@@ -375,7 +390,11 @@ Risks for the load_step bench
 
 - With SGN at its bounds the 1 mA cycle depends on the start phase and on the time step, so the
   bench's 1 mA figures will scatter about the model's.
-- The S/H's on-resistance near 1.1 V is taken from the tables at 0.1 V of VDS. The sample_hold
-  bench has no tracking row yet (pending), and the drawn switch sets part of the settling.
+- The S/H's switch is taken as its on-resistance at 0.1 V of VDS and the held level, a time
+  constant of 275 to 406 ns near 1.1 V, where the full swing across each device gives 9 to
+  63 ns (design review case R2). The drawn switch's gain over an ideal one in the S/H choice is
+  therefore an artefact of the model, and the ideal switch's case (3.83, 3.92 and 2.66 us on the
+  eight phases) bounds the settling from the other side. The sample_hold bench has no tracking
+  row yet (pending).
 - The error amplifier and SGN are not drawn, so their delay, offset and start-up are bounds
   here, not figures.

@@ -177,6 +177,7 @@ def cases(design):
 # start phase whose steps settled slowest.
 
 DENSE_STEP_S = 4e-9
+DENSE_STEPS = 400               # at most, so a cycle with no repeating period stays affordable
 DENSE_CHUNK = 50
 
 
@@ -192,7 +193,7 @@ def dense(work, results):
             worst[key] = (figures["t_settle_us"], phase, cycle)
     jobs = []
     for (name, value, corner), (_, phase, cycle) in worst.items():
-        delays = list(np.arange(0.0, cycle, DENSE_STEP_S))
+        delays = list(np.arange(0.0, cycle, max(DENSE_STEP_S, cycle / DENSE_STEPS)))
         regulator_, loads = regulators[name, value, corner]
         for index in range(0, len(delays), DENSE_CHUNK):
             jobs.append((f"dense {name}", value, corner, phase, regulator_, loads,

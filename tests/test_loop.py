@@ -517,3 +517,10 @@ def test_dense_steps_start_from_the_slowest_phase(order):
     assert {job[3] for job in jobs} == {(0.0, 0.5)[order.index(5.0)]}
     delays = [delay for job in jobs for delay in job[6]]
     assert len(delays) == 25 and np.diff(delays) == pytest.approx(4e-9)
+
+
+def test_dense_steps_of_a_long_cycle_are_capped():
+    work = [("base", "adaptive", "tt", 0.0, "regulator", (1e-3, 1e-2))]
+    results = [("base", "adaptive", "tt", 0.0, 0.0, 40e-6, {"t_settle_us": 3.0})]
+    delays = [delay for job in study.dense(work, results) for delay in job[6]]
+    assert len(delays) == study.DENSE_STEPS and np.diff(delays) == pytest.approx(0.1e-6)
