@@ -266,14 +266,7 @@ class Cycle:
             time = index * step
 
             # VOUT
-            if time <= load.start_s:
-                target = load.low_a
-            elif time >= load.start_s + load.edge_s:
-                target = load.high_a
-            else:
-                target = load.low_a + (load.high_a - load.low_a) * (time - load.start_s) / load.edge_s
-            drawn = target * min(1.0, max(vout, 0.0) / FOLD_V)
-            vout += (code * unit(vout) - drawn) * step / cap
+            vout += (code * unit(vout) - load.current(time, vout)) * step / cap
             history[index % lags] = vout
 
             # DEC and the abs stage's steering

@@ -93,7 +93,3 @@ def switch_on_ohm(corner, width_n_um, width_p_um, length_um, level_v, vin_v=1.8)
         raise TableError(f"the S/H switch is off at {level_v:g} V ({corner})")
     return drain / current
 
-
-def capacitance_f(side_um, corner="tt"):
-    area, perimeter, _ = devices.read_capacitor(corner)
-    return area * side_um ** 2 + perimeter * 4 * side_um

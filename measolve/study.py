@@ -66,7 +66,7 @@ def parts(sizes_path=size.SIZES, inputs_path=size.INPUTS, corners=devices.CORNER
 
 def track_curve(switch, corner, low_v, high_v, points=45):
     """The S/H's tracking time constant (s) against VCTRL, from its drawn switch and capacitor."""
-    capacitance = sample_hold.capacitance_f(switch["cap_side_um"], corner)
+    capacitance = devices.mim_capacitance(corner, switch["cap_side_um"], switch["cap_side_um"])
     volts = np.linspace(low_v, high_v, points)
     return loop.Curve(volts, [capacitance * sample_hold.switch_on_ohm(
         corner, switch["switch_n_width_um"], switch["switch_p_width_um"],
@@ -286,20 +286,13 @@ def plots(design, results, out="doc/loop_study"):
     colours = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
     rows = summary(results)
     for corner, colour in colours.items():
-        points = sorted((float(row["value"].split()[0]), row["t_settle_us"]) for row in rows
-                        if row["case"] == "sgn offset" and row["corner"] == corner
-                        and row["t_settle_us"] is not None)
-        points += [(0.0, row["t_settle_us"]) for row in rows if row["case"] == "base"
-                   and row["value"] == "adaptive" and row["corner"] == corner and row["t_settle_us"]]
-        if points:
-            left.plot(*zip(*sorted(points)), "o-", color=colour, label=corner)
-        points = sorted((float(row["value"].split()[0]), row["t_settle_us"]) for row in rows
-                        if row["case"] == "sgn delay" and row["corner"] == corner
-                        and row["t_settle_us"] is not None)
-        points += [(0.0, row["t_settle_us"]) for row in rows if row["case"] == "base"
-                   and row["value"] == "adaptive" and row["corner"] == corner and row["t_settle_us"]]
-        if points:
-            middle.plot(*zip(*sorted(points)), "o-", color=colour, label=corner)
+        base = [(0.0, row["t_settle_us"]) for row in rows if (row["case"], row["value"], row["corner"])
+                == ("base", "adaptive", corner) and row["t_settle_us"] is not None]
+        for case, axes in (("sgn offset", left), ("sgn delay", middle)):
+            points = [(float(row["value"].split()[0]), row["t_settle_us"]) for row in rows
+                      if row["case"] == case and row["corner"] == corner and row["t_settle_us"] is not None]
+            if points:
+                axes.plot(*zip(*sorted(points + base)), "o-", color=colour, label=corner)
     for axes, label in ((left, "SGN offset (mV), no hysteresis"), (middle, "SGN delay (ns)")):
         axes.axhline(15, color="k", linewidth=0.8)
         axes.axhline(7.5, color="k", linewidth=0.8, linestyle=":")
