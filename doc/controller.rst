@@ -55,9 +55,12 @@ Ports
    * - EN
      - input
      - low turns every unit off at once
-   * - VIN, VOUT, VSS
+   * - VIN
      - supply
-     - 1.8 V, the regulated output and ground
+     - 1.8 V; the full 10 mA needs the whole 200 mV of dropout
+   * - VOUT, VSS
+     - supply
+     - the regulated output and ground
 
 Circuit
 -------

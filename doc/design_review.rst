@@ -172,6 +172,12 @@ Findings of the project's own runs
        couplings into the latch outputs from 0.64 fF to 0.2 fF.
      - test_offset_after_slow_settling (an ideal comparator with a 9 ns input time constant)
        and comp_offset in every sign-off run.
+   * - P3
+     - No document said that the load range needs VIN at 1.8 V. With VIN 5 % low the array
+       carries well under 10 mA at every corner.
+     - low
+     - The README and *Controller* say so.
+     - None, a change to documents alone.
 
 Cases of the review of the comparator as built
 ----------------------------------------------

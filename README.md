@@ -3,8 +3,9 @@
 measolve sizes clocked comparators and the digital LDO built around them, and holds that LDO on
 sky130A: VIN 1.8 V, VOUT 1.6 V for loads of 1 mA to 10 mA, a StrongARM comparator, 64 pfet_01v8
 units switched by a bidirectional shift register of kit flip-flops and muxes, and a VCO clock that
-runs fast far from the target. The specification is signoff/dldo.limits.toml, a copy of the locked
-file that is never edited.
+runs fast far from the target. The load range holds with VIN at 1.8 V. The 64 units are sized for
+10 mA at 200 mV of dropout, and with VIN 5 % low they carry well under 10 mA at every corner. The
+specification is signoff/dldo.limits.toml, a copy of the locked file that is never edited.
 
 ## Install
 
